@@ -1,26 +1,44 @@
 # rowsensebuffer
 #   make sim    the main bench (whole circuit with its logic) at the typical corner
-#   make test   what CI runs: the measurement code's tests, then signoff over the whole
-#               configuration; prints the pending list; fails on SIGNOFF FAIL
+#   make test   what CI runs: the measurement code's tests, the core's GDS, then `signoff run`
+#               on every configuration in signoff/ (rsb_core: DRC, LVS, extracted row, layout
+#               fault; rsb: every row on the extracted core, the decoder fault); prints the
+#               pending list; fails if any run fails
 #   make bench B=ac C=ss_cold   one bench at one corner while designing
+#   make gds    the core's layout, build/gds/rsb_core.gds, from layout/rsb_core.py (prints its
+#               centroid table; signoff/rsb_core.toml judges it)
+#   make layout-png   docs/rsb_core_layout.png from the built GDS
+#   make crossings  review, outside CI: ac, thd, loop, startup at the lock's five corners and the
+#               crossings (review/crossings.toml), three runs at a time; writes docs/crossings.md.
+#               A subset: make crossings CORNERS="tt ss_bcs_lv_hot" BENCHES="loop startup"
+#   make mismatch   review, outside CI: cmrr with N (300) fixed-seed samples at MISMATCH_CORNER
+#               (ss_hot), three cores; writes docs/mismatch.md
 
 PYTHON ?= python3
 B ?= ac
 C ?= tt
+BENCHES ?= thd ac loop startup
+CORNERS ?=
+N ?= 300
+MISMATCH_CORNER ?= ss_hot
 
-.PHONY: sim test pytest signoff pending bench
+.PHONY: sim test pytest signoff pending bench gds layout-png crossings mismatch
 
 sim:
 	signoff sim signoff/rsb.toml main --corner tt
 
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the pending list is printed whatever the verdict; the verdict's exit code is kept
+# every configuration in signoff/ (not the included limits file), the core's first: each runs
+# whatever the verdict of the one before; the pending list is printed; any failure fails
+CONFIGS = signoff/rsb_core.toml $(filter-out signoff/rsb_core.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	signoff run signoff/rsb.toml; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+	rc=0; for c in $(CONFIGS); do echo "==== signoff run $$c"; signoff run $$c || rc=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$rc
 
 pending:
 	@echo "---- signoff/pending: rows not met and parts not built yet ----"
@@ -28,3 +46,22 @@ pending:
 
 bench:
 	signoff sim signoff/rsb.toml $(B) --corner $(C)
+
+# each run in its own folder on one core, three at a time; the report counts a missing run as a failure
+crossings:
+	$(PYTHON) review/crossings.py config
+	rm -rf build/crossings && mkdir -p build/crossings
+	$(PYTHON) review/crossings.py jobs "$(BENCHES)" "$(CORNERS)" | xargs -P3 -L1 $(PYTHON) review/crossings.py run
+	$(PYTHON) review/crossings.py report "$(BENCHES)" "$(CORNERS)"
+
+mismatch:
+	$(PYTHON) review/mismatch.py $(MISMATCH_CORNER) $(N)
+
+# the kit's PCells load from KLAYOUT_PATH; the script writes build/gds/rsb_core.gds
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	$(KLAYOUT_ENV) klayout -zz -r layout/rsb_core.py
+
+layout-png: gds
+	$(KLAYOUT_ENV) klayout -zz -r layout/plot_png.py

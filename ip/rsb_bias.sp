@@ -5,7 +5,8 @@
 *   vbp  the node of a PMOS diode w=4u l=1u at 5 uA: a PMOS w=4u l=1u at vbp carries 5 uA
 *   vbb  the gate bias of the core's bottom devices (w=5.5u l=0.5u ng=2): about 18.5 uA per
 *        unit at Vds = vref at tt, i.e. about 400 uA per half of 22 units
-*   vref 0.30 V at tt: half from 5 uA through rppd, half a tap of the supply (see below)
+*   vref 0.29 V at tt (0.27 V at 0 C, 0.32 V at 105 C): a level that rises with temperature
+*        on a small tap shared between the supply and the reference (see below)
 * pd high (pdb low; 0/vdd CMOS levels from rsb_ctrl) diverts iref to vss and clamps vbn, vbb,
 * vref to vss and vbp to vdd.
 *
@@ -61,31 +62,58 @@ XP1 vbb vbp vdd vdd sg13_lv_pmos w=29.4u l=1u ng=7
 XCB vbb vss cap_cmim w=45u l=45u
 
 * ---- vref ----
-* Half of vref is the mirrored reference through rppd, half a tap of the supply:
-*   vref = vdd * R/8R + I * (7R || R),  R = 34.4 kohm, I = 5 uA:  0.15 + 0.15 = 0.30 V at tt.
-* The first half falls with the supply, the second with the resistors' corner, and this
-* kit's corners pair slow devices with wcs resistors and a 1.08 V supply, fast devices with
-* bcs resistors and 1.32 V, so the two halves move against each other there. A vref of the
-* reference alone sat at 0.283 V at ff_hot (bcs), where the bottom devices, fast and hot, ran
-* out of headroom under a single-line drive (THD -39.9 dBc, docs/failures.md F9); a tap of
-* the supply alone sat at 0.270 V at ss_hot (-39.7 dBc). The top devices at ss_cold want it
-* low (vbt = vref + Vgs_top below vdd - 0.11 V), the hot bottoms want it high.
-* one 5 uA PMOS unit into the node
-XP2 vref vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* R to vss and 7R to vdd, eight equal rppd units (w 0.5 um, l 16.3 um, 4 legs, 34.4 kohm) so
-* the tap's ratio is set by matching, not by the sheet resistance
-XRR vref vss vss rppd w=0.5u l=16.3u b=3
-XRT1 rt1 rt2 vss rppd w=0.5u l=16.3u b=3
-XRT2 rt2 rt3 vss rppd w=0.5u l=16.3u b=3
-XRT3 rt3 rt4 vss rppd w=0.5u l=16.3u b=3
-XRT4 rt4 rt5 vss rppd w=0.5u l=16.3u b=3
-XRT5 rt5 rt6 vss rppd w=0.5u l=16.3u b=3
-XRT6 rt6 rt7 vss rppd w=0.5u l=16.3u b=3
-XRT7 rt7 vref vss rppd w=0.5u l=16.3u b=3
-* the tap's 4.4 uA stops in power-down: a PMOS switch at the top of the string (gate pd),
-* about 1 kohm on, against 240 kohm
+* vref sets the output common mode (the replica loop holds vrep at vref). It is the sum of a
+* level that rises with temperature and a small level shared between the supply and the
+* reference current:
+*   vref = vrc + dV,  vrc = vdd * R/16R + I * (15R || R),  dV = Vgs(XM1) - Vgs(XM2)
+* What it has to meet (single-line THD at code 3 and the replica's op, runs with an ideal
+* vref in place of this network, docs/failures.md F10): the hot bottoms need 0.30 V or more
+* (ff at 105 C: -41.8 dBc at 0.29 V, -43.3 dBc at 0.30 V), ff at 0 C and 1.08 V needs 0.26 V
+* or more (-41.7 dBc there), ss at 0 C and 1.08 V wants 0.30 V or less for the top gate's
+* headroom (vbt = vref + Vgs_top), and the output common mode must stay within 0.25-0.35 V.
+* A level of the supply and the sheet resistance alone moves 10% at the crossings (low
+* supply with bcs resistors, high supply with wcs), which was the failing case: both fall
+* at ff, 105 C, 1.08 V, bcs (design review T5). Here vrc carries only half of vref, and dV
+* carries the rest with no dependence on either: two NMOS at 5 uA whose densities differ 8
+* times, in moderate inversion, give about 0.12 V at 0 C and 0.16 V at 105 C (+0.37 mV/K),
+* within 4 mV across the process corners. The op of the whole circuit (schematic) put the
+* output common mode at 0.278 V (ss_cold) to 0.324 V (ff_hot) at the five corners, and at
+* 0.261 V (ff, 0 C, 1.08 V, bcs) to 0.344 V (ff, 105 C, 1.32 V, wcs) over the crossings.
+* XP2: one 5 uA PMOS unit into the diode XM1, whose source sits on vrc
+XP2 va vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* XM1 w 2 um l 1 um and XM2 w 16 um l 1 um (8 times XM1's width, 4 fingers of 4 um) at the
+* same 5 uA: dV = Vgs1 - Vgs2. l = 1 um for matching: sigma(Vth) 2.8 mV (XM1) and 1.0 mV
+* (XM2), so dV, a common-mode level, moves about 3 mV (1 sigma) with mismatch. Both bulks
+* on vss: the body effect of their raised sources is in the figures above.
+XM1 va va vrc vss sg13_lv_nmos w=2u l=1u ng=1
+XM2 vdd va vref vss sg13_lv_nmos w=16u l=1u ng=4
+* XNS: the 5 uA sink of the follower XM2, one vbn unit (Vds 0.26-0.34 V, above its 0.1 V
+* Vdsat)
+XNS vref vbn vss vss sg13_lv_nmos w=1u l=1u ng=1
+* vrc: R to vss and 15R to vdd, sixteen equal rppd units (w 0.5 um, l 16.7 um, 2 legs,
+* 17.6 kohm), so the tap's ratio is set by matching, not by the sheet resistance:
+*   vrc = 1.2 V/16 + 5 uA * 16.5 kohm = 0.075 + 0.083 = 0.158 V at tt
+XRR vrc vss vss rppd w=0.5u l=16.7u b=1
+XRT1 rt1 rt2 vss rppd w=0.5u l=16.7u b=1
+XRT2 rt2 rt3 vss rppd w=0.5u l=16.7u b=1
+XRT3 rt3 rt4 vss rppd w=0.5u l=16.7u b=1
+XRT4 rt4 rt5 vss rppd w=0.5u l=16.7u b=1
+XRT5 rt5 rt6 vss rppd w=0.5u l=16.7u b=1
+XRT6 rt6 rt7 vss rppd w=0.5u l=16.7u b=1
+XRT7 rt7 rt8 vss rppd w=0.5u l=16.7u b=1
+XRT8 rt8 rt9 vss rppd w=0.5u l=16.7u b=1
+XRT9 rt9 rt10 vss rppd w=0.5u l=16.7u b=1
+XRT10 rt10 rt11 vss rppd w=0.5u l=16.7u b=1
+XRT11 rt11 rt12 vss rppd w=0.5u l=16.7u b=1
+XRT12 rt12 rt13 vss rppd w=0.5u l=16.7u b=1
+XRT13 rt13 rt14 vss rppd w=0.5u l=16.7u b=1
+XRT14 rt14 rt15 vss rppd w=0.5u l=16.7u b=1
+XRT15 rt15 vrc vss rppd w=0.5u l=16.7u b=1
+* the tap's 4.7 uA stops in power-down: a PMOS switch at the top of the string (gate pd),
+* about 1 kohm on, against 280 kohm
 XPT rt1 pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* 1 pF on vref (26 um square): a 30 ns filter for the OTA's non-inverting input
+* 1 pF on vref (26 um square): with the follower's 1/gm it filters the OTA's non-inverting
+* input
 XCR vref vss cap_cmim w=26u l=26u
 
 * ---- power-down (pd and its complement pdb from rsb_ctrl) ----

@@ -144,14 +144,4 @@ XBR1 vrep vbb vss vss sg13_lv_nmos w=6.72u l=0.5u ng=2
 XBR2 vrep vbb vss vss sg13_lv_nmos w=6.72u l=0.5u ng=2
 XBR3 vrep vbb vss vss sg13_lv_nmos w=6.72u l=0.5u ng=2
 
-* ---- estimated wire loads (removed when drawn) ----
-* output straps across 22 bottom and 6 top units, about 200 um of Metal2/3 each
-Cwop outp vss 30f
-Cwon outn vss 30f
-* segment gate straps, about 100 um
-Cwa1 sa1 vss 10f
-Cwa2 sa2 vss 15f
-Cwb1 sb1 vss 10f
-Cwb2 sb2 vss 15f
-Cwrep vrep vss 10f
 .ends rsb_core

@@ -43,10 +43,14 @@ XCbb nbb inp cap_cmim w=90u l=90u
 * the top path so that a step leaves one droop, not two (ringing row).
 XRbba nba vbb vss rppd w=0.5u l=48u
 XRbbb nbb vbb vss rppd w=0.5u l=48u
-* Rg = 100 ohm (w 2 um, l 0.5 um): at most 120 ohm on the buses, so the pole with the
-* code-3 bus (about 0.8 pF) stays near 2 GHz, above the band.
-XRgba nba gba vss rppd w=2u l=0.5u
-XRgbb nbb gbb vss rppd w=2u l=0.5u
+* Rg = 25 ohm (w 8 um, l 0.5 um): the bus is a common-source gate, with no follower's
+* negative resistance to damp, so Rg only has to be small: with the 50 ohm source it sets the
+* pole of the code-3 bus (about 0.8 pF), which is a part of the code-3 bandwidth. 100 ohm gave
+* 473 MHz at ss_hot, 50 ohm 504 MHz, 25 ohm 519 MHz (ac bench; the stretch attempts of
+* docs/failures.md F11); peaking and ringing with 10 nH moved by less than 0.001 dB and
+* 0.0001%.
+XRgba nba gba vss rppd w=8u l=0.5u
+XRgbb nbb gbb vss rppd w=8u l=0.5u
 
 * ---- estimated wire loads (removed when drawn) ----
 * MIM bottom-plate parasitic to substrate, about 5% of Cc, on the sense-line side.

@@ -1,0 +1,80 @@
+* core: rsb_core alone, code-3 differential bandwidth into 1 pF per side (rowsensebuffer)
+*
+* The core (its extracted netlist under signoff/rsb_core.toml) from ideal bias at the design's
+* operating point, so that the row judges the drawn core and nothing else:
+*   vbb  two of the core's bottom units as a diode, fed 37 uA with their drain 1.7 kohm below
+*        the gate, as in rsb_bias (about 18.5 uA per unit, 400 uA a half at tt)
+*   vbt  an ideal replica loop: a gain of 1000 holds vrep at vref = 0.30 V, through a 1 s
+*        filter so that it carries no AC
+*   gates  balanced AC of 1 V differential, the top gates on vbt and the buses on vbb, each
+*        behind the source's 50 ohm plus rsb_input's Rg (200 ohm top, 100 ohm bus); the
+*        coupling capacitors are shorts in band and are left out
+*   code 3: s1, s2 at vdd, s1b, s2b at 0.   Load: 1 pF per side (the ADC).
+* Checks the operating point (vrep, output common mode, vbt below the supply, the current of a
+* half) and stops with an error if it is off. Prints ihalf_ua (one half's current), vocm_v,
+* gain_c3_db (10 MHz), bw_c3_hz and bw_c3_mhz (upper -3 dB frequency against the 10 MHz gain).
+
+Vdd vdd 0 {vdd}
+* bottom bias: diode of two bottom units (w 5.5 um, l 0.5 um, 2 fingers)
+Ibb 0 vbb 37u
+XB1 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
+XB2 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
+RL vbb nbd 1.7k
+* replica loop: vbt = 1000 * (vref - vrep), filtered
+Vref vref 0 0.3
+Eloop nloop 0 vref vrep 1000
+Rf nloop vbt 1meg
+Cf vbt 0 1u
+* balanced gate drive
+Vta nta vbt dc 0 ac 0.5
+Vtb ntb vbt dc 0 ac 0.5 180
+Vbb2 nbb vbb dc 0 ac 0.5
+Vba nba vbb dc 0 ac 0.5 180
+Rta nta gta 250
+Rtb ntb gtb 250
+Rba nba gba 150
+Rbb nbb gbb 150
+* code 3
+Vs1 s1 0 {vdd}
+Vs2 s2 0 {vdd}
+Vs1b s1b 0 0
+Vs2b s2b 0 0
+Cl1 outp 0 1p
+Cl2 outn 0 1p
+Xdut gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd 0 rsb_core
+
+.control
+op
+let vcm = (v(outp)+v(outn))/2
+let ihalf = -i(vdd)*6/13*1e6
+if abs(v(vrep)-0.3) > 0.005
+  echo "ERROR: operating point: vrep at $&v(vrep) V, not 0.30 V (replica loop)"
+  quit 1
+end
+if abs(vcm-0.3) > 0.05
+  echo "ERROR: operating point: output common mode $&vcm V, not near 0.30 V"
+  quit 1
+end
+if v(vbt) > v(vdd) - 0.02
+  echo "ERROR: operating point: vbt at the supply"
+  quit 1
+end
+if ihalf < 300 or ihalf > 550
+  echo "ERROR: operating point: $&ihalf uA a half, outside 300-550 uA"
+  quit 1
+end
+echo "ihalf_ua = $&ihalf"
+echo "vocm_v = $&vcm"
+ac dec 50 1meg 20g
+let gdb = db(v(outp)-v(outn))
+meas ac gain_c3_db find gdb at=10e6
+if abs(gain_c3_db-6.0) > 1.0
+  echo "ERROR: code-3 gain $&gain_c3_db dB at 10 MHz, not near 6 dB"
+  quit 1
+end
+let tgt = gain_c3_db - 3
+meas ac bw_c3_hz when gdb=$&tgt fall=1 from=10e6
+let bw = bw_c3_hz/1e6
+echo "bw_c3_mhz = $&bw"
+.endc
+.end

@@ -113,3 +113,74 @@ come from the benches under `signoff`.
   operating points). Last whole run: THD -41.6 (ss_cold) to -44.6 dBc (ss_hot), output
   common mode 0.304-0.314 V, vbt 0.906 V at ss_cold (0.971 V in the first cut). A supply
   corner against a resistor corner (a crossing) can still move vref by 10%; not run yet.
+
+## F10. The F9 vref fell at the crossings of a low supply with bcs resistors
+- Symptom: single-line THD -39.9 dBc at ff, 105 C, 1.08 V, bcs passives and -40.2 dBc at ss,
+  105 C, 1.08 V, bcs (design review T5); review runs on the F9 circuit reproduced them:
+  `signoff sim signoff/rsb.toml thd --corner ff_hot --at vdd=1.08` gave -39.90 dBc, and
+  `make crossings` with CORNERS="tt ss_bcs_lv_hot" gave -40.24 dBc at ss_bcs_lv_hot. The
+  output common mode spanned 0.271-0.349 V over the crossings of that review.
+- Cause: vref was vdd/8 plus 5 uA through rppd. At a low supply with bcs resistors both
+  halves fall together, to about 0.28 V, and hot, fast bottoms (Vdsat 0.18 V) then reach the
+  edge of saturation at the output's low peak. Exploratory runs with an ideal vref in place
+  of the network (single-line drive, code 3, 1 us of spectrum after 1.1 us, schematic) gave
+  the need at each condition: ff 105 C 1.08 V bcs -38.5 / -43.3 / -46.2 dBc at 0.27 / 0.30 /
+  0.33 V; ss 105 C 1.08 V bcs -39.9 / -44.1 / -45.0; ss_cold -42.0 / -41.6 / -41.1 (flat,
+  and its vbt rises 37 mV for each 30 mV); tt -42.2 / -44.0 / -44.1; ff 0 C 1.08 V bcs
+  -40.3 / -41.7 / -42.7 dBc at 0.25 / 0.26 / 0.27 V. So the hot bottoms need 0.30 V or more,
+  the fast cold ones 0.26 V or more, ss_cold wants 0.30 V or less for the OTA's output, and
+  the common mode must stay within 0.25-0.35 V.
+- Attempts: (1) a triode replica of the bottom device (gate on vbb, 0.7-0.95 of a unit's
+  current) to track its Vdsat: its drain voltage moved by at most 15 mV from 0 to 105 C, too
+  little (the bottom's Vdsat moves 45 mV); (2) vrc + dV with M1 w 1 um and a 0.14 V tap:
+  the common mode reached 0.361 V at ss, 105 C, 1.32 V, wcs; (3) M1 w 3 um with a 0.19 V tap:
+  the tap's +-10% spread grew to +-24 mV, 0.364 V at ff, 105 C, 1.32 V, wcs.
+- Fix: vref = vrc + dV (ip/rsb_bias.sp; a first tap of 0.165 V gave 0.352 V at ff, 105 C,
+  1.32 V, wcs, and was lowered to 0.158 V): dV is the Vgs difference of two NMOS at 5 uA whose
+  densities differ 8 times (w 2 um and 16 um, l 1 um), 0.12 V at 0 C and 0.16 V at 105 C
+  with no supply or resistor dependence; vrc, 0.158 V at tt, is half a 1/16 tap of the supply
+  and half 5 uA through rppd (16 equal units). Operating points of the whole circuit
+  (schematic): output common mode 0.278 V (ss_cold) to 0.324 V (ff_hot) at the five corners,
+  0.261 V (ff, 0 C, 1.08 V, bcs) to 0.344 V (ff, 105 C, 1.32 V, wcs) over the crossings.
+  thd bench (`signoff sim review/crossings.toml thd --corner C`, schematic core): ff 105 C
+  1.08 V bcs -43.1 dBc, ss 105 C 1.08 V bcs -43.8, ss_cold -42.1, ff_hot -45.2, ff 0 C 1.08 V
+  bcs -41.4 (the new worst, at the low end of the common mode). With the drawn core:
+  -42.9 dBc at ff_hot and 1.08 V (`signoff sim signoff/rsb.toml thd --corner ff_hot --at
+  vdd=1.08`), now a row of the project's configuration. The crossings' record is
+  docs/crossings.md.
+
+## F11. Stretch bandwidth: three attempts, the last kept, 500 MHz still missed at ss_hot
+- Symptom: the stretch row asks for 500 MHz at code 3 on the extracted core at every
+  corner; with the F10 vref the schematic gave 472.8 MHz at ss_hot (ac bench), and the drawn
+  core (58 fF of wiring on each output, against the 30 fF estimated) takes about 6% off.
+- Attempts, each screened with the ac bench at ss_hot (schematic, before the core was
+  extracted into the configuration), the power bench at ff_hot (the highest power):
+  1. Every core unit, the replica, the vbb diode and its feed 1.15 and 1.2 times wider (same
+     densities), Cc scaled up and Rb down alike: 500.9 and 507.7 MHz, power 1.69 and
+     1.76 mW against 1.49 mW. Not kept: the 2 mW row loses margin, and the drawing takes
+     about 6% (below).
+  2. The bottom paths' Rg from 100 to 50 ohm: 504.1 MHz, 499.6 MHz at ss, 105 C, 1.08 V, bcs.
+     The bus is a common-source gate, which has no follower's negative resistance, so its Rg
+     is only a pole with the code-3 bus.
+  3. Rg 25 ohm: 519.3 MHz (ss_hot), 511.9 (ss, 105 C, 1.08 V, bcs), 560.5 (ff, 105 C,
+     1.08 V, bcs), 564-639 MHz at the other corners; peaking with 10 nH at most 0.0123 dB,
+     ringing at most 0.0083%, noise 2.99 nV/rtHz at tt, power unchanged. Kept.
+  Also screened, not kept: widths 1.1 times with Rg 25 ohm, 553.0 MHz at ss_hot but 1.63 mW.
+- Result with the drawn core (`signoff sim signoff/rsb.toml ac --corner C`): 491.7 MHz at
+  ss_hot, 530.6 (ss_cold), 566.0 (tt), 608.0 (ff_cold), 537.0 (ff_hot). The stretch row is
+  missed at ss_hot by 1.7% and stays printed as missed (signoff/pending).
+
+## F12. The first drawing coupled the two outputs
+- Symptom: the first extraction of layout/rsb_core.py gave 23.7 fF between outp and outn and
+  71 fF on each output.
+- Cause: the two outputs' Metal2 tracks ran side by side along every row.
+- Fix: a quiet track between them (vrep in the top row, vss in the bottom rows) and narrower
+  tracks: 3.6 fF between them, 58.2 and 58.5 fF on each (signoff run of
+  signoff/rsb_core.toml, wiring figures).
+
+## F13. The gate tracks' order loaded the halves' segments unequally
+- Symptom: sa1 64 fF against sb1 57 fF in the extraction.
+- Cause: each row's gate tracks lay in the same order, so half A's seg1 track was always the
+  one farther from the diffusion and longer in its drops.
+- Fix: the order is swapped between the outer rows: 57.8 / 57.8 fF (seg1) and 66.0 / 65.6 fF
+  (seg2).
