@@ -7,7 +7,7 @@
 *   vbt  an ideal replica loop: a gain of 1000 holds vrep at vref = 0.30 V, through a 1 s
 *        filter so that it carries no AC
 *   gates  balanced AC of 1 V differential, the top gates on vbt and the buses on vbb, each
-*        behind the source's 50 ohm plus rsb_input's Rg (200 ohm top, 100 ohm bus); the
+*        behind the source's 50 ohm plus rsb_input's Rg (200 ohm top, 25 ohm bus); the
 *        coupling capacitors are shorts in band and are left out
 *   code 3: s1, s2 at vdd, s1b, s2b at 0.   Load: 1 pF per side (the ADC).
 * Checks the operating point (vrep, output common mode, vbt below the supply, the current of a
@@ -32,8 +32,8 @@ Vbb2 nbb vbb dc 0 ac 0.5
 Vba nba vbb dc 0 ac 0.5 180
 Rta nta gta 250
 Rtb ntb gtb 250
-Rba nba gba 150
-Rbb nbb gbb 150
+Rba nba gba 75
+Rbb nbb gbb 75
 * code 3
 Vs1 s1 0 {vdd}
 Vs2 s2 0 {vdd}

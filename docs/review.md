@@ -1,8 +1,10 @@
 # Review table
 
-Each finding of the design review of the plan (R1 to R7 and its lesser points L1 to L6) and
-of the second review of the plan (S1), with what handles it, the test or run that covers it,
-and what that run gave. "Whole run" is the last `signoff run signoff/rsb.toml` of
+Each finding of the design review of the plan (R1 to R7 and its lesser points L1 to L6), of
+the second review of the plan (S1), of the review of the plan for the drawn core, the model
+and the logic (T1 to T5), and the drawn core's own records (V1 to V4), with what handles it,
+the test or run that covers it, and what that run gave. Rows R1 to S1 cite the whole run
+before the core was drawn; rows T1 to V4 cite the runs they name. "Whole run" is the last `signoff run signoff/rsb.toml` of
 2026-12-25, on the schematic, five corners, cmrr with 30 fixed-seed mismatch samples at each;
 "review run" is `signoff sim review/review.toml BENCH --corner CORNER`. All figures are
 schematic; none is extracted (no block is drawn yet).
