@@ -12,7 +12,7 @@
 #               crossings (review/crossings.toml), three runs at a time; writes docs/crossings.md.
 #               A subset: make crossings CORNERS="tt ss_bcs_lv_hot" BENCHES="loop startup"
 #   make mismatch   review, outside CI: cmrr with N (300) fixed-seed samples at MISMATCH_CORNER
-#               (ss_hot), three cores; writes docs/mismatch.md
+#               (ss_cold, the worst sample of the last whole run), three cores; writes docs/mismatch.md
 
 PYTHON ?= python3
 B ?= ac
@@ -20,7 +20,7 @@ C ?= tt
 BENCHES ?= thd ac loop startup
 CORNERS ?=
 N ?= 300
-MISMATCH_CORNER ?= ss_hot
+MISMATCH_CORNER ?= ss_cold
 
 .PHONY: sim test pytest signoff pending bench gds layout-png crossings mismatch
 

@@ -1,6 +1,8 @@
 * rsb_core: the complementary stacked-NMOS gain core (block b)
 *
-* Two crossed halves and a 1/6-scale replica. In each half two stacked sg13_lv NMOS carry one
+* Two crossed halves and a 1/6-scale replica. Drawn by layout/rsb_core.py (make gds): the
+* units of the two halves interleaved in common-centroid rows, the replica at their centre;
+* the benches simulate the extracted netlist. In each half two stacked sg13_lv NMOS carry one
 * current (about 400 uA): the top device follows its gate (gta, gtb), the bottom device
 * amplifies its bus (gba, gbb) as a common-source stage. A half's gain is
 *     A = (gm1 + k*gm2) / (gm1 + gmb1 + gds),   G = gm1 + gmb1 + gds,
@@ -23,8 +25,9 @@
 * 0.25 um top is in stronger inversion at a lower Vgs (this kit's threshold falls with
 * length), which also lowers vbt by about 40 mV, headroom for the OTA at ss_cold.
 * Exploratory transient runs at tt (ideal bias) gave -42.6 dBc at 375 uA and -44.6 dBc at
-* 420 uA a half; the thd bench gives -44.0 dBc at tt and -41.6 dBc at ss_cold, the worst
-* corner (whole run of signoff/rsb.toml, schematic).
+* 420 uA a half; the thd bench gives -43.2 dBc at tt and -41.7 dBc at ss_cold, the worst
+* corner (whole run of signoff/rsb.toml with this core drawn and extracted), and -41.0 dBc at
+* the worst crossing, ss, 0 C, 1.08 V, bcs (docs/crossings.md).
 * The segments are sized against the bus's coupling loss at their own code (design review
 * R3): the bus load grows with the code (segment gates, Cgd seen times 1+A, the switches),
 * so seg1 and seg2 carry 6 and 12 units, not 5 and 10, and the base 4.

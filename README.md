@@ -49,39 +49,85 @@ rejects it.
 
 ## Results
 
-Every figure is from the last whole run `signoff run signoff/rsb.toml` of 2026-12-25 on the
-**schematic** (no block is drawn yet), worst over the five locked corners (tt; ss at 1.08 V,
-0 and 105 C, wcs passives; ff at 1.32 V, 0 and 105 C, bcs passives), CMRR over 30 fixed-seed
-mismatch samples at each corner. Nothing here is extracted.
+Every figure below is from the whole run of `.ci/run` (`make test`) on a clean clone of commit
+0cee028, 2026-12-25 12:12-12:21 UTC, worst over the five locked corners (tt; ss at 1.08 V, 0
+and 105 C, wcs passives; ff at 1.32 V, 0 and 105 C, bcs passives), CMRR over 30 fixed-seed
+mismatch samples at each corner. In that run the gain core **rsb_core is drawn and
+extracted** (layout/rsb_core.py, Magic's extraction through signoff: devices and 132
+wiring capacitors); rsb_input, rsb_bias, rsb_ota and rsb_ctrl are simulated from their SPICE
+netlists with estimated wire loads. So every row's figure is on the extracted core and the
+schematic of the other blocks ("extracted core" below); the transistor rows that the
+specification binds to extracted transistors (gains, code-3 bandwidth, peaking, ringing)
+depend on the core's devices and wiring, which are extracted. signoff's own table
+(build/signoff/rsb/spec/table.md) labels the run's status "met on the schematic", which is
+its word for a run in which not every block is extracted.
 
-| row | limit | worst (where) | typical | status |
+| row | limit | worst (where) | typical | status (netlist) |
 |---|---|---|---|---|
-| gain, code 0 | -0.8 to 0.8 dB | 0.26 dB (ff_cold) | 0.17 dB | met, schematic |
-| gain, code 1 (2.50 dB) | 1.7 to 3.3 dB | 2.35 / 2.75 dB (ss_hot / ff_cold) | 2.63 dB | met, schematic |
-| gain, code 2 (4.44 dB) | 3.6 to 5.2 dB | 4.17 dB (ss_hot) | 4.49 dB | met, schematic |
-| gain, code 3 (6.02 dB) | 5.2 to 6.8 dB | 5.63 dB (ss_hot) | 5.96 dB | met, schematic |
-| bandwidth, code 3 | >= 350 MHz (stretch 500) | 459 MHz (ss_hot) | 525 MHz | met, schematic; stretch missed at ss_hot and ss_cold |
-| high-pass corner, worst code | <= 1000 kHz | 642 kHz (ff_cold) | 520 kHz | met, schematic |
-| CMRR at 10 MHz, code 3 | >= 34 dB (stretch 40) | 52.7 dB (ss_hot, sample 8) | 54.1 dB worst of 30 | met, schematic |
-| peaking with 10 nH | <= 2 dB | 0.012 dB (ff_cold, code 0) | 0.006 dB | met, schematic |
-| ringing with 10 nH by 20 ns | <= 1 % | 0.0076 % (ss_cold) | 0.0062 % | met, schematic |
-| replica-loop phase margin | >= 55 deg | 85.0 deg (ff_hot) | 87.1 deg | met, schematic |
-| THD at 10 MHz, 0.4 Vppd, code 3 (worse of balanced and single-line drive) | <= -40 dBc | -41.6 dBc (ss_cold, single-line) | -44.0 dBc (balanced -59.4) | met, schematic |
-| THD, single-line drive (the project's own row) | <= -40 dBc | -41.6 dBc (ss_cold) | -44.0 dBc | met, schematic |
-| input-referred noise at 10 MHz | <= 12 nV/rtHz | | 3.14 nV/rtHz | met, schematic |
-| supply power | <= 2 mW | | 1.22 mW | met, schematic |
-| main, whole circuit with its logic, worst gain error | <= 0.8 dB | 0.40 dB (ss_hot) | 0.17 dB | met, schematic |
-| start-up (later of supply ramp and enable) | <= 20 us | 2.50 us (ss_cold) | 1.99 us | met, schematic |
-| output common mode | 0.25 to 0.35 V | 0.304 / 0.314 V (ss_cold / ff_hot) | 0.308 V | met, schematic |
+| gain, code 0 | -0.8 to 0.8 dB | 0.18 dB (ff_cold) | 0.10 dB | met (extracted core) |
+| gain, code 1 (2.50 dB) | 1.7 to 3.3 dB | 2.31 / 2.67 dB (ss_hot / ff_cold) | 2.56 dB | met (extracted core) |
+| gain, code 2 (4.44 dB) | 3.6 to 5.2 dB | 4.13 dB (ss_hot) | 4.42 dB | met (extracted core) |
+| gain, code 3 (6.02 dB) | 5.2 to 6.8 dB | 5.59 dB (ss_hot) | 5.89 dB | met (extracted core) |
+| bandwidth, code 3 | >= 350 MHz | 491.7 MHz (ss_hot) | 566.0 MHz | met (extracted core) |
+| bandwidth, code 3, stretch | >= 500 MHz | 491.7 MHz (ss_hot) | 566.0 MHz | **missed at ss_hot** (extracted core); met at the other four corners; three attempts in docs/failures.md F11 |
+| high-pass corner, worst code | <= 1000 kHz | 637.6 kHz (ff_cold) | 516.6 kHz | met (extracted core) |
+| CMRR at 10 MHz, code 3 (stretch 40 dB) | >= 34 dB | 49.1 dB (ss_cold, sample 20) | 50.5 dB worst of 30 | met, stretch met (extracted core) |
+| peaking with 10 nH | <= 2 dB | 0.012 dB (ff_cold) | 0.006 dB | met (extracted core) |
+| ringing with 10 nH by 20 ns | <= 1 % | 0.0084 % (ss_cold) | 0.0071 % | met (extracted core) |
+| replica-loop phase margin | >= 55 deg | 85.4 deg (ff_hot) | 87.6 deg | met (extracted core) |
+| THD at 10 MHz, 0.4 Vppd, code 3 (worse of balanced and single-line drive) | <= -40 dBc | -41.7 dBc (ss_cold, single-line) | -43.2 dBc (balanced -57.3) | met (extracted core) |
+| THD, single-line drive (project row) | <= -40 dBc | -41.7 dBc (ss_cold) | -43.2 dBc | met (extracted core) |
+| THD, both rows, at ff, 105 C, 1.08 V, bcs (project rows) | <= -40 dBc | -42.9 dBc | | met (extracted core) |
+| input-referred noise at 10 MHz | <= 12 nV/rtHz | | 3.00 nV/rtHz | met (extracted core) |
+| supply power | <= 2 mW | | 1.21 mW | met (extracted core) |
+| main, whole circuit with its logic, worst gain error | <= 0.8 dB | 0.44 dB (ss_hot) | 0.13 dB | met (extracted core) |
+| start-up (later of supply ramp and enable) | <= 20 us | 2.46 us (ss_cold) | 1.93 us | met (extracted core) |
+| output common mode | 0.25 to 0.35 V | 0.278 / 0.324 V (ss_cold / ff_hot) | 0.291 V | met (extracted core) |
+| output common mode at ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.302 V | | met (extracted core) |
+| core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 507.8 MHz (ss_hot) | 642.0 MHz | met (extracted core, ideal bias) |
 | model bandwidth against transistors | <= 10 % | | | not built |
 | logic bench, reset, slack, routing | 0 / 0 / >= 0 / >= 0 / 0 | | | not built |
 
-Also from the same run (reported, no limit): untrimmed output offset sigma 2.2 mV (30 samples
-at tt); disabled supply current besides the 50 uA reference, 0.009 uA at tt (power bench);
-loop unity-gain frequency 1.8 to 3.3 MHz. The rows not met and the parts not built yet are
-listed in `signoff/pending`, with their reasons. The design review's findings and the runs
-that cover them are in docs/review.md; design failures met on the way, with their causes and
-fixes, in docs/failures.md.
+The stretch bandwidth (500 MHz at every corner, extracted) did not come within the three
+attempts decided with the sizing (docs/failures.md F11): the settled sizing is the one
+drawn, and the stretch row stays printed as missed at ss_hot (491.7 MHz, 1.7% short).
+
+Untrimmed output offset, from the same run's cmrr samples (30 a corner, the same seeds at
+each corner): sigma 2.24 mV (tt), 2.26 (ss_cold), 2.20 (ss_hot), 2.26 (ff_cold), 2.21 mV
+(ff_hot); mean -0.73 to -0.78 mV; largest 5.5 mV. Power at ff_hot, the highest of the five
+corners (the locked row is judged at tt): 1.49 mW (`signoff sim signoff/rsb.toml power
+--corner ff_hot` on the drawn core, 2026-12-25 12:40). Disabled supply current besides the 50 uA reference: 0.017 uA at tt.
+
+Outside CI, on the same circuit: the specification's crossings (`make crossings`, 21
+corners, docs/crossings.md) met every row, worst THD -41.0 dBc at ss, 0 C, 1.08 V, bcs, the
+output common mode within 0.260-0.344 V; the stretch bandwidth also missed at ss, 105 C,
+1.08 V, bcs (485.2 MHz). CMRR under 300 mismatch samples (`make mismatch`,
+docs/mismatch.md) is in docs/review.md (V4). The rows not met and the parts not built yet
+are listed in `signoff/pending`, with their reasons. The design review's findings and the
+runs that cover them are in docs/review.md; design failures met on the way, with their
+causes and fixes, in docs/failures.md.
+
+## Layout
+
+![rsb_core layout](docs/rsb_core_layout.png)
+
+The gain core and its replica (rsb_core) are drawn by layout/rsb_core.py from the kit's
+PCells (sg13_lv_nmos, sg13_lv_pmos, ptap1, ntap1), four rows of unit devices on a 2.5 um
+pitch: the top units of both halves in one row, the bottom units in three, each row a
+palindrome of interleaved half-A and half-B units with dummies at its ends, the replica's
+units at the centre; the gain-code switches below, their PMOS in one n-well on vbb. The
+script prints each matched group's centroid for both halves and stops if they differ by
+more than one pitch (docs/review.md V2). DRC (the kit's KLayout deck): 0 errors; LVS: match
+(signoff/rsb_core.toml, the CI run above). docs/rsb_core_layout.png is drawn from the built
+GDS by layout/plot_png.py (`make layout-png`).
+
+- Area of the drawn core: 2855 um2 (rsb_core.area_um2, the CI run above).
+- Estimate for the whole IP, not drawn: the MIM capacitors dominate: rsb_input's four
+  coupling capacitors (2 x 36.5 um square, 2 x 90 um square: 18,900 um2), rsb_bias's
+  decoupling (45 um square on vbb, 26 um square on vref: 2,700 um2) and the OTA's Miller
+  capacitor (28 um square), plus rsb_input's resistors (the top paths' Rb are 295 um long) and the bias and
+  OTA devices: about 30,000 um2 with spacing, i.e. about 0.03 mm2. This is an estimate from
+  the netlists' sizes, not a drawing.
 
 ## Tools this project needs
 

@@ -25,3 +25,12 @@ schematic; none is extracted (no block is drawn yet).
 | L5 | main: the code windows start after start-up has settled | main waits 8 us after en (startup settles in 1.5-2.5 us over the corners) and measures each code's last 1 us | main at every corner (CI) | whole run: gain error 0.17 dB at tt, worst 0.40 dB (ss_hot) |
 | L6 | CI time about 20 minutes | benches short; one run a worker | whole run | 4 min 9 s on 7 cores |
 | S1 | THD tested only with balanced drive, though a rail droop moves one line | thd bench also drives the whole EMF on inp, inn quiet, at the same 0.4 Vppd; thd_dbc is the worse of the two; the single-line figure is also a row of the project's configuration (thd_10mhz_single_line). The core was redesigned for it (F2) and vref reworked (F9) | thd at every corner (CI) | whole run: single-line -44.0 dBc (tt), -41.6 dBc (ss_cold, worst), met at every corner; first cut -33.5 dBc (F2) |
+| T1 | A circuit fault planted in the core cannot be caught once the core is drawn | the circuit fault is planted in rsb_ctrl, which stays schematic: tests/faults/ctrl_code_bits_crossed.patch crosses the two code bits' selects, [[fault]] in signoff/rsb.toml with fails = "spec:gain_code1". The shorted top-gate Rg of R7 is not planted: by the review's reading (pin resonance near 1.3 GHz with Q near 1.5 behind 53 ohm; a plain follower of equal current behind 50 ohm and 10 nH peaked 0.007 dB) it would not be caught at the specification's source, and no run here contradicts that (none was made with Rg shorted) | signoff run signoff/rsb.toml (CI), faults check; `signoff sim signoff/rsb.toml ac --corner tt` on a patched copy | whole run of commit 0cee028 (`.ci/run` on a clean clone, 2026-12-25 12:12-12:21): faults 1 of 1 passed. Patched copy at tt: code 1 gives 4.42 dB (limit 1.7-3.3), code 2 2.56 dB |
+| T2 | The model's device parameters do not exist on the extracted core | the model is not built yet; its parameters are to be taken at the core's ports from small-signal runs (pending: model) | none yet | open (pending: model, fault_circuit_model) |
+| T3 | CI runs one configuration, and the layout fault would see the clean GDS | `make test` runs `make gds`, then `signoff run` on every signoff/*.toml (rsb_core first), and fails if any fails; the layout fault (tests/faults/layout_seg2_drain_short.patch: XBA22's drain on the outn track) has build = "make gds", fails = "lvs", and keeps the centroids (the script's table is unchanged under it) | `.ci/run` on a clean clone with an empty HOME | whole run of commit 0cee028: rsb_core SIGNOFF PASS (drc, lvs, pex, spec, faults 1 of 1: caught by lvs); rsb SIGNOFF OPEN (only pending rows open); 8 min 42 s on 8 cores |
+| T4 | A static decoder's slack rows pass by construction | the logic and its flow are not built yet (pending: ctrl_rtl, ctrl_flow) | none yet | open |
+| T5 | The single-line THD fails at legal crossings; sizing was to change after the crossings | vref reworked (docs/failures.md F10): the Vgs difference of two NMOS at 8:1 density on a 0.158 V level, so it no longer falls with a low supply and bcs resistors; sizing (F11) settled before the drawing, the crossings and the tail were run after it; the project's rows thd_10mhz_ff_hot_low_supply, thd_10mhz_single_line_ff_hot_low_supply and output_common_mode_ff_hot_low_supply hold ff_hot at 1.08 V in CI | thd and startup at ff_hot with at = {vdd = 1.08} (CI); make crossings (V3) | whole run of commit 0cee028: -42.90 dBc (both THD rows) and 0.302 V at ff_hot, 1.08 V (the F9 circuit: -39.90 dBc); crossings: ss, 105 C, 1.08 V, bcs -43.41 dBc (was -40.24) |
+| V1 | Extracted bandwidth and the stretch attempts | rsb_core's layout key in signoff/rsb.toml: every bench simulates the extracted core (132 capacitors, devices with pre_layout=0); three stretch attempts (F11), the last kept (bus Rg 25 ohm) | ac bench at every corner (CI); signoff/rsb_core.toml's core-alone row | whole run of commit 0cee028, code-3 bandwidth on the extracted core: 566.0 (tt), 530.6 (ss_cold), 491.7 (ss_hot), 608.0 (ff_cold), 537.0 MHz (ff_hot): the 350 MHz row met, the 500 MHz stretch missed at ss_hot only (and at the crossing ss, 105 C, 1.08 V, bcs: 485.2 MHz, V3). Output wiring 58.2 / 58.5 fF (F12). Core alone (signoff/rsb_core.toml, core_bw on the extracted core, ideal bias, vref 0.30 V): 507.8 MHz at ss_hot, 545.6-642.0 MHz at the others, limit 350 MHz |
+| V2 | Common-centroid placement | layout/rsb_core.py: four rows (top; three bottom rows), each a palindrome of interleaved A and B units with dummies at both ends; replica top at the top row's centre, its three bottom units at the middle bottom row's centre; the script exits non-zero if a group's A and B centroids differ by more than one pitch (2.5 um) | `make gds` (every CI run) | table printed in the CI run of commit 0cee028: top, base, seg1, seg2, replica top against the halves' top, replica bottom against the halves' bottom: A and B centroids equal (0.000 um apart) for every group |
+| V3 | The crossings on the settled circuit | review/crossings.toml (generated from signoff/rsb.toml, so it simulates the drawn core), 21 corners: the lock's five, ss at 1.32 V and ff at 1.08 V, each process against the other passives' corner, sf and fs at the supply and temperature ends | `make crossings` (outside CI), 2026-12-25 12:03-12:25 | docs/crossings.md: no failure in thd, ac, loop, startup at any of the 21 corners. Worst THD -41.02 dBc (ss, 0 C, 1.08 V, bcs); output common mode 0.260-0.344 V; code-3 gain 5.47-6.12 dB; bandwidth 485.2 MHz at least (stretch missed there and at ss_hot); phase margin 85.4 deg at least; start-up 2.46 us at most |
+| V4 | The mismatch tail on the settled circuit | every core device a separate instance (R4), drawn common-centroid (V2); cmrr simulated on the extracted core | `make mismatch` (outside CI): cmrr with 300 fixed-seed samples at ss_cold, the corner of the worst of 30 samples in the whole run of commit 0cee028 (49.1 dB) | docs/mismatch.md (2026-12-25 12:30): worst 49.11 dB (sample 20), median 64.01 dB, none of 300 under 34 dB or under the 40 dB stretch; untrimmed output offset sigma 2.18 mV, largest 6.2 mV. An earlier run of the same command at ss_hot (12:04, same circuit): worst 49.91 dB, median 63.76 dB, offset sigma 2.12 mV |
