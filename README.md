@@ -50,7 +50,8 @@ rejects it.
 ## Results
 
 Every figure below is from the whole run of `.ci/run` (`make test`) on a clean clone of commit
-0cee028, 2026-12-25 12:12-12:21 UTC, worst over the five locked corners (tt; ss at 1.08 V, 0
+0cee028, 2026-12-25 12:12-12:21 UTC (repeated on commit 442adf7, 12:42-12:49, which changed
+only comments and records: the same figures), worst over the five locked corners (tt; ss at 1.08 V, 0
 and 105 C, wcs passives; ff at 1.32 V, 0 and 105 C, bcs passives), CMRR over 30 fixed-seed
 mismatch samples at each corner. In that run the gain core **rsb_core is drawn and
 extracted** (layout/rsb_core.py, Magic's extraction through signoff: devices and 132
@@ -119,7 +120,10 @@ units at the centre; the gain-code switches below, their PMOS in one n-well on v
 script prints each matched group's centroid for both halves and stops if they differ by
 more than one pitch (docs/review.md V2). DRC (the kit's KLayout deck): 0 errors; LVS: match
 (signoff/rsb_core.toml, the CI run above). docs/rsb_core_layout.png is drawn from the built
-GDS by layout/plot_png.py (`make layout-png`).
+GDS by layout/plot_png.py (`make layout-png`). Not checked: antenna and density rules
+(signoff runs neither on this block) and current density in the output straps (two 1.5 um
+Metal3 straps and a 0.4 um Metal2 track per row for each output's 0.4 mA); no
+electromigration run was made.
 
 - Area of the drawn core: 2855 um2 (rsb_core.area_um2, the CI run above).
 - Estimate for the whole IP, not drawn: the MIM capacitors dominate: rsb_input's four
