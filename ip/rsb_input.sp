@@ -46,9 +46,10 @@ XRbbb nbb vbb vss rppd w=0.5u l=48u
 * Rg = 25 ohm (w 8 um, l 0.5 um): the bus is a common-source gate, with no follower's
 * negative resistance to damp, so Rg only has to be small: with the 50 ohm source it sets the
 * pole of the code-3 bus (about 0.8 pF), which is a part of the code-3 bandwidth. 100 ohm gave
-* 473 MHz at ss_hot, 50 ohm 504 MHz, 25 ohm 519 MHz (ac bench; the stretch attempts of
-* docs/failures.md F11); peaking and ringing with 10 nH moved by less than 0.001 dB and
-* 0.0001%.
+* 473 MHz at ss_hot, 50 ohm 504 MHz, 25 ohm 519 MHz (ac bench, schematic core; the stretch
+* attempts of docs/failures.md F11). From 50 to 25 ohm, peaking with 10 nH (ff_cold) and
+* ringing (ss_cold) moved by less than 0.0001 dB and 0.00001%; at 25 ohm the five corners
+* gave at most 0.0123 dB and 0.0083% (lind, lstep, schematic core).
 XRgba nba gba vss rppd w=8u l=0.5u
 XRgbb nbb gbb vss rppd w=8u l=0.5u
 

@@ -185,9 +185,10 @@ electromigration run was made.
 ## Changes to the plan
 
 - Device lengths: top units 3.76/0.25 um, bottom units 5.5/0.5 um (the plan had minimum
-  length), and about 410 uA a half instead of 300 uA (1.22 mW at tt). A rail droop moves only
+  length), and about 410 uA a half instead of 300 uA (1.21 mW at tt, whole run). A rail droop moves only
   the rail-sense line, and under that single-line drive the first cut's 0.13 um stack gave
-  -33.5 dBc; the longer devices give -41.6 dBc at the worst corner (docs/failures.md F2).
+  -33.5 dBc; the longer devices give -41.7 dBc at the worst corner (whole run, extracted core;
+  docs/failures.md F2).
 - The replica is 1/6 of a half (1 top unit, 3 bottom devices of 22/18 unit width), not 1/4: a
   half has 6 top and 22 bottom units, and 1/6 keeps the top unit whole.
 - The bottom device has 22 units (base 4, seg1 6, seg2 12) and the bottom coupling capacitors

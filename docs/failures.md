@@ -112,7 +112,8 @@ come from the benches under `signoff`.
   halves move against each other: vref 0.299 V at ss_cold, 0.310 V at ff_hot (ac bench's
   operating points). Last whole run: THD -41.6 (ss_cold) to -44.6 dBc (ss_hot), output
   common mode 0.304-0.314 V, vbt 0.906 V at ss_cold (0.971 V in the first cut). A supply
-  corner against a resistor corner (a crossing) can still move vref by 10%; not run yet.
+  corner against a resistor corner (a crossing) can still move vref by 10%; not run yet at
+  the time (run since: F10).
 
 ## F10. The F9 vref fell at the crossings of a low supply with bcs resistors
 - Symptom: single-line THD -39.9 dBc at ff, 105 C, 1.08 V, bcs passives and -40.2 dBc at ss,
@@ -171,8 +172,8 @@ come from the benches under `signoff`.
   missed at ss_hot by 1.7% and stays printed as missed (signoff/pending).
 
 ## F12. The first drawing coupled the two outputs
-- Symptom: the first extraction of layout/rsb_core.py gave 23.7 fF between outp and outn and
-  71 fF on each output.
+- Symptom: the first extraction of layout/rsb_core.py (`signoff extract signoff/rsb_core.toml
+  rsb_core`, C only) gave 23.7 fF between outp and outn and 71 fF on each output.
 - Cause: the two outputs' Metal2 tracks ran side by side along every row.
 - Fix: a quiet track between them (vrep in the top row, vss in the bottom rows) and narrower
   tracks: 3.6 fF between them, 58.2 and 58.5 fF on each (signoff run of
@@ -183,4 +184,6 @@ come from the benches under `signoff`.
 - Cause: each row's gate tracks lay in the same order, so half A's seg1 track was always the
   one farther from the diffusion and longer in its drops.
 - Fix: the order is swapped between the outer rows: 57.8 / 57.8 fF (seg1) and 66.0 / 65.6 fF
-  (seg2).
+  (seg2). Both figures are from the wiring capacitances of `signoff extract
+  signoff/rsb_core.toml rsb_core` while the layout script was written (build/extracted,
+  Magic's C-only extraction), before and after the change.

@@ -3,28 +3,33 @@
 Each finding of the design review of the plan (R1 to R7 and its lesser points L1 to L6), of
 the second review of the plan (S1), of the review of the plan for the drawn core, the model
 and the logic (T1 to T5), and the drawn core's own records (V1 to V4), with what handles it,
-the test or run that covers it, and what that run gave. Rows R1 to S1 cite the whole run
-before the core was drawn; rows T1 to V4 cite the runs they name. "Whole run" is the last `signoff run signoff/rsb.toml` of
-2026-12-25, on the schematic, five corners, cmrr with 30 fixed-seed mismatch samples at each;
-"review run" is `signoff sim review/review.toml BENCH --corner CORNER`. All figures are
-schematic; none is extracted (no block is drawn yet).
+the test or run that covers it, and what that run gave.
+
+"Whole run" is `.ci/run` (`make test`) on a clean clone of commit 442adf7, 2026-12-25
+12:42-12:49 UTC (the same figures as the run of 0cee028, 12:12-12:21): `signoff run` of
+signoff/rsb_core.toml and signoff/rsb.toml, five corners, cmrr with 30 fixed-seed mismatch
+samples at each. In it rsb_core is **extracted** from its drawn layout and the other blocks
+are simulated from their SPICE netlists (schematic). "Review run" is `signoff sim
+review/review.toml BENCH --corner CORNER` on the schematic blocks, before the core was
+drawn; L2's figures are from the operating points of the last whole run before the drawing
+(schematic). Crossings and the 300-sample tail are in V3 and V4.
 
 | # | finding | handled by | test or run | result |
 |---|---|---|---|---|
-| R1 | The OTA's two stages cannot agree on a DC level at ff, 1.32 V | rsb_ota: PMOS pair folded into NMOS diodes, mirrored into a PMOS-mirror first stage (n1 one PMOS Vsg below vdd, at the output device's current density) | loop bench at every corner (CI): vbt_v, vstage1_v; startup.vocm_v at ff_cold and ff_hot | whole run: vbt 0.803 V and n1 1.023 V at ff_cold, 0.777 V and 1.115 V at ff_hot; vocm 0.309 V (ff_cold), 0.314 V (ff_hot). At ss_cold vbt 0.906 V and n1 0.685 V, 0.17 V under the 1.08 V supply for the output device (docs/failures.md F7) |
-| R2 | Gain-code switches at the vbb level have no drive at ss_cold | transmission gates, PMOS in an n-well on vbb; the 0.5 um bottom lowers vbb to 0.43 V at ss_cold, where the NMOS conducts | ac and thd at ss_cold (CI runs them at every corner); review runs switch_ron and seg_pole at ss_cold | whole run, ss_cold: gains 0.23, 2.73, 4.61, 6.10 dB, bw_c3 493 MHz, THD -59.7 dBc balanced, -41.6 dBc single-line. switch_ron: seg2 73-260 ohm, seg1 145-520 ohm over vbb +-60 mV. seg_pole: Ron*Cseg 46 ps (seg2), 47 ps (seg1), under the 50 ps target (the first cut missed it: F3) |
-| R3 | The coupling loss depends on the code | bottom Cc 12.2 pF; segments sized against the bus load at their own code (base 4, seg1 6, seg2 12 units) | ac bench's four gains at every corner (the gain rows) | whole run: code errors at tt +0.17, +0.13, +0.05, -0.06 dB; worst +0.26 dB (code 0, ff_cold) and -0.39 dB (code 3, ss_hot); within +-0.8 dB. The bus load per code is not yet in a datasheet (not built) |
-| R4 | The kit's length mismatch does not shrink with area | every core device a separate unit instance: 6 top and 22 bottom a half; replica 1 + 3; bottom length 0.5 um | cmrr bench with 30 samples per corner (CI) | whole run, tt: worst of 30 samples 54.1 dB, median 65.7 dB; worst of 150 over the five corners 52.7 dB (ss_hot); untrimmed output offset sigma 2.2 mV |
-| R5 | The bottom devices leave saturation at the output's low peak, hot | the worst case in this core is ff_hot, not the wcs corners: vref is half the reference through rppd and half a supply tap (F9); bottom Vdsat 0.15 V at tt, 0.18 V at ff_hot (operating points) | thd at ff_hot and ss_hot in CI (all corners); the ss/bcs/105 C crossing outside CI | whole run: ff_hot -55.3 dBc balanced, -43.8 dBc single-line; ss_hot -55.1 and -44.6 dBc. The crossing run is not done yet (pending: crossings) |
-| R6 | The two 10 nH rows can pass a failing buffer | lstep is the stability check: fixed baseline, one or two exponentials (tau > 50 ns) over 20 ns to 1.2 us, fitted step checked against 20 mV x A(10 MHz) within 20%, 5 ps steps over the first 20 ns | measurement tests: two-time-constant droop, slow ring, growing ring, garbled and cut waveforms (tests/test_measure.py, tests/test_post.py); lstep at every corner and code (CI) | pytest passes (154 tests); whole run: ringing at most 0.0076% (ss_cold), every fitted step within 20% of the expected |
-| R7 | The Colpitts estimate was off | Rg 200 ohm on the top gates, 100 ohm on the bottom buses | lind at ff_cold, code 0 (CI runs every corner and code) | whole run: peaking 0.012 dB at ff_cold code 0, the worst over all. The planted shorted-Rg fault is not built yet (pending: fault_circuit) |
-| L1 | Noise bench: a floating source leaves the pins without a DC path | each leg has a 1 Gohm noisy=0 resistor to its DC level; 50 ohm noiseless | noise bench at tt (CI); review run rppd_noise at tt | whole run: en 3.14 nV/rtHz at 10 MHz. rppd_noise: one 148.7 kohm rppd gives 49.42 nV/rtHz against sqrt(4kTR) = 49.64 nV/rtHz (ratio 0.996), so the kit's rppd makes its thermal noise in .noise |
-| L2 | Reference mirror: the diode sits at a higher Vds than the bottom devices | rsb_bias: vbb from two bottom units (0.5 um) as a diode with 1.7 kohm from gate to drain (drain 0.06 V under vbb); feed current set by simulation | operating points of the ac bench | bottom unit 18.8 uA at tt (413 uA a half), 17.3 uA at ss_cold, 20.7 uA at ff_hot |
+| R1 | The OTA's two stages cannot agree on a DC level at ff, 1.32 V | rsb_ota: PMOS pair folded into NMOS diodes, mirrored into a PMOS-mirror first stage (n1 one PMOS Vsg below vdd, at the output device's current density) | loop bench at every corner (CI): vbt_v, vstage1_v; startup.vocm_v at ff_cold and ff_hot | whole run (extracted core): vbt 0.771 V and n1 1.023 V at ff_cold, 0.790 V and 1.115 V at ff_hot; output common mode 0.283 V (ff_cold), 0.324 V (ff_hot). At ss_cold vbt 0.874 V and n1 0.686 V, 0.21 V under the 1.08 V supply for the output device (docs/failures.md F7) |
+| R2 | Gain-code switches at the vbb level have no drive at ss_cold | transmission gates, PMOS in an n-well on vbb; the 0.5 um bottom lowers vbb to 0.43 V at ss_cold, where the NMOS conducts | ac and thd at ss_cold (CI runs them at every corner); review runs switch_ron and seg_pole at ss_cold | whole run (extracted core), ss_cold: gains 0.16, 2.65, 4.54, 6.02 dB, bw_c3 530.6 MHz, THD -56.9 dBc balanced, -41.7 dBc single-line. Review runs (schematic): switch_ron: seg2 73-260 ohm, seg1 145-520 ohm over vbb +-60 mV; seg_pole: Ron*Cseg 46 ps (seg2), 47 ps (seg1), under the 50 ps target (the first cut missed it: F3) |
+| R3 | The coupling loss depends on the code | bottom Cc 12.2 pF; segments sized against the bus load at their own code (base 4, seg1 6, seg2 12 units) | ac bench's four gains at every corner (the gain rows) | whole run (extracted core): code errors at tt +0.10, +0.06, -0.02, -0.13 dB; worst +0.18 dB (code 0, ff_cold) and -0.43 dB (code 3, ss_hot); within +-0.8 dB. The bus load per code is not yet in a datasheet (not built) |
+| R4 | The kit's length mismatch does not shrink with area | every core device a separate unit instance: 6 top and 22 bottom a half; replica 1 + 3; bottom length 0.5 um | cmrr bench with 30 samples per corner (CI) | whole run (extracted core): tt worst of 30 samples 50.5 dB, median 64.0 dB; worst of 150 over the five corners 49.1 dB (ss_cold, sample 20); untrimmed output offset sigma 2.20-2.26 mV over the corners. 300 samples: V4 |
+| R5 | The bottom devices leave saturation at the output's low peak, hot | the worst case in this core is ff_hot, not the wcs corners: vref rises with temperature on a small tap (F9, F10); bottom Vdsat 0.15 V at tt, 0.18 V at ff_hot (operating points of the F10 exploration runs, schematic) | thd at ff_hot and ss_hot in CI (all corners); the ss/bcs/105 C crossing outside CI | whole run (extracted core): ff_hot -56.9 dBc balanced, -44.8 dBc single-line; ss_hot -56.4 and -44.7 dBc; ff_hot at 1.08 V -42.9 dBc (project rows, T5). Crossings (V3): ss, 105 C, 1.08 V, bcs -43.4 dBc; the worst crossing is cold, ss, 0 C, 1.08 V, bcs, -41.0 dBc |
+| R6 | The two 10 nH rows can pass a failing buffer | lstep is the stability check: fixed baseline, one or two exponentials (tau > 50 ns) over 20 ns to 1.2 us, fitted step checked against 20 mV x A(10 MHz) within 20%, 5 ps steps over the first 20 ns | measurement tests: two-time-constant droop, slow ring, growing ring, garbled and cut waveforms (tests/test_measure.py, tests/test_post.py); lstep at every corner and code (CI) | pytest passes (154 tests, in the whole run); whole run (extracted core): ringing at most 0.0084% (ss_cold), every fitted step within 20% of the expected (the bench fails otherwise) |
+| R7 | The Colpitts estimate was off | Rg 200 ohm on the top gates, 100 ohm on the bottom buses | lind at ff_cold, code 0 (CI runs every corner and code) | whole run (extracted core): peaking 0.0117 dB at ff_cold, the worst over all corners and codes. A shorted Rg is not planted: T1 records why |
+| L1 | Noise bench: a floating source leaves the pins without a DC path | each leg has a 1 Gohm noisy=0 resistor to its DC level; 50 ohm noiseless | noise bench at tt (CI); review run rppd_noise at tt | whole run (extracted core): en 3.00 nV/rtHz at 10 MHz (the bus Rg is now 25 ohm, F11). Review run rppd_noise (schematic): one 148.7 kohm rppd gives 49.42 nV/rtHz against sqrt(4kTR) = 49.64 nV/rtHz (ratio 0.996), so the kit's rppd makes its thermal noise in .noise |
+| L2 | Reference mirror: the diode sits at a higher Vds than the bottom devices | rsb_bias: vbb from two bottom units (0.5 um) as a diode with 1.7 kohm from gate to drain (drain 0.06 V under vbb); feed current set by simulation | operating points of the ac bench (last whole run before the drawing, schematic) | bottom unit 18.8 uA at tt (413 uA a half), 17.3 uA at ss_cold, 20.7 uA at ff_hot |
 | L3 | ac, thd, lind, lstep drive balanced; cmrr from one EMF | bench conventions | the decks (benches/) | as written; thd also drives the whole EMF on inp (S1) |
 | L4 | logic_reset: outputs known while disabled with code pins unknown, and after enable | not built yet | the ctrl bench | pending (ctrl_rtl) |
-| L5 | main: the code windows start after start-up has settled | main waits 8 us after en (startup settles in 1.5-2.5 us over the corners) and measures each code's last 1 us | main at every corner (CI) | whole run: gain error 0.17 dB at tt, worst 0.40 dB (ss_hot) |
-| L6 | CI time about 20 minutes | benches short; one run a worker | whole run | 4 min 9 s on 7 cores |
-| S1 | THD tested only with balanced drive, though a rail droop moves one line | thd bench also drives the whole EMF on inp, inn quiet, at the same 0.4 Vppd; thd_dbc is the worse of the two; the single-line figure is also a row of the project's configuration (thd_10mhz_single_line). The core was redesigned for it (F2) and vref reworked (F9) | thd at every corner (CI) | whole run: single-line -44.0 dBc (tt), -41.6 dBc (ss_cold, worst), met at every corner; first cut -33.5 dBc (F2) |
+| L5 | main: the code windows start after start-up has settled | main waits 8 us after en (startup settles in 1.5-2.5 us over the corners) and measures each code's last 1 us | main at every corner (CI) | whole run (extracted core): gain error 0.13 dB at tt, worst 0.44 dB (ss_hot) |
+| L6 | CI time about 20 minutes | benches short; one run a worker | whole run | whole run: 7 min 5 s on 8 cores for both configurations, the GDS and pytest (the run of 0cee028: 8 min 42 s, with the crossings running beside it) |
+| S1 | THD tested only with balanced drive, though a rail droop moves one line | thd bench also drives the whole EMF on inp, inn quiet, at the same 0.4 Vppd; thd_dbc is the worse of the two; the single-line figure is also a row of the project's configuration (thd_10mhz_single_line). The core was redesigned for it (F2) and vref reworked (F9, F10) | thd at every corner (CI) | whole run (extracted core): single-line -43.2 dBc (tt), -41.7 dBc (ss_cold, worst of the five corners), -42.9 dBc at ff_hot and 1.08 V; met at every corner and crossing (V3); first cut -33.5 dBc (F2) |
 | T1 | A circuit fault planted in the core cannot be caught once the core is drawn | the circuit fault is planted in rsb_ctrl, which stays schematic: tests/faults/ctrl_code_bits_crossed.patch crosses the two code bits' selects, [[fault]] in signoff/rsb.toml with fails = "spec:gain_code1". The shorted top-gate Rg of R7 is not planted: by the review's reading (pin resonance near 1.3 GHz with Q near 1.5 behind 53 ohm; a plain follower of equal current behind 50 ohm and 10 nH peaked 0.007 dB) it would not be caught at the specification's source, and no run here contradicts that (none was made with Rg shorted) | signoff run signoff/rsb.toml (CI), faults check; `signoff sim signoff/rsb.toml ac --corner tt` on a patched copy | whole run of commit 0cee028 (`.ci/run` on a clean clone, 2026-12-25 12:12-12:21): faults 1 of 1 passed. Patched copy at tt: code 1 gives 4.42 dB (limit 1.7-3.3), code 2 2.56 dB |
 | T2 | The model's device parameters do not exist on the extracted core | the model is not built yet; its parameters are to be taken at the core's ports from small-signal runs (pending: model) | none yet | open (pending: model, fault_circuit_model) |
 | T3 | CI runs one configuration, and the layout fault would see the clean GDS | `make test` runs `make gds`, then `signoff run` on every signoff/*.toml (rsb_core first), and fails if any fails; the layout fault (tests/faults/layout_seg2_drain_short.patch: XBA22's drain on the outn track) has build = "make gds", fails = "lvs", and keeps the centroids (the script's table is unchanged under it) | `.ci/run` on a clean clone with an empty HOME | whole run of commit 0cee028: rsb_core SIGNOFF PASS (drc, lvs, pex, spec, faults 1 of 1: caught by lvs); rsb SIGNOFF OPEN (only pending rows open); 8 min 42 s on 8 cores |
