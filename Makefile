@@ -13,6 +13,12 @@
 #               A subset: make crossings CORNERS="tt ss_bcs_lv_hot" BENCHES="loop startup"
 #   make mismatch   review, outside CI: cmrr with N (300) fixed-seed samples at MISMATCH_CORNER
 #               (ss_cold, the worst sample of the last whole run), three cores; writes docs/mismatch.md
+#   make linearity  review, outside CI: the model bench at tt and ss_cold, then the model's THD over amplitude and frequency; docs/linearity.md, .png
+#   make ctrl   the decoder's Icarus benches (RTL and gate level against the reference)
+#   make flow   the decoder through the kit's stock OpenROAD flow, into build/flow
+#   make ctrl-sp    ip/rsb_ctrl.sp regenerated from the flow's netlist (after make flow), into
+#               build/ctrl/rsb_ctrl.sp; sign-off compares the two
+#   make plots  the datasheet's PNGs and electrical table from a run folder (RUN=build/signoff/rsb)
 
 PYTHON ?= python3
 B ?= ac
@@ -21,13 +27,15 @@ BENCHES ?= thd ac loop startup
 CORNERS ?=
 N ?= 300
 MISMATCH_CORNER ?= ss_cold
+RUN ?= build/signoff/rsb
+RUN_LABEL ?= the run in $(RUN)
 
-.PHONY: sim test pytest signoff pending bench gds layout-png crossings mismatch
+.PHONY: sim test pytest signoff pending bench gds layout-png crossings mismatch linearity ctrl flow ctrl-sp plots
 
 sim:
 	signoff sim signoff/rsb.toml main --corner tt
 
-test: pytest gds signoff
+test: pytest gds flow ctrl-sp signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -65,3 +73,19 @@ gds:
 
 layout-png: gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/plot_png.py
+
+linearity:
+	$(PYTHON) review/linearity.py
+
+ctrl:
+	sh tb/ctrl.sh
+
+flow:
+	sh flow/flow.sh
+
+ctrl-sp:
+	$(PYTHON) flow/rsb_ctrl_sp.py build/ctrl/rsb_ctrl.sp
+
+plots:
+	$(PYTHON) docs/plots.py $(RUN) --label "$(RUN_LABEL)" $(if $(wildcard $(RUN)/spec/model),--model)
+	$(PYTHON) docs/datasheet_table.py $(RUN) --label "$(RUN_LABEL)"

@@ -1,0 +1,85 @@
+#!/bin/sh
+# The decoder through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2), then
+# its sign-off figures. Run from the project's root:
+#     sh flow/flow.sh        (make flow; sign-off's command bench "flow")
+# Works in $SIGNOFF_DIR/orfs, or in build/flow when SIGNOFF_DIR is unset; OpenROAD on 2 threads.
+#   flow/config.mk    the design's ORFS variables (corners slow and fast, areas, tracks, fillers)
+#   flow/rsb_ctrl.sdc the constraints: 2.0 ns from every pin to every output, loads, 5% derate
+#   flow/sta.tcl      OpenSTA on 6_final.v with 6_final.spef and the SDC, both corners, derated
+#   flow/check.tcl    OpenROAD's antenna check on 6_final.odb, and the cell list
+# Prints setup_slack_ns, hold_slack_ns (worst of both corners), violations (detailed-route DRC
+# count plus nets with antenna violations) and cells (logic and buffer cells, no fillers);
+# exits non-zero if a step fails, a file or a line is missing, an endpoint is unconstrained, or
+# ip/rsb_ctrl.sp is not what flow/rsb_ctrl_sp.py writes from the routed netlist.
+set -u
+ROOT=$(pwd)
+fail() { echo "flow: $*" >&2; exit 1; }
+[ -f "$ROOT/flow/config.mk" ] || fail "run from the project's root (no flow/config.mk here)"
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME is not the ORFS flow folder"
+for t in make yosys openroad sta; do
+    command -v "$t" >/dev/null 2>&1 || fail "$t is not installed"
+done
+if [ -n "${SIGNOFF_DIR:-}" ]; then W="$SIGNOFF_DIR/orfs"; else W="$ROOT/build/flow"; fi
+rm -rf "$W" && mkdir -p "$W" || fail "cannot make $W"
+
+PLAT="$FLOW_HOME/platforms/ihp-sg13g2"
+R="$W/results/ihp-sg13g2/rsb_ctrl/base"
+LOGS="$W/logs/ihp-sg13g2/rsb_ctrl/base"
+REP="$W/reports/ihp-sg13g2/rsb_ctrl/base"
+
+t0=$(date +%s)
+timeout 540 make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$W" \
+    NUM_CORES=2 >"$W/make.log" 2>&1
+rc=$?
+t1=$(date +%s)
+if [ $rc -ne 0 ]; then
+    tail -40 "$W/make.log" >&2
+    fail "the ORFS flow failed ($rc; 124 is the 9 minute time-out), log in $W/make.log"
+fi
+echo "flow: ORFS ran in $((t1 - t0)) s"
+for f in "$R/6_final.odb" "$R/6_final.v" "$R/6_final.spef" "$REP/5_route_drc.rpt" "$LOGS/5_2_route.json"; do
+    [ -s "$f" ] || [ "$f" = "$REP/5_route_drc.rpt" -a -f "$f" ] || fail "missing $f"
+done
+
+# timing: OpenSTA on the routed netlist and its extracted parasitics, the project's SDC
+RSB_NETLIST="$R/6_final.v" RSB_SPEF="$R/6_final.spef" RSB_SDC="$ROOT/flow/rsb_ctrl.sdc" \
+RSB_SLOW_LIB="$PLAT/lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
+RSB_FAST_LIB="$PLAT/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
+    sta -no_init -exit "$ROOT/flow/sta.tcl" >"$W/sta.log" 2>&1
+rc=$?
+grep -E '^(corner|sta:)' "$W/sta.log"
+[ $rc -eq 0 ] || fail "timing could not be judged ($rc), log in $W/sta.log"
+setup=$(sed -n 's/^setup_slack_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$W/sta.log")
+hold=$(sed -n 's/^hold_slack_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$W/sta.log")
+[ -n "$setup" ] && [ "$(echo "$setup" | wc -l)" -eq 1 ] || fail "no setup slack in $W/sta.log"
+[ -n "$hold" ] && [ "$(echo "$hold" | wc -l)" -eq 1 ] || fail "no hold slack in $W/sta.log"
+
+# routing: the detailed router's DRC count (its metric and its report) and the antenna check
+drc=$(sed -n 's/^[[:space:]]*"detailedroute__route__drc_errors": *\([0-9][0-9]*\),\{0,1\}$/\1/p' "$LOGS/5_2_route.json")
+[ -n "$drc" ] && [ "$(echo "$drc" | wc -l)" -eq 1 ] || fail "no DRC count in $LOGS/5_2_route.json"
+drc_rpt=$(grep -c 'violation type' "$REP/5_route_drc.rpt")
+[ "$drc_rpt" -eq "$drc" ] || echo "flow: the DRC report lists $drc_rpt violations, the metric $drc; counting the larger"
+[ "$drc_rpt" -gt "$drc" ] && drc=$drc_rpt
+RSB_ODB="$R/6_final.odb" openroad -no_init -threads 2 -exit "$ROOT/flow/check.tcl" >"$W/check.log" 2>&1 \
+    || { tail -20 "$W/check.log" >&2; fail "the antenna check failed, log in $W/check.log"; }
+ant=$(sed -n 's/^antenna violations: \([0-9][0-9]*\) nets$/\1/p' "$W/check.log")
+[ -n "$ant" ] || fail "no antenna count in $W/check.log"
+cells=$(sed -n 's/^cells = \([0-9][0-9]*\)$/\1/p' "$W/check.log")
+[ -n "$cells" ] || fail "no cell count in $W/check.log"
+grep '^cell ' "$W/check.log"
+echo "flow: detailed-route DRC $drc, antenna nets $ant"
+
+# the transistor benches' decoder must be these routed cells: ip/rsb_ctrl.sp as written from
+# this netlist by flow/rsb_ctrl_sp.py, byte for byte
+python3 "$ROOT/flow/rsb_ctrl_sp.py" "$W/rsb_ctrl.sp" --netlist "$R/6_final.v" \
+    || fail "flow/rsb_ctrl_sp.py could not read $R/6_final.v"
+if ! cmp -s "$W/rsb_ctrl.sp" "$ROOT/ip/rsb_ctrl.sp"; then
+    diff "$ROOT/ip/rsb_ctrl.sp" "$W/rsb_ctrl.sp" >&2
+    fail "ip/rsb_ctrl.sp is not the routed netlist: regenerate it (make flow, then python3 flow/rsb_ctrl_sp.py ip/rsb_ctrl.sp)"
+fi
+echo "flow: ip/rsb_ctrl.sp is the routed netlist's cells (flow/rsb_ctrl_sp.py, byte-equal)"
+
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
+echo "violations = $((drc + ant))"
+echo "cells = $cells"

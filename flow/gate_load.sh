@@ -1,0 +1,72 @@
+#!/bin/sh
+# The decoder's output loads for flow/rsb_ctrl.sdc: the gate charge that each output moves from
+# 0 to 1.2 V (or back), over 1.2 V, in ngspice at tt, 27 C. The devices are those that each output
+# drives in ip/rsb_core.sp (both halves' gain-code switches), ip/rsb_bias.sp and ip/rsb_ota.sp,
+# with their sources and drains at 0.35 V (about vbb) or at their supply. Wiring is not included.
+# Run from the project's root, outside CI:  sh flow/gate_load.sh
+set -u
+M="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/ngspice"
+W=$(mktemp -d /tmp/rsb_gate_load.XXXXXX) || exit 1
+cat >"$W/.spiceinit" <<EOI
+set num_threads=1
+set ng_nomodcheck
+osdi $M/osdi/psp103.osdi
+EOI
+cat >"$W/gate_load.sp" <<EOD
+* gate charge of the decoder's outputs
+.lib $M/models/cornerMOSlv.lib mos_tt
+.temp 27
+Vb vbb 0 0.35
+Vdd vdd 0 1.2
+* rising outputs s2, s1, pd; falling outputs s2b, s1b, pdb
+Vs2 s2 0 pwl(0 0 1n 0 2n 1.2)
+Vs1 s1 0 pwl(0 0 1n 0 2n 1.2)
+Vpd pd 0 pwl(0 0 1n 0 2n 1.2)
+Vs2b s2b 0 pwl(0 1.2 1n 1.2 2n 0)
+Vs1b s1b 0 pwl(0 1.2 1n 1.2 2n 0)
+Vpdb pdb 0 pwl(0 1.2 1n 1.2 2n 0)
+* seg2 switches of halves A and B (XSA2N XRA2P XSA2P XRA2N and the B copies)
+XA2N vbb s2 vbb 0 sg13_lv_nmos w=48u l=0.13u ng=8
+XB2N vbb s2 vbb 0 sg13_lv_nmos w=48u l=0.13u ng=8
+XA2R vbb s2 vbb vbb sg13_lv_pmos w=8u l=0.13u ng=2
+XB2R vbb s2 vbb vbb sg13_lv_pmos w=8u l=0.13u ng=2
+XA2P vbb s2b vbb vbb sg13_lv_pmos w=48u l=0.13u ng=8
+XB2P vbb s2b vbb vbb sg13_lv_pmos w=48u l=0.13u ng=8
+XA2Q vbb s2b vbb 0 sg13_lv_nmos w=8u l=0.13u ng=2
+XB2Q vbb s2b vbb 0 sg13_lv_nmos w=8u l=0.13u ng=2
+* seg1 switches
+XA1N vbb s1 vbb 0 sg13_lv_nmos w=24u l=0.13u ng=4
+XB1N vbb s1 vbb 0 sg13_lv_nmos w=24u l=0.13u ng=4
+XA1R vbb s1 vbb vbb sg13_lv_pmos w=4u l=0.13u ng=1
+XB1R vbb s1 vbb vbb sg13_lv_pmos w=4u l=0.13u ng=1
+XA1P vbb s1b vbb vbb sg13_lv_pmos w=24u l=0.13u ng=4
+XB1P vbb s1b vbb vbb sg13_lv_pmos w=24u l=0.13u ng=4
+XA1Q vbb s1b vbb 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XB1Q vbb s1b vbb 0 sg13_lv_nmos w=4u l=0.13u ng=1
+* pd: rsb_bias XPT, XSW, XCLN, XCLB, XCLR and rsb_ota XPD; pdb: rsb_bias XCLP and rsb_ota XPU
+XPT vbb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XSW vbb pd 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XCLN vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XCLB vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XCLR vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPD vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XCLP vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XPU vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+.tran 5p 5n
+.control
+run
+meas tran q_s2 integ i(Vs2) from=0.5n to=4n
+meas tran q_s2b integ i(Vs2b) from=0.5n to=4n
+meas tran q_s1 integ i(Vs1) from=0.5n to=4n
+meas tran q_s1b integ i(Vs1b) from=0.5n to=4n
+meas tran q_pd integ i(Vpd) from=0.5n to=4n
+meas tran q_pdb integ i(Vpdb) from=0.5n to=4n
+echo "load s2 \$&q_s2 s2b \$&q_s2b s1 \$&q_s1 s1b \$&q_s1b pd \$&q_pd pdb \$&q_pdb"
+.endc
+.end
+EOD
+cd "$W" && ngspice -b gate_load.sp >ngspice.log 2>&1 || { cat ngspice.log >&2; exit 1; }
+line=$(grep '^load ' "$W/ngspice.log") || { echo "gate_load: no result in $W/ngspice.log" >&2; exit 1; }
+# a rising output's source delivers negative current into the gates (ngspice's sign), a falling one positive
+echo "$line" | awk '{ for (i = 2; i < NF; i += 2) { q = $(i + 1); if (q < 0) q = -q;
+    printf "%-4s %6.1f fF\n", $i, q / 1.2 * 1e15 } }'

@@ -1,0 +1,458 @@
+"""Known-answer tests of the model's measurement code (rsb.model): the code that turns the
+block runs into parameters, and the equations that turn parameters into figures. Synthetic
+data only, no ngspice."""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from rsb import model as M
+from rsb.measure import MeasureError
+from rsb.wrdata import InputError
+
+W = lambda f: 2 * math.pi * np.asarray(f, dtype=float)  # noqa: E731
+
+
+# ---------------------------------------------------------------------------
+# port admittances
+
+
+def test_fit_g_c_recovers_conductance_and_capacitance():
+    f = np.logspace(6, 9, 61)
+    y = 4.7e-3 + 1j * W(f) * 180e-15
+    g, c = M.fit_g_c(f, y)
+    assert g == pytest.approx(4.7e-3, rel=1e-9)
+    assert c == pytest.approx(180e-15, rel=1e-9)
+    # a negative transconductance with its feed-forward capacitance keeps its signs
+    g, c = M.fit_g_c(f, -(3.8e-3 + 1j * W(f) * 27e-15))
+    assert g == pytest.approx(-3.8e-3, rel=1e-9)
+    assert c == pytest.approx(-27e-15, rel=1e-9)
+
+
+def test_fit_g_c_rejects_a_single_pole_rc_beyond_its_corner():
+    # R in series with C: y = jwC/(1 + jwRC), corner 1/(2 pi R C) = 15.9 MHz, inside the band
+    r, c = 1e3, 10e-12
+    f = np.logspace(6, 9, 61)
+    y = 1j * W(f) * c / (1 + 1j * W(f) * r * c)
+    with pytest.raises(MeasureError):
+        M.fit_g_c(f, y)
+    # far below its corner (1.59 GHz) it is a capacitance, and the fit says so
+    r = 10.0
+    y = 1j * W(f) * c / (1 + 1j * W(f) * r * c)
+    _, cfit = M.fit_g_c(f, y)
+    assert cfit == pytest.approx(c, rel=0.01)
+
+
+def test_fit_g_c_bad_input():
+    f = np.logspace(6, 9, 61)
+    y = 1e-3 + 1j * W(f) * 1e-13
+    y[5] = np.nan
+    with pytest.raises(MeasureError):
+        M.fit_g_c(f, y)
+    with pytest.raises(MeasureError):
+        M.fit_g_c(np.logspace(9, 10, 5), np.ones(5))  # nothing in the band
+    with pytest.raises(MeasureError):
+        M.fit_g_c(f, np.zeros(61, dtype=complex))
+
+
+def test_switch_pole_of_a_series_rc():
+    # a segment gate of 560 fF behind a 90 ohm switch: tau = 50.4 ps (3.16 GHz)
+    c, r = 560e-15, 90.0
+    f = np.logspace(6, 9, 61)
+    s = 1j * W(f)
+    tau = M.switch_pole(f, s * c / (1 + s * r * c), c)
+    assert tau == pytest.approx(r * c, rel=1e-9)
+    # a plain capacitance has no loss: no pole to find
+    with pytest.raises(MeasureError):
+        M.switch_pole(f, s * c, c)
+    # a loss that grows faster than one pole allows (two poles far apart) is refused
+    y2 = s * c / 2 / (1 + s * 5e-12) + s * c / 2 / (1 + s * 400e-12)
+    with pytest.raises(MeasureError):
+        M.switch_pole(f, y2, c)
+
+
+def test_bus_admittances_reduce_to_the_plain_ones_below_the_pole():
+    k = M.Core(gm1=4e-3, c_ft=0.0, kgm2=6e-3, c_fb=200e-15, g=5e-3, c_out=0.0, c_tt=1e-18,
+               c_to=0.0, c_tb=0.0, c_bb=800e-15, c_bo=0.0, c_bt=0.0, gm_seg=4.5e-3,
+               c_seg=560e-15, tau_sw=50e-12)
+    s = 2j * math.pi * 1e6
+    y_ob, y_bb = M.bus_admittances(k, s)
+    assert y_ob == pytest.approx(6e-3 - s * 200e-15, rel=1e-4)
+    assert y_bb == pytest.approx(s * 800e-15, rel=1e-3)
+    # at the pole the segments' share has lost 3 dB
+    s = 1j / 50e-12
+    y_ob, _ = M.bus_admittances(k, s)
+    seg = y_ob - (1.5e-3 - s * (200e-15 - 4.5e-3 * 50e-12))
+    assert abs(seg) == pytest.approx(4.5e-3 / math.sqrt(2), rel=1e-9)
+
+
+def test_value_at_interpolates_and_checks():
+    f = np.array([1e6, 1e7, 1e8])
+    y = np.array([1 + 1j, 2 + 3j, 3 + 5j])
+    assert M.value_at(f, y, 1e7) == pytest.approx(2 + 3j)
+    assert M.value_at(f, y, math.sqrt(1e7 * 1e8)) == pytest.approx(2.5 + 4j)
+    with pytest.raises(MeasureError):
+        M.value_at(f, y, 2e8)
+    with pytest.raises(MeasureError):
+        M.value_at(f[::-1], y, 1e7)
+
+
+# ---------------------------------------------------------------------------
+# rsb_input's T network
+
+
+def t_two_port(path, f):
+    """y21 (gate shorted) and y22 (line shorted) of Cc - Rb - Rg with Cw at the gate."""
+    s = 2j * math.pi * f
+    z1, z2, z3 = 1 / (s * path.cc), path.rb, path.rg
+    d = z1 * z2 + z2 * z3 + z3 * z1
+    return -z2 / d, (z1 + z2) / d + s * path.cw
+
+
+@pytest.mark.parametrize("f0", [1e6, 1e7, 1e8])
+def test_t_network_recovers_the_path(f0):
+    true = M.Path(cc=2.0e-12, rb=150e3, rg=200.0, cw=25e-15)
+    got = M.t_network(f0, *t_two_port(true, f0))
+    assert got.cc == pytest.approx(true.cc, rel=1e-6)
+    assert got.rb == pytest.approx(true.rb, rel=1e-6)
+    assert got.rg == pytest.approx(true.rg, rel=1e-6)
+    assert got.cw == pytest.approx(true.cw, rel=1e-4)
+
+
+def test_t_network_bus_path_and_bad_input():
+    true = M.Path(cc=12.2e-12, rb=24.7e3, rg=25.0, cw=20e-15)
+    got = M.t_network(1e7, *t_two_port(true, 1e7))
+    assert got.rb * got.cc == pytest.approx(24.7e3 * 12.2e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        M.t_network(1e7, 0.0, 1e-3)
+    # an inductive "path" is no coupling capacitor
+    with pytest.raises(MeasureError):
+        M.t_network(1e7, -1 / (1j * 2 * math.pi * 1e7 * 1e-6), 1e-3)
+
+
+# ---------------------------------------------------------------------------
+# a synthetic half whose equations reduce to known poles
+
+
+def single_pole_params(g=5e-3, c_out=250e-15, cc=1e-6, rb=1e9, rg=1e-3):
+    """A half with no bus (k*gm2 = 0, gm1 = G: A = 1), no gate capacitance, coupling
+    capacitors so large that the paths pass everything in band: H = 1/(1 + s*(C_out + C_L)/G)."""
+    k = M.Core(gm1=g, c_ft=0.0, kgm2=0.0, c_fb=0.0, g=g, c_out=c_out, c_tt=1e-18, c_to=0.0,
+               c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0)
+    path = M.Path(cc=cc, rb=rb, rg=rg, cw=0.0)
+    return M.Params(corner="test", vdd=1.2, temp_c=27.0, top=path, bus=path, cp=0.0,
+                    core={c: k for c in M.CODES}, ihalf=400e-6)
+
+
+def test_bandwidth_of_a_single_pole_rc():
+    p = single_pole_params()
+    fc = 5e-3 / (2 * math.pi * (250e-15 + M.C_LOAD))  # 636.6 MHz
+    assert M.bandwidth_mhz(p) == pytest.approx(fc / 1e6, rel=0.005)
+    assert M.poles_mhz(p)[0] == pytest.approx(fc / 1e6, rel=1e-9)
+    assert M.gain_db(p, 3) == pytest.approx(20 * math.log10(abs(1 / (1 + 1j * 1e7 / fc))), abs=1e-4)
+    # twice the load capacitance halves the bandwidth
+    p2 = single_pole_params(c_out=2 * (250e-15 + M.C_LOAD) - M.C_LOAD)
+    assert M.bandwidth_mhz(p2) == pytest.approx(fc / 2e6, rel=0.005)
+
+
+def test_highpass_of_a_single_rc():
+    # Rb*Cc = 300 ns: corner 530.5 kHz; the gate and the line take nothing
+    p = single_pole_params(cc=2e-12, rb=150e3, rg=1e-3)
+    assert M.highpass_khz(p, 3) == pytest.approx(1 / (2 * math.pi * 300e-9) / 1e3, rel=0.01)
+
+
+def test_gain_and_coupling_divider():
+    # A = (gm1 + k*gm2)/G = 2; a bus capacitance of Cc/9 loses a tenth of the bus share
+    g = 5e-3
+    k = M.Core(gm1=4e-3, c_ft=0.0, kgm2=6e-3, c_fb=0.0, g=g, c_out=0.0, c_tt=1e-18, c_to=0.0,
+               c_tb=0.0, c_bb=1e-12, c_bo=0.0, c_bt=0.0)
+    big = M.Path(cc=1.0, rb=1e12, rg=1e-6, cw=0.0)
+    bus = M.Path(cc=9e-12, rb=1e12, rg=1e-6, cw=0.0)
+    p = M.Params(corner="test", vdd=1.2, temp_c=27.0, top=big, bus=bus, cp=0.0,
+                 core={c: k for c in M.CODES}, ihalf=400e-6)
+    assert M.gain_lf(k) == pytest.approx(2.0)
+    h = abs(M.response(p, 3, np.array([1e5]))[0])  # C_out = C_L only: far below the pole
+    assert h == pytest.approx((4e-3 + 6e-3 * 0.9) / g, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# distortion: harmonics of a known sine, a polynomial with known HD2 and HD3
+
+
+def test_harmonics_of_a_sine_with_known_harmonics():
+    n, periods = 256 * 8, 8
+    ph = 2 * np.pi * periods * np.arange(n) / n
+    y = np.sin(ph) + 0.01 * np.sin(2 * ph + 0.3) + 0.003 * np.cos(3 * ph)
+    thd, hd2, hd3 = M.harmonics_of(y, 10e6, periods)
+    assert hd2 == pytest.approx(-40.0, abs=1e-6)
+    assert hd3 == pytest.approx(20 * math.log10(0.003), abs=1e-6)
+    assert thd == pytest.approx(10 * math.log10(0.01**2 + 0.003**2), abs=1e-6)
+    # a pure sine has no HD2: None, not a made-up number
+    _, hd2, _ = M.harmonics_of(np.sin(ph) + 0.001 * np.sin(3 * ph), 10e6, periods)
+    assert hd2 is None
+
+
+# DC transfer of the synthetic half: f(t, b) = g1*t - g2*b + a2*t^2 + c2*b^2 + a3*t^3 + c3*b^3
+G1, G2, A2, C2, A3, C3 = 0.8, 1.2, 0.3, -0.5, -0.4, 0.6
+
+
+def f_known(t, b):
+    return G1 * t - G2 * b + A2 * t**2 + C2 * b**2 + A3 * t**3 + C3 * b**3
+
+
+def known_grid(span=M.DC_SPAN, step=M.DC_STEP):
+    """The DC sweep's square grid (the top gate inside, the bus outside)."""
+    x = np.arange(-span, span + step / 2, step)
+    b, t = np.meshgrid(x, x, indexing="ij")
+    t, b = t.ravel(), b.ravel()
+    return {"t": t.tolist(), "b": b.tolist(), "v": f_known(t, b).tolist()}
+
+
+def test_fit_transfer_recovers_a_polynomial():
+    g = known_grid()
+    poly, rms = M.fit_transfer(g["t"], g["b"], g["v"], degree=5)
+    assert rms < 1e-12
+    x = np.linspace(-0.1, 0.1, 7)
+    assert np.allclose(poly(x, -x / 2), f_known(x, -x / 2), atol=1e-12)
+    with pytest.raises(MeasureError):
+        M.fit_transfer(g["t"][:10], g["b"][:10], g["v"][:10], degree=5)  # too few points
+    v = np.array(g["v"])
+    v[3] = np.nan
+    with pytest.raises(MeasureError):
+        M.fit_transfer(g["t"], g["b"], v, degree=5)
+    # a step is no polynomial: the misfit check fails it
+    with pytest.raises(MeasureError):
+        M.fit_transfer(g["t"], g["b"], np.sign(g["t"]) * 0.1, degree=5, tol=1e-3)
+
+
+def distortion_params():
+    p = single_pole_params(g=1.0, c_out=0.0)  # output pole far above the tone
+    p.core = {c: M.Core(gm1=G1, c_ft=0.0, kgm2=G2, c_fb=0.0, g=1.0, c_out=0.0, c_tt=1e-18,
+                        c_to=0.0, c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0) for c in M.CODES}
+    p.transfer = known_grid()
+    zero = [0.0, 0.0, 0.0, 0.0]
+    p.cv = {k: {"v0": 0.0, "coef": [0.0, 0.0, 0.0, 1e-18], "coef_o": zero, "coef_og": zero,
+                "coef_oo": zero} for k in ("t", "b")}
+    return p
+
+
+def expected_hd(x_pk, a1, a2, a3):
+    """HD2, HD3 of a1*x + a2*x^2 + a3*x^3 for x = x_pk*sin: the fundamental is
+    a1*X + 3/4*a3*X^3, the second a2*X^2/2, the third a3*X^3/4."""
+    fund = a1 * x_pk + 0.75 * a3 * x_pk**3
+    hd2 = None if a2 == 0 else 20 * math.log10(abs(a2) * x_pk**2 / 2 / fund)
+    return hd2, 20 * math.log10(abs(a3) * x_pk**3 / 4 / fund)
+
+
+def test_distortion_single_line_drive_known_hd2_hd3():
+    # whole EMF on inp: out = f(x, 0) - f(0, x) = (G1+G2)x + (A2-C2)x^2 + (A3-C3)x^3
+    p = distortion_params()
+    x_pk = 0.2 / (G1 + G2)  # the EMF for 0.4 Vppd out from the linear gain
+    hd2, hd3 = expected_hd(x_pk, G1 + G2, A2 - C2, A3 - C3)
+    thd, got2, got3 = M.distortion(p, 10e6, 0.4, "se")
+    assert got2 == pytest.approx(hd2, abs=0.02)
+    assert got3 == pytest.approx(hd3, abs=0.02)
+    assert thd == pytest.approx(10 * math.log10(10 ** (hd2 / 10) + 10 ** (hd3 / 10)), abs=0.02)
+
+
+def test_distortion_balanced_drive_cancels_even_orders():
+    # half the EMF on each line: out = (G1+G2)x + (A3-C3)/4 x^3, no second harmonic
+    p = distortion_params()
+    x_pk = 0.2 / (G1 + G2)
+    _, hd3 = expected_hd(x_pk, G1 + G2, 0.0, (A3 - C3) / 4)
+    thd, got2, got3 = M.distortion(p, 10e6, 0.4, "bal")
+    assert got2 is None
+    assert got3 == pytest.approx(hd3, abs=0.02)
+    assert thd == pytest.approx(hd3, abs=0.02)
+
+
+def test_distortion_out_of_the_swept_region_fails():
+    p = distortion_params()
+    with pytest.raises(M.ModelError):
+        M.distortion(p, 10e6, 2.0, "se")  # the gate would leave the DC sweep
+
+
+def test_fit_cv_and_charge():
+    v = np.array([0.17, 0.27, 0.32, 0.37, 0.42, 0.47, 0.57])
+    c = 700e-15 + 1.3e-12 * (v - 0.37)
+    cv = M.fit_cv(v, c)
+    assert cv["v0"] == pytest.approx(0.37)
+    # the charge of C(v) - C(0) is 1.3 pF/V * x^2 / 2
+    assert M.charge_nl(cv, 0.1) == pytest.approx(1.3e-12 * 0.01 / 2, rel=1e-6)
+    assert M.charge_nl(cv, -0.1) == pytest.approx(1.3e-12 * 0.01 / 2, rel=1e-6)
+    with pytest.raises(MeasureError):
+        M.fit_cv(v[:3], c[:3])
+    with pytest.raises(MeasureError):
+        M.fit_cv(v, -c)
+
+
+def test_gate_charge_balance_known_second_harmonic():
+    # a bus of C(x) = C0 + c1*x behind Cc, nothing else nonlinear (the transfer is linear):
+    # Cc*(v_line - x) = C0*x + c1*x^2/2, so x = a*v - c1/2*(a*v)^2/(Cc + C0), a = the linear
+    # divider's share; for v = V*sin the gate's HD2 is c1/4 * a*V/(Cc + C0), its phase such
+    # that the positive peak is compressed (C grows with x)
+    p = distortion_params()
+    p.core = {c: M.Core(gm1=0.0, c_ft=0.0, kgm2=1.0, c_fb=0.0, g=1.0, c_out=0.0, c_tt=1e-18,
+                        c_to=0.0, c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0) for c in M.CODES}
+    x = np.arange(-0.25, 0.25 + 1e-9, 0.0125)
+    b, t = np.meshgrid(x, x, indexing="ij")
+    p.transfer = {"t": t.ravel().tolist(), "b": b.ravel().tolist(), "v": (-b.ravel()).tolist()}
+    cc, c0, c1 = 12e-12, 0.8e-12, 1.3e-12
+    p.bus = M.Path(cc=cc, rb=1e12, rg=1e-6, cw=0.0)
+    zero = [0.0, 0.0]
+    p.cv["b"] = {"v0": 0.0, "coef": [c1, c0], "coef_o": zero, "coef_og": zero, "coef_oo": zero}
+    poly, _ = M.transfer_poly(p, 0.1)
+    n = 256 * 8
+    ph = 2 * np.pi * 8 * np.arange(n) / n
+    amp = 0.1
+    b_lin = amp * np.sin(ph)
+    _, bb = M.gate_charge_balance(p, 3, poly, np.zeros(n), b_lin)
+    spec = np.fft.rfft(bb) * 2 / n
+    hd2 = abs(spec[16]) / abs(spec[8])
+    assert hd2 == pytest.approx(c1 / 4 * amp / (cc + c0), rel=0.02)
+    # compressed at the positive peak: x(+peak) + x(-peak) < 0 about the mean
+    k_pos, k_neg = n // 32, 3 * n // 32
+    assert bb[k_pos] + bb[k_neg] - 2 * np.mean(bb) < 0
+
+
+def test_loop_integral():
+    n = 512
+    ph = 2 * np.pi * np.arange(n) / n
+    v = 0.1 * np.sin(ph)
+    # the integral of 2*v dv is v^2, less its mean
+    q = M.loop_integral(2 * v, v)
+    assert np.allclose(q, v**2 - np.mean(v**2), atol=1e-12)
+    # a loop (c in quadrature with v): cos(ph)*d(0.1*sin(ph)) = 0.1*cos^2(ph) dph, whose
+    # net 0.1*pi a period is dropped, leaving 0.1*sin(2*ph)/4
+    q = M.loop_integral(np.cos(ph), v)
+    assert np.allclose(q, 0.1 * np.sin(2 * ph) / 4, atol=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# CMRR and noise
+
+
+def test_mismatch_sigma_from_the_kit_figures():
+    top = math.hypot(0.5e-2 / math.sqrt(3.76 * 0.25), 2e-3 / 0.25) / math.sqrt(6)
+    bot = math.hypot(0.5e-2 / math.sqrt(5.5 * 0.5), 2e-3 / 0.5) / math.sqrt(22)
+    assert M.mismatch_sigma() == pytest.approx(0.5 * math.hypot(top, bot), rel=1e-12)
+    assert 0.0015 < M.mismatch_sigma() < 0.0025
+
+
+def test_cmrr_from_the_gm_ratio_error():
+    p = distortion_params()
+    h = G1 + G2  # |H| in band (G = 1)
+    d_acm = G2 * math.sqrt(2) * M.mismatch_sigma()
+    assert M.cmrr_db(p, 1.0) == pytest.approx(20 * math.log10(h / d_acm), abs=0.01)
+    assert M.cmrr_db(p, 1.0) - M.cmrr_db(p, 3.0) == pytest.approx(20 * math.log10(3), abs=1e-9)
+
+
+def test_noise_of_the_devices_and_resistors():
+    g, gm1, kgm2 = 5e-3, 4e-3, 6e-3
+    k = M.Core(gm1=gm1, c_ft=0.0, kgm2=kgm2, c_fb=0.0, g=g, c_out=0.0, c_tt=1e-18, c_to=0.0,
+               c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0)
+    path = M.Path(cc=1.0, rb=1e12, rg=100.0, cw=0.0)  # Rb's noise shunted by a huge Cc
+    p = M.Params(corner="test", vdd=1.2, temp_c=27.0, top=path, bus=path, cp=0.0,
+                 core={c: k for c in M.CODES}, ihalf=400e-6)
+    ft = 4 * M.K_B * 300.15
+    half = (gm1**2 + kgm2**2) * ft * 100.0 + ft * M.GAMMA * (gm1 + kgm2)
+    e2 = 2 * half / g**2 / ((gm1 + kgm2) / g) ** 2
+    assert M.noise_nv(p, f0=1e3) == pytest.approx(math.sqrt(e2) * 1e9, rel=1e-3)
+    with_src = math.sqrt(e2 + 2 * ft * M.RS) * 1e9
+    assert M.noise_nv(p, f0=1e3, sources=True) == pytest.approx(with_src, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# the block runs' files: a missing or garbled one fails
+
+
+def write_port_run(path, f, vdrv, currents, ports):
+    def fld(x):
+        return f"{x: .10e}"
+
+    head = ["frequency", "v_drv", "v_drv"] + [n for q in ports for n in (f"i_{q}", f"i_{q}")]
+    with open(path, "w") as fh:
+        fh.write(" ".join(head) + " \n")
+        for i, fi in enumerate(f):
+            row = [fi, vdrv.real, vdrv.imag] + [x for q in ports for x in (currents[q][i].real, currents[q][i].imag)]
+            fh.write(" ".join(fld(x) for x in row) + " \n")
+
+
+def synthetic_core_runs(d, code=3):
+    """Port runs of a half with gm1 = 4 mS, k*gm2 = 6 mS, G = 5 mS, C_out = 200 fF, gate
+    60 fF, bus 800 fF; half B mirrors half A; no coupling between the halves."""
+    f = np.logspace(6, 9, 61)
+    s = 1j * W(f)
+    y = {
+        ("gta", "gta"): s * 60e-15, ("outp", "gta"): -(4e-3 + s * 27e-15),
+        ("gta", "outp"): -s * 35e-15, ("gba", "gba"): s * 800e-15,
+        ("outp", "gba"): 6e-3 - s * 200e-15, ("gba", "outp"): -s * 60e-15,
+        ("outp", "outp"): 5e-3 + s * 200e-15,
+    }
+    mirror = {"gta": "gtb", "gba": "gbb", "outp": "outn"}
+    for drv in M.CORE_PORTS:
+        cur = {}
+        for q in M.CORE_PORTS:
+            a_drv = {v: k for k, v in mirror.items()}.get(drv, drv)
+            a_q = {v: k for k, v in mirror.items()}.get(q, q)
+            same_half = (drv in mirror) == (q in mirror)
+            cur[q] = y.get((a_q, a_drv), np.zeros_like(s)) if same_half else np.zeros_like(s)
+        write_port_run(os.path.join(d, f"model_core_c{code}_{drv}.txt"), f, 1.0 + 0j, cur, M.CORE_PORTS)
+
+
+def test_read_core_on_synthetic_runs(tmp_path):
+    synthetic_core_runs(tmp_path)
+    k = M.read_core(str(tmp_path), 3)
+    assert k.gm1 == pytest.approx(4e-3, rel=1e-6)
+    assert k.kgm2 == pytest.approx(6e-3, rel=1e-6)
+    assert k.g == pytest.approx(5e-3, rel=1e-6)
+    assert k.c_out == pytest.approx(200e-15, rel=1e-4)
+    assert k.c_bb == pytest.approx(800e-15, rel=1e-4)
+    assert k.c_bo == pytest.approx(-60e-15, rel=1e-4)
+    assert M.gain_lf(k) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_read_core_missing_or_garbled_file_fails(tmp_path):
+    synthetic_core_runs(tmp_path)
+    os.remove(tmp_path / "model_core_c3_gbb.txt")
+    with pytest.raises(InputError):
+        M.read_core(str(tmp_path), 3)
+    synthetic_core_runs(tmp_path)
+    p = tmp_path / "model_core_c3_outp.txt"
+    text = p.read_text()
+    p.write_text(text[: len(text) // 2])  # cut in the middle of a line
+    with pytest.raises(InputError):
+        M.read_core(str(tmp_path), 3)
+    synthetic_core_runs(tmp_path)
+    p.write_text(p.read_text().replace("e-03", "e-0x", 1))
+    with pytest.raises(InputError):
+        M.read_core(str(tmp_path), 3)
+
+
+def test_read_core_sign_of_the_bus_is_checked(tmp_path):
+    # a bus that does not invert (k*gm2 < 0 after the sign convention) is refused
+    synthetic_core_runs(tmp_path)
+    p = tmp_path / "model_core_c3_gba.txt"
+    lines = p.read_text().split("\n")
+    out = [lines[0]]
+    for ln in lines[1:]:
+        if not ln.strip():
+            out.append(ln)
+            continue
+        fl = ln.split()
+        # i_outp's real part is the 11th field (frequency, v_drv x2, 4 ports x2 before it)
+        fl[11] = f"{-float(fl[11]): .10e}"
+        out.append(" ".join(fl) + " ")
+    p.write_text("\n".join(out))
+    with pytest.raises(MeasureError):
+        M.read_core(str(tmp_path), 3)
+
+
+def test_bench_without_signoff_fails(monkeypatch, capsys):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(k, raising=False)
+    assert M.main(["bench"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert M.main(["nonsense"]) == 2

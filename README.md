@@ -44,7 +44,7 @@ rejects it.
 | rsb_core (b) | ip/rsb_core.sp | gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd vss |
 | rsb_ota (c) | ip/rsb_ota.sp | vinp vinn out vbp vbn pd pdb vdd vss |
 | rsb_bias (d) | ip/rsb_bias.sp | iref pd pdb vbb vbn vbp vref vdd vss |
-| rsb_ctrl (logic) | ip/rsb_ctrl.sp | en g1 g0 s1 s1b s2 s2b pd pdb vdd vss |
+| rsb_ctrl (logic) | rtl/rsb_ctrl.sv; ip/rsb_ctrl.sp generated from the routed netlist | en g1 g0 s1 s1b s2 s2b pd pdb vdd vss |
 | rsb_top (wiring, no device) | ip/rsb_top.sp | inp inn outp outn iref en g1 g0 vdd vss |
 
 ## Results
@@ -85,7 +85,7 @@ its word for a run in which not every block is extracted.
 | start-up (later of supply ramp and enable) | <= 20 us | 2.46 us (ss_cold) | 1.93 us | met (extracted core) |
 | output common mode | 0.25 to 0.35 V | 0.278 / 0.324 V (ss_cold / ff_hot) | 0.291 V | met (extracted core) |
 | output common mode at ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.302 V | | met (extracted core) |
-| core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 507.8 MHz (ss_hot) | 642.0 MHz | met (extracted core, ideal bias) |
+| core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 507.8 MHz (ss_hot) | 596.2 MHz | met (extracted core, ideal bias) |
 | model bandwidth against transistors | <= 10 % | | | not built |
 | logic bench, reset, slack, routing | 0 / 0 / >= 0 / >= 0 / 0 | | | not built |
 
@@ -133,6 +133,26 @@ electromigration run was made.
   OTA devices: about 30,000 um2 with spacing, i.e. about 0.03 mm2. This is an estimate from
   the netlists' sizes, not a drawing.
 
+## The decoder: RTL, benches, flow
+
+rtl/rsb_ctrl.sv is the decoder (s1 = en & g0, s2 = en & g1, their complements, pd = !en,
+pdb = en): combinational, on static pins. The kit's stock OpenROAD flow ($FLOW_HOME, platform
+ihp-sg13g2) routes it by flow/flow.sh (`make flow`), timed at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5% derate. With no clock to time against, the SDC
+(flow/rsb_ctrl.sdc) holds every path from en, g1, g0 to each output to 2.0 ns with
+set_max_delay and set_min_delay 0, with output loads from the switch gates' charge
+(flow/gate_load.sh); the script fails on an unconstrained endpoint or a slack that is not
+finite (design review T4).
+
+The decoder that every transistor bench simulates, ip/rsb_ctrl.sp, is **generated** by
+flow/rsb_ctrl_sp.py from the routed netlist (6_final.v): 14 cells, the logic plus the flow's
+port buffers, with buf_2 drivers on s2 and s2b. It is held to the RTL in two ways: the ctrl
+bench (tb/ctrl.sh, `make ctrl`) simulates both rtl/rsb_ctrl.sv and ip/rsb_ctrl.sp's cells (a
+structural Verilog view written by tb/sp2v.py, on the kit's Verilog cell models) against the
+same truth table in Icarus, every input combination and a reset test with the code pins
+unknown; and sign-off's [[rebuilt]] entry, like flow/flow.sh itself, requires ip/rsb_ctrl.sp
+to be byte-equal to what the generator writes from the routed netlist (`make ctrl-sp`).
+
 ## Tools this project needs
 
 - `signoff`, the machine's sign-off command (`signoff help`). It runs the benches at the
@@ -141,8 +161,10 @@ electromigration run was made.
   failed is on the pending list, and SIGNOFF FAIL fails CI.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (models, OSDI, standard
   cells).
-- Python 3 with numpy (the measurement code in `rsb/`) and pytest (its tests):
-  `pip install -r requirements.txt`.
+- Icarus Verilog (the decoder's benches), Yosys, OpenROAD and OpenSTA with the stock
+  OpenROAD flow under `$FLOW_HOME` (the decoder's flow).
+- Python 3 with numpy (the measurement code and the model in `rsb/`), pytest (their tests)
+  and matplotlib (the datasheet's plots): `pip install -r requirements.txt`.
 
 ## Use
 
@@ -161,6 +183,12 @@ electromigration run was made.
   crossings, written to docs/crossings.md; cmrr with 300 fixed-seed samples at ss_hot,
   written to docs/mismatch.md. Both use the drawn core once `make gds` has run.
 - `make bench B=ac C=ss_cold`: one bench at one corner while designing.
+- `make ctrl`, `make flow`, `make ctrl-sp`: the decoder's Icarus benches; its flow into
+  build/flow; ip/rsb_ctrl.sp regenerated from the routed netlist into build/ctrl/rsb_ctrl.sp.
+- `make plots RUN=build/signoff/rsb RUN_LABEL="CI run of <commit>"`: the datasheet's PNGs,
+  its electrical table and its plots' captions (docs/datasheet.md), from one run folder.
+- `make linearity` (outside CI): the model's THD over output amplitude and frequency, written
+  to docs/linearity.md.
 - Review runs of the design review's findings (outside CI): `signoff sim review/review.toml
   switch_ron --corner ss_cold` (also seg_pole, rppd_noise); results in docs/review.md.
 
@@ -177,6 +205,9 @@ electromigration run was made.
 - `signoff/`: `rsb.limits.toml` (a byte-equal copy of the locked limits), `rsb.toml` (the
   configuration: blocks, benches, the project's own rows), `pending`.
 - `layout/`: rsb_core.py (the core's layout script) and plot_png.py (the layout picture).
+- `rtl/`: the decoder's SystemVerilog; `tb/`: its Icarus bench and the gate-level view's
+  writer; `flow/`: the decoder's flow script, ORFS configuration, SDC, timing and antenna
+  scripts, and the generator of ip/rsb_ctrl.sp.
 - `tests/faults/`: the planted faults' patches, each applied by signoff to a copy.
 - `review/`: decks of one-off review runs, the crossings configuration (generated by
   review/crossings.py from signoff/rsb.toml) and the mismatch runner. `docs/`: review table,

@@ -187,3 +187,60 @@ come from the benches under `signoff`.
   (seg2). Both figures are from the wiring capacitances of `signoff extract
   signoff/rsb_core.toml rsb_core` while the layout script was written (build/extracted,
   Magic's C-only extraction), before and after the change.
+
+## F14. The decoder's core was too small for the stock power grid
+- Symptom: the first run of flow/flow.sh (the kit's stock OpenROAD flow) with a 34.56 um core
+  stopped at floorplan with PDN-0185 ("total strap width 40.0 um and offset 13.6 um", on
+  TopMetal1).
+- Cause: the platform's grid has fixed strap widths and offsets; a core narrower than them
+  cannot hold one strap (design review T4 expected this of a 14 um core).
+- Fix: a 60.0 x 60.48 um core in a 96.48 x 98.28 um die (flow/config.mk); the routed decoder
+  has 14 cells, and the grid runs.
+
+## F15. Icarus could not compile the kit's whole cell library
+- Symptom: iverilog stopped on the kit's sg13g2_stdcell.v (the scan flip-flops' specify blocks
+  use ifnone with edge-sensitive paths).
+- Fix: tb/sp2v.py copies only the models of the cells that ip/rsb_ctrl.sp uses, and compiles
+  the kit's sg13g2_udp.v beside them.
+
+## F16. The first estimate of the decoder's output loads was low
+- Symptom: the SDC's first loads took 80 fF on s2 and s2b from the design notes.
+- Cause: the notes counted seg2's switch gates only roughly; flow/gate_load.sh (ngspice, tt,
+  27 C, the charge each output moves over 1.2 V into the devices it drives) measured s2 123,
+  s2b 109, s1 65, s1b 57, pd 15 and pdb 3 fF.
+- Fix: the SDC takes 150 fF on s2 and s2b, 90 fF on s1 and s1b, 40 fF on pd and 30 fF on pdb
+  (the measured charge plus wiring); the flow's repair then gave s2 and s2b buf_2 drivers.
+
+## F17. The model missed the gain-code switches' pole at ss_cold
+- Symptom: the model bench's first cut (`signoff sim signoff/rsb.toml model --corner
+  ss_cold`) gave bw_err_pct = 6.3 at ss_cold (0.6 at tt).
+- Cause: the bus transconductance was fitted as g + jwC over 1-100 MHz, which leaves out the
+  pole of the switches' Ron against the segments' gates (about 49 ps at ss_cold, the review
+  run seg_pole gave 46 ps on the schematic).
+- Fix: code c's segments are taken as code c less code 0, behind an explicit Ron*Cseg pole
+  fitted from the loss of the bus admittance over 100 MHz-1 GHz: bw_err_pct 0.90 at ss_cold,
+  0.25-0.48 at the other corners (the same bench, each corner).
+
+## F18. The model's DC sweeps did not converge at ss_hot
+- Symptom: ngspice stopped the model's DC transfer at ss_hot with "Transient op failed,
+  timestep too small".
+- Cause: separate sweeps of each gate each solved a fresh operating point of the whole
+  circuit, with its replica loop, from scratch.
+- Fix: one nested DC sweep of both gates from one operating point (8 s a corner).
+
+## F19. Single-line distortion grows with frequency, and the model does not hold it
+- Symptom: the model's single-line THD at 10 MHz is 2.2-4.2 dB lower (better) than the
+  transistors' at the five corners (model bench, each corner), and at 100 MHz, 0.4 Vppd the
+  transistors give -27.1 dBc at tt and -27.4 dBc at ss_cold (HD2 -27.6 and -28.3 dBc) where
+  the model gives -43.6 and -31.1 dBc (`make linearity`, docs/linearity.md).
+- Cause: not found. With the whole EMF on inp, half B is driven on its bus alone; runs with
+  that bus driven by an ideal source (one-off decks, not kept) gave its output HD2 of -50.0
+  dBc at 2.5 MHz and -41.4 dBc at 10 MHz, against -52.3 dBc from its DC transfer, so the
+  second harmonic of the bus-driven half grows with frequency by a mechanism that the
+  model's small-signal charge terms do not hold. One candidate not yet tested: the output's
+  capacitive current (about 60 uA peak at 100 MHz into 1 pF for 0.1 V a side, against about
+  410 uA a half) modulates the stack's current, which a common-source half with a follower
+  load does not cancel.
+- Status: the locked THD row is at 10 MHz and is met (-41.7 dBc at the worst corner); the
+  datasheet states the single-line THD above 10 MHz from the transistor runs, and the
+  model's single-line columns above 10 MHz are marked as no prediction of the circuit.

@@ -1,0 +1,263 @@
+# rowsensebuffer datasheet
+
+A wideband programmable-gain input buffer on IHP SG13G2 (sg13_lv devices). It takes the
+AC-coupled remote-sense pair of an AI accelerator's core rail from a 100 ohm differential
+source and drives the differential sampling input of the supply-droop monitor's ADC, 1 pF
+per side: gain 0, 2.5, 4.4 or 6.0 dB by a 2-bit code, 350 MHz or more at code 3, within 2 mW
+from one supply of 1.08 to 1.32 V, 0 to 105 C.
+
+In place of a source follower (below unity, no rejection of ground bounce, a Colpitts
+oscillator with package inductance at its gate) it uses a complementary stacked-NMOS stage
+(Horiki and Fukuda, "Simulation study of analog input buffer characteristics for low-voltage
+operation in CMOS integrated circuits", section 2.2). In each half two stacked NMOS carry one
+current; one input drives the top gate as a follower, the other the bottom gate as a
+common-source stage, so a half gives
+
+    A = (gm1 + k*gm2) / (gm1 + gmb1 + gds)
+
+The bottom device is a base segment worth gmb1 + gds (code 0: unity) plus segments of G/3
+and 2G/3 (G = gm1 + gmb1 + gds): code c gives A = 1 + c/3. Two halves with crossed inputs make
+a pseudo-differential buffer; ground bounce reaches both outputs alike and the ADC rejects
+it, so the common-mode rejection rests on the matching of the halves.
+
+Every figure on this page comes from a named run. The electrical table, the reported figures
+and the plots' captions are generated from one run folder by `make plots` (docs/plots.py,
+docs/datasheet_table.py), and each says whether it comes from the extracted layout, the
+schematic or the model.
+
+## Pins
+
+From ip/rsb_top.sp (the wiring of the five blocks; the IP has no device of its own at its
+pins and holds no ESD protection).
+
+| pin | type | level | function |
+|---|---|---|---|
+| inp | analog in | DC blocked inside (the benches hold it at 0.75 V, the rail-sense line's level) | rail-sense line: through cap_cmim to half A's top gate (2.0 pF) and half B's bottom bus (12.2 pF) |
+| inn | analog in | DC blocked inside (the benches hold it at 0 V, the ground-sense line's level) | ground-sense line: to half B's top gate and half A's bottom bus, as inp |
+| outp, outn | analog out | common mode 0.30 V nominal, held by the replica loop (row: 0.25 to 0.35 V); 0.4 V peak-to-peak differential at code 3 for the THD row | differential output, outp - outn = A (inp - inn); load: the ADC's 1 pF per side |
+| iref | bias in | 50 uA flowing from vdd into the pin; the pin sits 0.36 V (7.2 kohm) above ten NMOS diodes (their Vgs 0.42 V at tt, 0.48 V at ss_cold, from the block's notes) | reference current; every bias of the IP scales from it |
+| en | digital in | static CMOS, vss or vdd | high: enabled; low: powered down |
+| g1, g0 | digital in | static CMOS, vss or vdd | gain code (below) |
+| vdd | supply | 1.08 to 1.32 V | the one supply |
+| vss | ground | 0 V | ground and substrate |
+
+The source is the sense pair's 100 ohm differential impedance, 50 ohm per side in the
+benches; with 10 nH in series at each input (lumped, Q of 20) the peaking and ringing rows
+hold. en, g1 and g0 are static pins driven by a register of the accelerator; the decoder
+(kit standard cells) drives only the switch gates and the power-down devices.
+
+## Block diagram
+
+```
+  inp ─┬─ Cc 2.0p ─┬─ Rg 200 ── gta ─┐                        ┌── top A (6 units) ─ outp ──┤ 1 pF
+       │           └─ Rb 150k ─ vbt  │   rsb_core              │   bottom A: base 4, seg1 6, seg2 12 units ← gba
+       └─ Cc 12p ──┬─ Rg 25 ─── gbb ─┤   half A: top gta, bottom gba
+                   └─ Rb 25k ── vbb  │   half B: top gtb, bottom gbb
+  inn ─┬─ Cc 2.0p ─┬─ Rg 200 ── gtb ─┤   replica (1/6 of a half): top vbt, bottom vbb ─ vrep
+       │           └─ Rb 150k ─ vbt  │                         └── top B ─ outn ──┤ 1 pF
+       └─ Cc 12p ──┬─ Rg 25 ─── gba ─┘                              bottom B ← gbb
+                   └─ Rb 25k ── vbb
+      rsb_input (a)                    segment gates ← bus (s=1) or ← vbb (sb=1), transmission gates
+
+  vref 0.27-0.32 V ─(+)┐
+  vrep ────────────(−)─┤ rsb_ota (c): PMOS pair folded into NMOS diodes, PMOS-mirror stage, PMOS CS output, Miller ─ vbt
+  iref 50 uA ─ rsb_bias (d): vbb (decoupled), vref (Vgs difference rising with temperature on a small tap), vbn, vbp; pd/pdb divert and clamp
+  en g1 g0 ─ rsb_ctrl (kit standard cells): s1 s1b s2 s2b pd pdb                   vdd, vss: one supply
+```
+
+| block | file | what it holds |
+|---|---|---|
+| rsb_input (a) | ip/rsb_input.sp | four cap_cmim coupling capacitors, four rppd bias resistors (Rb·Cc = 300 ns at tt), four rppd gate resistors |
+| rsb_core (b), drawn | ip/rsb_core.sp, layout/rsb_core.py | two halves of 6 top and 22 bottom unit NMOS each, gain-code transmission gates, the 1/6 replica |
+| rsb_ota (c) | ip/rsb_ota.sp | two-stage Miller OTA of the replica loop: sets vbt so that vrep equals vref |
+| rsb_bias (d) | ip/rsb_bias.sp | reference diodes and mirrors, vbb, vref, OTA biases, power-down |
+| rsb_ctrl | ip/rsb_ctrl.sp | decoder: s1 = en·g0, s2 = en·g1, complements, pd = !en, pdb |
+
+## Operating range
+
+| quantity | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | 0 to 105 C |
+| process | the kit's tt, ss and ff MOS corners with typical, wcs and bcs passives |
+| reference current | 50 uA into iref (not characterised at other values) |
+| source | 100 ohm differential (50 ohm per side), up to 10 nH in series at each input |
+| load | 1 pF per side |
+
+The five corners that every row is judged at are those of the locked limits: tt (1.2 V,
+27 C); ss at 1.08 V, 0 and 105 C with wcs passives; ff at 1.32 V, 0 and 105 C with bcs
+passives. The project's rows add ff, 105 C at 1.08 V with bcs passives, where the bottom
+devices' headroom is least.
+
+## Electrical characteristics
+
+<!-- BEGIN electrical table: generated by docs/datasheet_table.py (make plots) from a run folder; do not edit between these markers -->
+
+### Rows of the specification and the project (CI run of 7eef9de)
+
+signoff's verdict on this run: OPEN (all that failed stands in signoff/pending).
+
+| row | limit | min | typ (tt) | max | unit | worst at | status | source |
+|---|---|---|---|---|---|---|---|---|
+| gain, code 0 (0 dB) | -0.8 to 0.8 | -0.09114 | 0.09977 | 0.1783 | dB | ff_cold | met | extracted core, other blocks schematic |
+| gain, code 1 (2.50 dB) | 1.7 to 3.3 | 2.305 | 2.562 | 2.666 | dB | ss_hot | met | extracted core, other blocks schematic |
+| gain, code 2 (4.44 dB) | 3.6 to 5.2 | 4.134 | 4.424 | 4.536 | dB | ss_hot | met | extracted core, other blocks schematic |
+| gain, code 3 (6.02 dB) | 5.2 to 6.8 | 5.588 | 5.892 | 6.024 | dB | ss_hot | met | extracted core, other blocks schematic |
+| -3 dB bandwidth, code 3, 1 pF per side | >= 350 | 491.7 | 566.0 | 608.0 | MHz | ss_hot | met | extracted core, other blocks schematic |
+| high-pass corner, highest of codes 0-3 | <= 1000 | 421.5 | 516.6 | 637.6 | kHz | ff_cold | met | extracted core, other blocks schematic |
+| -3 dB bandwidth, code 3 (stretch) | >= 500 | 491.7 | 566.0 | 608.0 | MHz | ss_hot | **missed** at ss_hot (1 of 5; stretch, gates nothing) | extracted core, other blocks schematic |
+| CMRR at 10 MHz, code 3, mismatch | >= 34 | 49.11 | 64.05 (median) | 102.4 | dB | ss_cold sample 20 | met | extracted core, other blocks schematic |
+| CMRR at 10 MHz, code 3, mismatch (stretch) | >= 40 | 49.11 | 64.05 (median) | 102.4 | dB | ss_cold sample 20 | met (stretch) | extracted core, other blocks schematic |
+| peaking with 10 nH at each input, worst code | <= 2 | 0.002790 | 0.006340 | 0.01175 | dB | ff_cold | met | extracted core, other blocks schematic |
+| step ringing by 20 ns with 10 nH, worst code | <= 1 | 0.004778 | 0.007097 | 0.008442 | % | ss_cold | met | extracted core, other blocks schematic |
+| replica-loop phase margin | >= 55 | 85.36 | 87.60 | 88.97 | deg | ff_hot | met | extracted core, other blocks schematic |
+| THD, 10 MHz, 0.4 Vppd, code 3, worse of balanced and single-line drive | <= -40 | -44.77 | -43.19 | -41.74 | dBc | ss_cold | met | extracted core, other blocks schematic |
+| input-referred noise at 10 MHz, code 3 | <= 12 | - | 3.000 | - | nV/rtHz | tt | met | extracted core, other blocks schematic |
+| supply power, enabled, idle, 50 uA reference included | <= 2 | - | 1.214 | - | mW | tt | met | extracted core, other blocks schematic |
+| whole circuit with its logic, worst gain error (tt) | <= 0.8 | - | 0.1338 | - | dB | tt | met | extracted core, other blocks schematic |
+| whole circuit with its logic, worst gain error | <= 0.8 | 0.1338 | 0.1338 | 0.4384 | dB | ss_hot | met | extracted core, other blocks schematic |
+| start-up to 4 mV of the output common mode | <= 20 | 1.485 | 1.928 | 2.459 | us | ss_cold | met | extracted core, other blocks schematic |
+| output common mode | 0.25 to 0.35 | 0.2776 | 0.2913 | 0.3243 | V | ff_hot | met | extracted core, other blocks schematic |
+| model against transistors, code-3 bandwidth | <= 10 | - | - | - | % | - | not in this run | model |
+| decoder: self-checking bench failures | <= 0 | - | - | - | count | - | not in this run | Icarus |
+| decoder: unknown outputs (reset test) | <= 0 | - | - | - | count | - | not in this run | Icarus |
+| decoder: worst setup slack, routed | >= 0 | - | - | - | ns | - | not in this run | OpenROAD flow |
+| decoder: worst hold slack, routed | >= 0 | - | - | - | ns | - | not in this run | OpenROAD flow |
+| decoder: routing DRC and antenna violations | <= 0 | - | - | - | count | - | not in this run | OpenROAD flow |
+| THD, single-line drive (whole EMF on inp) (project row) | <= -40 | -44.77 | -43.19 | -41.74 | dBc | ss_cold | met | extracted core, other blocks schematic |
+| THD, worse drive, at ff, 105 C, 1.08 V, bcs (project row) | <= -40 | -42.90 | - | -42.90 | dBc | ff_hot vdd=1.08 | met | extracted core, other blocks schematic |
+| THD, single-line drive, at ff, 105 C, 1.08 V, bcs (project row) | <= -40 | -42.90 | - | -42.90 | dBc | ff_hot vdd=1.08 | met | extracted core, other blocks schematic |
+| output common mode at ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 | 0.3019 | - | 0.3019 | V | ff_hot vdd=1.08 | met | extracted core, other blocks schematic |
+
+Run: CI run of 7eef9de. Min and max are over the corners tt, ss_cold, ss_hot, ff_cold, ff_hot (a row bound to fewer corners, or to a point between them, shows its own); typ is the tt value. "worst at" is where the row is closest to its limit.
+
+CMRR rows: min and max over every mismatch sample at every corner; typ is the median of the tt samples.
+
+Source is read from each bench run's cells.spice: "extracted core, other blocks schematic" means rsb_core simulated from its drawn layout's extraction (Magic: devices and wiring capacitance) and rsb_input, rsb_ota, rsb_bias, rsb_ctrl from their SPICE netlists with estimated wire loads. signoff's own table labels every row of this configuration "on the schematic", its word for a run in which not every block is extracted.
+
+### Reported figures, no limit (CI run of 7eef9de)
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit | source |
+|---|---|---|---|---|---|---|---|
+| untrimmed output offset, sigma (30 samples a corner) | 2.243 | 2.257 | 2.197 | 2.264 | 2.212 | mV | extracted core, other blocks schematic |
+| untrimmed output offset, mean | -0.7659 | -0.7769 | -0.7268 | -0.7814 | -0.7312 | mV | extracted core, other blocks schematic |
+| untrimmed output offset, largest magnitude | -5.424 | -5.402 | -5.404 | -5.454 | -5.484 | mV | extracted core, other blocks schematic |
+| supply power, enabled, idle, with the 50 uA reference | 1.214 | - | - | - | - | mW | extracted core, other blocks schematic |
+| supply current with en low, the 50 uA reference taken off | 0.01655 | - | - | - | - | uA | extracted core, other blocks schematic |
+| replica loop, unity-gain frequency | 2.534 | 2.247 | 1.761 | 3.274 | 2.512 | MHz | extracted core, other blocks schematic |
+| replica loop, phase margin | 87.60 | 88.97 | 87.44 | 86.89 | 85.36 | deg | extracted core, other blocks schematic |
+| replica loop, gain margin | 30.07 | 29.45 | 32.10 | 29.09 | 29.78 | dB | extracted core, other blocks schematic |
+| code-3 bandwidth of the core alone (ideal bias; signoff/rsb_core.toml) | 596.2 | 563.1 | 507.8 | 642.0 | 545.6 | MHz | extracted core |
+
+Offset: the differential output offset of each cmrr mismatch sample (the same fixed seeds at every corner), untrimmed; sigma with divisor N. A dash: the bench does not run at that corner.
+
+- Drawn core (rsb_core, layout/rsb_core.py), its own run (signoff/rsb_core.toml, verdict PASS): area 2855 um2; DRC pass (no violation; density rules run only on cells with density = true; antenna rules are not run); LVS pass (76 devices and 15 ports match); extracted wiring capacitance 414 fF.
+- Whole IP, not drawn: about 30,000 um2 (about 0.03 mm2), an estimate from the netlists' sizes, dominated by the MIM capacitors (README, section Layout).
+
+<!-- END electrical table: generated by docs/datasheet_table.py -->
+
+## Plots
+
+<!-- BEGIN plots: generated by docs/datasheet_table.py (make plots), the captions of the PNGs that docs/plots.py draws from the same run; do not edit between these markers -->
+
+![gain over frequency](gain_frequency.png)
+
+**Figure 1.** Differential gain from the source's EMF to v(outp,outn) over frequency, codes 0 to 3 at the 5 corners, 1 pF per side (bench ac). CI run of 7eef9de; extracted core, other blocks schematic.
+
+![code-3 bandwidth per corner](bandwidth_code3.png)
+
+**Figure 2.** Code-3 -3 dB bandwidth at each corner against the 350 MHz row and the 500 MHz stretch: lowest 491.7 MHz at ss_hot (bench ac). CI run of 7eef9de; extracted core, other blocks schematic.
+
+![CMRR of the mismatch samples](cmrr_mismatch.png)
+
+**Figure 3.** CMRR at 10 MHz, code 3, of each fixed-seed mismatch sample at each corner, against the 34 dB row and the 40 dB stretch: worst 49.11 dB (ss_cold sample 20) (bench cmrr). CI run of 7eef9de; extracted core, other blocks schematic.
+
+![THD spectrum, single-line drive](thd_single_line.png)
+
+**Figure 4.** Spectrum of v(outp,outn) at 10 MHz, code 3, 0.4 Vppd out, with the whole EMF on inp and inn quiet, at ss_cold, the corner where the single-line THD is worst (-41.74 dBc); the window (whole periods to the end of the run) and DFT of the THD figure (bench thd). CI run of 7eef9de; extracted core, other blocks schematic.
+
+![step with 10 nH](step_10nh.png)
+
+**Figure 5.** 20 mV differential EMF step with 10 nH at each input, at ss_cold, the corner where the ringing row is worst (0.008442 %): the four codes' first 100 ns, and the worst code's residue after the fitted high-pass droop from 20 ns to 1.2 us (bench lstep). CI run of 7eef9de; extracted core, other blocks schematic.
+
+The model against the transistors (model_transistors.png): not in this run (CI run of 7eef9de).
+
+![rsb_core layout](rsb_core_layout.png)
+
+**Figure 6.** The drawn gain core and replica (rsb_core), drawn by layout/rsb_core.py from the kit's PCells; the picture is made from the built GDS by layout/plot_png.py (`make layout-png`). The same script's GDS in CI run of 7eef9de: DRC pass, LVS pass (signoff/rsb_core.toml).
+
+<!-- END plots: generated by docs/datasheet_table.py -->
+
+## How to use it
+
+**Gain code.** g1 and g0 select the bottom segments that the signal drives; the others sit
+on vbb and keep their current, so the operating point and the output common mode do not
+move with the code.
+
+| g1 | g0 | code | bottom segments on the signal | nominal gain |
+|---|---|---|---|---|
+| 0 | 0 | 0 | base | 1 (0 dB) |
+| 0 | 1 | 1 | base, seg1 | 4/3 (2.50 dB) |
+| 1 | 0 | 2 | base, seg2 | 5/3 (4.44 dB) |
+| 1 | 1 | 3 | base, seg1, seg2 | 2 (6.02 dB) |
+
+The code may change while the buffer runs: the main bench steps it from 0 to 3 every 2 us
+with a 10 MHz tone applied and measures each code's gain over the last 1 us of its window
+(the "whole circuit" rows).
+
+**Enable.** en high enables. en low sets pd: the reference current is diverted to vss, vbn,
+vbb and vref are clamped to vss and vbp to vdd, the OTA's output (vbt) is pulled to vss, and
+every segment sits on vbb, whatever g1 and g0 are. Both stacks are then off; the supply
+current left, besides the 50 uA reference, is in the reported figures.
+
+**Reference current.** 50 uA flowing from vdd into iref, from the accelerator's reference.
+vbb (and with it the halves' current, about 400 uA each, and the replica's), the OTA's
+biases and half of vref's level are derived from it (rsb_bias). The 50 uA counts in the
+supply-power row.
+
+**Start-up.** With en tied high the supply may ramp (the benches ramp it in 1 us), or en may
+rise with the supply up; in both cases the output common mode settles within 4 mV of its
+final value in the start-up row's time (limit 20 us). The inputs' coupling capacitors charge
+through Rb with a 300 ns time constant (at tt), the time constant of the high-pass corner.
+
+**Inputs and outputs.** Drive inp and inn straight from the sense pair: the coupling, bias and
+gate damping are inside. The outputs are meant for the ADC's 1 pF per side; no other load was
+simulated.
+
+## What was checked, and what was not
+
+Checked:
+
+- Every row above at the five locked corners, in the CI run named in the table: `signoff run
+  signoff/rsb.toml` with rsb_core simulated from its drawn layout's extraction and the other
+  blocks from their SPICE netlists with estimated wire loads; CMRR with 30 fixed-seed mismatch
+  samples at each corner. A planted slip in the decoder (the two code bits' selects crossed)
+  is caught by the code-1 gain row.
+- The drawn core (signoff/rsb_core.toml): DRC with the kit's KLayout deck, LVS, its extracted
+  netlist alone at the five corners (the core-alone bandwidth in the reported figures), and a
+  planted layout slip (a seg2 drain strapped to the other output) caught by LVS.
+- Outside CI, on the same circuit with the drawn core (records in the review, crossings and
+  mismatch documents of this folder, with their dates and commands): thd, ac, loop and
+  start-up at 21 corners that cross process, passives, supply and temperature (`make
+  crossings`); CMRR and untrimmed offset over 300 fixed-seed samples at ss_cold (`make
+  mismatch`).
+- The measurement code (band edges, THD, step fit, settling, noise density) against signals
+  with known answers (`make pytest`).
+
+Not checked:
+
+- Only rsb_core is drawn. rsb_input (its MIM capacitors and rppd resistors), rsb_bias,
+  rsb_ota and rsb_ctrl are simulated from their netlists with estimated wire loads; the whole
+  IP's area is an estimate, not a drawing.
+- On the drawn core: antenna rules and density rules (signoff runs neither on this block);
+  current density in the output straps (two 1.5 um Metal3 straps and a 0.4 um Metal2 track
+  per row for each output's 0.4 mA): no electromigration run was made. Wire resistance is
+  not extracted (capacitance only).
+- The model and the decoder's RTL, Icarus bench, reset test and OpenROAD flow are the rows
+  marked "not in this run" where the table says so.
+- Noise is from .noise at tt only (the specification's row); no other corner, and no noise in
+  transient runs.
+- Mismatch is simulated only in the CMRR bench (with the offset it reports); the other rows
+  are at nominal devices.
+- Not simulated: supply rejection, other reference currents, loads other than 1 pF, input
+  levels beyond the benches' sources, supply ramps other than 1 us, ESD.
