@@ -502,14 +502,15 @@ def plot_step(run: Path, ctx, out: Path):
 
 
 def read_model_ac(path: Path):
-    """model_ac.txt: columns f_hz, transistor dB, model dB; an optional first header line
-    and lines starting with '#' are skipped. Anything else must be three finite numbers."""
+    """model_ac.txt: columns f_hz, transistor dB, model dB; one optional header line of names
+    before the data and lines starting with '#' are skipped. Anything else must be three finite numbers."""
     if not path.is_file():
         raise PlotError(f"{path}: missing")
     text = path.read_text(errors="replace")
     if not text.endswith("\n"):
         raise PlotError(f"{path}: cut (the last line has no newline)")
     rows = []
+    header = False
     for lineno, line in enumerate(text.splitlines(), start=1):
         s = line.strip()
         if not s or s.startswith("#"):
@@ -518,8 +519,9 @@ def read_model_ac(path: Path):
         try:
             nums = [float(x) for x in fields]
         except ValueError:
-            if not rows and lineno == 1:
-                continue  # a header of names
+            if not rows and not header:
+                header = True
+                continue  # one header of names, before the data
             raise PlotError(f"{path}:{lineno}: {s!r} is not three numbers") from None
         if len(nums) != 3 or not all(math.isfinite(x) for x in nums):
             raise PlotError(f"{path}:{lineno}: {s!r} is not three finite numbers")

@@ -18,9 +18,16 @@ segments through the gain-code switches, a pole Ron*Cseg (tau):
 gm_seg and C_seg being code c's transconductance and bus capacitance less code 0's, C_fb the
 bus's feed-forward (Cgd) and Y_bb the bus's own admittance. Each sense line (EMF e behind
 Rs = 50 ohm, with its own capacitance Cp) drives two paths of rsb_input, one top gate and one
-bus, each a coupling capacitor Cc, a bias resistor Rb to AC ground and a series Rg:
+bus, each a coupling capacitor Cc, a bias resistor Rb to its bias node and a series Rg. The
+top paths' Rb return to vbt (the replica loop's OTA output), the bus paths' to vbb (the bias
+block's diode-connected mirror node and its decoupling); neither is an AC ground. Each node
+carries the paths of both lines, so with its own impedance Z_own(f) (the node without
+rsb_input's paths: from its own port run, below)
 
-    Z_rest = Rb || (Rg + 1/Y_g),   Z_path = 1/(s*Cc) + Z_rest
+    Z_b = 0 in differential mode (the two lines' currents into the node cancel),
+    Z_b = 2*Z_own(f) in common mode (both push one current into it)
+
+    Z_rest = (Rb + Z_b) || (Rg + 1/Y_g),   Z_path = 1/(s*Cc) + Z_rest
     v_line = e / (1 + Rs * (s*Cp + 1/Z_path_top + 1/Z_path_bus))
     v_gate = v_line * (Z_rest / Z_path) * 1 / (1 + Rg * Y_g)
 
@@ -29,10 +36,25 @@ s*(C_tt + C_to*A) (C_to = -Cgs: the follower bootstraps its Cgs), the bus Y_bb +
 rsb_input's wiring Cw at the gate. In band this is the coupling divider Cc/(Cc + C_gate);
 above it, the output pole G/(C_out + C_L), the bus and gate poles ((Rs + Rg) against the gate
 capacitance in series with Cc) and the switches' pole; below it each path's high-pass corner,
-Rb*(Cc + C_gate). The differential gain is
+Rb*(Cc + C_gate). The differential gain (balanced drive, Z_b = 0) is
 H = [(gm1 + s*C_ft)*T_top + Y_ob*T_bus] / (G + s*(C_out + C_L)), T the paths' v_gate/e.
 
-CMRR: a common-mode EMF gives each half (gm1*T_top - k*gm2*T_bus)/G; the halves differ only
+The paths are read with both bias nodes held at AC ground (1 F to ground each), so each is
+a T of Cc, Rb and Rg (t_network) whose values must agree within 5 % at 3, 10 and 30 MHz.
+Each node is then driven alone (1 A) with the other node and rsb_input's ports held: the
+current into its paths leaves at their lines and gates, and what is left is its own,
+Z_own = v/(i_node + i_far) (bias_node), tabulated over the model's sweep (10 kHz to 10 GHz);
+the paths' share must be twice the T's 1/(Rb + Z1*Z3/(Z1 + Z3)) within 5 %. Left free in the
+path's run, the node adds to Z2 (the path reads Rb + Z_node(f), Z_node the node's own
+impedance beside the other line's path). Model bench at tt: the bus path read 26.0 kohm for
+24.5 kohm held, the top path 153 kohm for 149 kohm; with the bus paths' Rb drawn a decade
+short (2.58 kohm held) it read 3.6 kohm at 10 MHz and 3.35 kohm at 30 MHz, which no T
+holds. Not in the model: the node's own voltage acting on the core (the idle segments'
+gates, the replica) and the coupling of vbb into vbt through the replica loop (each node's
+Z_own is read with the other held).
+
+CMRR: a common-mode EMF gives each half (gm1*T_top - k*gm2*T_bus)/G (T in common mode, the
+bias nodes in series with Rb); the halves differ only
 by mismatch, and since the top and the bottom of a half carry one current, a threshold
 mismatch moves both transconductances alike (square law) and the ratio k*gm2/gm1 moves with
 the devices' beta mismatch alone. Assumed, from the kit's mismatch figures (per instance:
@@ -41,7 +63,8 @@ sb_bot^2), sb of a group = sqrt(mob^2 + (2 nm/L)^2)/sqrt(units). Printed at 1 an
 
 Distortion: a memoryless polynomial of one half's DC transfer v_outp(v_gta, v_gba) (a 2-D
 fit of a DC sweep of both gates, over the region the drive reaches), driven by the gate
-voltages of the linear network above at the tone's frequency. Two charge terms from port runs
+voltages of the linear network above at the tone's frequency (a single-line drive e on inp
+is e/2 in differential and e/2 in common mode, each through its own T). Two charge terms from port runs
 at DC offsets of each gate: the gates' capacitance against their level in the coupling
 dividers, and outp's nonlinear charge, whose current is taken through G; each harmonic then
 passes the output pole. Balanced drive cancels the even orders between matched halves, so the
@@ -99,6 +122,12 @@ BOT_UNIT = (5.5, 0.5, 22)
 # probes of the core's six ports and of rsb_input's six
 CORE_PORTS = ("gta", "gtb", "gba", "gbb", "outp", "outn")
 INPUT_PORTS = ("inp", "inn", "gtai", "gtbi", "gbai", "gbbi")
+# the bias nodes, probed like the ports but held (1 F to an AC ground) only in rsb_input's runs
+# and their own: elsewhere their probe is 1 aF, and the nodes are free as in the circuit
+BIAS_PORTS = ("vbt", "vbb")
+# each bias node's paths in rsb_input: the far ports (line and gate) its paths end on
+BIAS_PATH_PORTS = {"vbt": ("inp", "inn", "gtai", "gtbi"), "vbb": ("inp", "inn", "gbai", "gbbi")}
+BIAS_SWEEP = "dec 20 10k 10g"  # the bias nodes' own runs: the model's whole sweep (sweep_f)
 PORT_SWEEP = "dec 20 1meg 1g"
 FIT_BAND = (1e6, 100e6)  # Hz, band of the g + jwC fits
 FIT_TOL = 0.1  # largest misfit of a port admittance, relative to its largest value in the band
@@ -205,7 +234,8 @@ class Path:
 def t_network(f0, y21, y22):
     """Cc, Rb, Rg and Cw of one path from its two-port admittances at f0 (port 1 the sense
     line, port 2 the gate; y21 with the gate shorted, y22 with the line shorted; currents
-    into the ports). The path is a T: Z1 = 1/(s*Cc) from the line, Z2 = Rb to AC ground,
+    into the ports). The path is a T: Z1 = 1/(s*Cc) from the line, Z2 = Rb to its bias node
+    (held at AC ground in these runs: a free node would add its own impedance to Z2),
     Z3 = Rg to the gate, with Cw across port 2. Then
 
         z_b = -1/y21 = Z1 + Z3*(1 + Z1/Z2)           (Cw is shorted)
@@ -242,6 +272,64 @@ def t_y11(path, f):
     s = 2j * math.pi * f
     z1, z2, z3 = 1 / (s * path.cc), path.rb, path.rg
     return (z2 + z3) / (z1 * z2 + z2 * z3 + z3 * z1)
+
+
+def t_y_bias(path, f):
+    """The path's admittance from its bias end, line and gate shorted (Cw with them):
+    1/(Rb + Z1*Z3/(Z1 + Z3)), Z1 = 1/(s*Cc), Z3 = Rg. f may be an array."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    z1, z3 = 1 / (s * path.cc), path.rg
+    return 1 / (path.rb + z1 * z3 / (z1 + z3))
+
+
+def bias_node(f, v_drv, i_node, i_far, path, n_paths=2, check_f=(F_REF,) + T_CHECK_F, tol=T_TOL):
+    """A bias node's own impedance Z_own(f) from its port run: the node driven (v_drv), every
+    port of rsb_input AC-shorted; i_node the current driven into the node, i_far the
+    currents into the far ports (lines and gates) on which its n_paths paths end, summed.
+    The paths take -i_far, so the node's own admittance (the bias block or the OTA, the
+    core's gates on the node, its wiring) is
+
+        Y_own = (i_node + i_far) / v_drv,    Z_own = 1/Y_own
+
+    The paths' share must be n_paths times the T's t_y_bias (the Rb, Cc and Rg read with the
+    node held) within tol at check_f: a node whose paths are not those of the T is an error.
+    Returns Z_own over f (complex array). Error: arrays of other lengths, NaN, frequencies
+    not positive and increasing, a drive of zero, or a disagreement."""
+    f = np.asarray(f, dtype=float)
+    arrs = [np.asarray(a, dtype=complex) for a in (v_drv, i_node, i_far)]
+    if f.ndim != 1 or len(f) < 2 or any(a.shape != f.shape for a in arrs):
+        raise MeasureError("frequency and the bias node's currents must be 1-D of one length, two points or more")
+    v, i_node, i_far = arrs
+    if not (np.all(np.isfinite(f)) and all(np.all(np.isfinite(a)) for a in arrs)):
+        raise MeasureError("NaN or infinity in the bias node's run")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency must be positive and increasing")
+    if np.any(v == 0):
+        raise MeasureError("the bias node's drive is zero")
+    y_paths = -i_far / v
+    for f0 in check_f:
+        got = value_at(f, y_paths, f0)
+        want = n_paths * complex(t_y_bias(path, f0))
+        if abs(got - want) > tol * abs(want):
+            raise MeasureError(
+                f"the bias node's paths take {abs(got):.4g} S at {f0:g} Hz, the T's {n_paths} paths"
+                f" {abs(want):.4g} S: not the paths of the T")
+    y_own = (i_node + i_far) / v
+    if np.any(y_own == 0):
+        raise MeasureError("the bias node's own admittance is zero")
+    return 1 / y_own
+
+
+def z_at(table, f):
+    """A bias node's Z_own at frequencies f from its table {"f", "re", "im"} (real and
+    imaginary parts interpolated against log10(f)); f outside the table is an error."""
+    tf = np.asarray(table["f"], dtype=float)
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    if np.any(f < tf[0] * (1 - 1e-9)) or np.any(f > tf[-1] * (1 + 1e-9)):
+        raise MeasureError(f"a frequency outside the bias node's run {tf[0]:g} .. {tf[-1]:g} Hz")
+    lf, l0 = np.log10(tf), np.log10(f)
+    return np.interp(l0, lf, np.asarray(table["re"], dtype=float)) + 1j * np.interp(
+        l0, lf, np.asarray(table["im"], dtype=float))
 
 
 class Poly2:
@@ -353,6 +441,8 @@ class Params:
     ihalf: float  # A, one half's current (the core's supply current * 6/13)
     transfer: dict = field(default_factory=dict)  # half A's DC grid at code 3: t, b, v lists (V)
     cv: dict = field(default_factory=dict)  # gate "t"/"b": polynomial of C (F) in the offset (V), code 3
+    # bias node "vbt"/"vbb": its own impedance Z_own (ohm) over its run, {"f", "re", "im"} lists
+    bias: dict = field(default_factory=dict)
 
     def to_json(self):
         d = asdict(self)
@@ -373,6 +463,7 @@ class Params:
             ihalf=d["ihalf"],
             transfer=d["transfer"],
             cv=d["cv"],
+            bias=d.get("bias", {}),
         )
 
 
@@ -404,21 +495,38 @@ def bus_admittances(k: Core, s):
     return y_ob, y_bb
 
 
-def path_transfers(p: Params, code, f):
-    """(T_top, T_bus): gate voltage over the line's EMF for each path, at frequencies f."""
+def bias_series(p: Params, f, mode):
+    """(Z_b top, Z_b bus): what each path's Rb returns through. In differential mode the two
+    paths on a bias node carry opposite currents and the node stays at AC ground: 0. In
+    common mode both push one current into it: 2*Z_own of vbt (top) and of vbb (bus)."""
+    f = np.asarray(f, dtype=float)
+    if mode == "dm":
+        return np.zeros(f.shape, dtype=complex), np.zeros(f.shape, dtype=complex)
+    if mode != "cm":
+        raise ValueError(f"mode {mode!r}")
+    for node in BIAS_PORTS:
+        if node not in p.bias:
+            raise ModelError(f"no impedance of the bias node {node} in the parameters")
+    return (2 * z_at(p.bias["vbt"], f).reshape(f.shape), 2 * z_at(p.bias["vbb"], f).reshape(f.shape))
+
+
+def path_transfers(p: Params, code, f, mode="dm"):
+    """(T_top, T_bus): gate voltage over the line's EMF for each path, at frequencies f, in
+    differential ("dm": EMFs +e and -e on the lines) or common mode ("cm": e on both)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
+    zb_t, zb_b = bias_series(p, f, mode)
     k = p.core[code]
     a = gain_lf(k)
     _, y_bb = bus_admittances(k, s)
     y_gt = s * (k.c_tt + k.c_to * a - k.c_tb + p.top.cw)
     y_gb = y_bb + s * (-k.c_bo * a - k.c_bt + p.bus.cw)
 
-    def rest(path, y_g):
+    def rest(path, y_g, zb):
         zg = 1 / y_g
-        return 1 / (1 / path.rb + 1 / (path.rg + zg)), zg
+        return 1 / (1 / (path.rb + zb) + 1 / (path.rg + zg)), zg
 
-    zr_t, zg_t = rest(p.top, y_gt)
-    zr_b, zg_b = rest(p.bus, y_gb)
+    zr_t, zg_t = rest(p.top, y_gt, zb_t)
+    zr_b, zg_b = rest(p.bus, y_gb, zb_b)
     zp_t = 1 / (s * p.top.cc) + zr_t
     zp_b = 1 / (s * p.bus.cc) + zr_b
     v_line = 1 / (1 + RS * (s * p.cp + 1 / zp_t + 1 / zp_b))
@@ -496,9 +604,9 @@ def mismatch_sigma():
 def cmrr_db(p: Params, n_sigma=1.0, code=3, f0=F_REF):
     """Differential gain over the common-mode-to-differential gain that an n-sigma error of
     k*gm2/gm1 between the halves leaves: d(A_cm) = k*gm2*T_bus/G * d(ratio)/ratio, in both
-    halves with opposite signs (sqrt(2) for two independent halves)."""
+    halves with opposite signs (sqrt(2) for two independent halves); T_bus in common mode."""
     k = p.core[code]
-    t_top, t_bus = path_transfers(p, code, np.array([f0]))
+    _, t_bus = path_transfers(p, code, np.array([f0]), "cm")
     h = abs(response(p, code, np.array([f0]))[0])
     d_acm = abs(k.kgm2 * t_bus[0] / k.g) * math.sqrt(2) * n_sigma * mismatch_sigma()
     return 20 * math.log10(h / d_acm)
@@ -529,8 +637,9 @@ def noise_nv(p: Params, code=3, f0=F_REF, sources=False, temp_c=None):
 
 def gate_waves(p: Params, code, f0, e_pk, drive, periods=8, spp=256):
     """Gate offsets of halves A and B over `periods` periods of f0 for an EMF of peak e_pk:
-    drive 'bal' (half the EMF on each line, opposite) or 'se' (the whole EMF on inp)."""
-    t_top, t_bus = (x[0] for x in path_transfers(p, code, np.array([f0])))
+    drive 'bal' (half the EMF on each line, opposite) or 'se' (the whole EMF on inp). The
+    lines' EMFs split into a differential part +-d = +-(e_p - e_n)/2 and a common part
+    c = (e_p + e_n)/2, each through its own transfers (path_transfers, "dm" and "cm")."""
     ph = 2 * np.pi * np.arange(periods * spp) / spp
     if drive == "bal":
         ep, en = 0.5 * e_pk, -0.5 * e_pk
@@ -538,12 +647,19 @@ def gate_waves(p: Params, code, f0, e_pk, drive, periods=8, spp=256):
         ep, en = e_pk, 0.0
     else:
         raise ValueError(f"drive {drive!r}")
+    dm, cm = (ep - en) / 2, (ep + en) / 2
+    td_top, td_bus = (x[0] for x in path_transfers(p, code, np.array([f0]), "dm"))
+    if cm != 0:
+        tc_top, tc_bus = (x[0] for x in path_transfers(p, code, np.array([f0]), "cm"))
+    else:
+        tc_top = tc_bus = 0.0
 
-    def wave(t, amp):
-        return amp * abs(t) * np.sin(ph + np.angle(t))
+    def wave(phasor):
+        return abs(phasor) * np.sin(ph + np.angle(phasor))
 
     # half A: top from inp, bus from inn; half B: top from inn, bus from inp
-    return (wave(t_top, ep), wave(t_bus, en)), (wave(t_top, en), wave(t_bus, ep))
+    return ((wave(td_top * dm + tc_top * cm), wave(-td_bus * dm + tc_bus * cm)),
+            (wave(-td_top * dm + tc_top * cm), wave(td_bus * dm + tc_bus * cm)))
 
 
 def transfer_poly(p: Params, reach):
@@ -646,11 +762,16 @@ def _env(name):
     return v
 
 
-def _blocks():
+def _blocks(bias=False):
     """The IP's blocks wired as rsb_top wires them, with rsb_input's gate ports fed to the
     core through 1 kH (a short at DC, open in band) and DC offset sources on gta (vota lowers
     it, vota2 raises it) and gba (voba lowers it); the sense lines at their DC through 1 kH; every port probed by 1 F to an AC source
-    (ac 0: an AC ground; 1 F and 1 kH stay out of the band from 1 MHz)."""
+    (ac 0: an AC ground; 1 F and 1 kH stay out of the band from 1 MHz). With bias=True
+    (input_deck) the bias nodes vbt and vbb get a capacitor to ground of 1 aF (the node free)
+    plus hold_NODE F (1: held at AC ground) and an AC current source into the node (a_NODE A,
+    0 A at DC). Only input_deck has them: with these capacitors in the netlist the operating
+    point at code 2 failed at tt (true gmin and source stepping failed; an operating-point
+    deck of these blocks at codes 0 to 3), where without them it converges."""
     lines = [
         ".param code=3 c0={code-2*floor(code/2)} c1={floor(code/2)}",
         ".param ot=0 ob=0",
@@ -685,6 +806,11 @@ def _blocks():
         lines.append(f".param a_{port}=0")
         lines.append(f"Cp{port} {port} p{port} 1")
         lines.append(f"Vp{port} p{port} 0 dc 0 ac {{a_{port}}}")
+    # the bias nodes: held at AC ground by 1 F with hold_NODE=1, driven by a_NODE A
+    for port in BIAS_PORTS if bias else ():
+        lines.append(f".param hold_{port}=1 a_{port}=0")
+        lines.append(f"Ch{port} {port} 0 {{1e-18+hold_{port}}}")
+        lines.append(f"Ih{port} 0 {port} dc 0 ac {{a_{port}}}")
     return lines
 
 
@@ -733,14 +859,6 @@ def ports_deck(header, cells):
             ctl += [f"let v_drv = v({drv})"]
             ctl += [f"wrdata model_core_c{c}_{drv}.txt v_drv " + " ".join(f"i_{q}" for q in CORE_PORTS)]
             ctl += [f"alterparam a_{drv}=0", "destroy all"]
-    # rsb_input's paths at code 3 (the code does not reach them)
-    ctl += ["alterparam code=3"]
-    for drv in ("inp", "gtai", "gbbi"):
-        ctl += [f"alterparam a_{drv}=1", "reset", f"ac {PORT_SWEEP}"]
-        ctl += _currents(("inp", "gtai", "gbbi"))
-        ctl += [f"let v_drv = v({drv})"]
-        ctl += [f"wrdata model_input_{drv}.txt v_drv i_inp i_gtai i_gbbi"]
-        ctl += [f"alterparam a_{drv}=0", "destroy all"]
     # the capacitances among each gate and outp (the other ports AC-shorted) against the gate's
     # DC offset, code 3: the gate driven (model_cv_G_K.txt), then outp (model_cvo_G_K.txt)
     for name, (par, port) in CV_GATES.items():
@@ -756,7 +874,31 @@ def ports_deck(header, cells):
                     "let v_drv = v(outp)",
                     f"wrdata model_cvo_{name}_{k}.txt v_drv i_{port} i_outp",
                     "alterparam a_outp=0", f"alterparam {par}=0", "destroy all"]
-    return _deck("model_ports: port runs of rsb_core and rsb_input", header, cells, _blocks(), ctl)
+    return _deck("model_ports: port runs of rsb_core", header, cells, _blocks(), ctl)
+
+
+def input_deck(header, cells):
+    """rsb_input's paths and the bias nodes at code 3 (the code does not reach the paths).
+    The paths from the line inp (top to gtai, bus to gbbi) with both bias nodes held at AC
+    ground: each a T whose Rb returns to its node; then each node driven by 1 A, free, with
+    the other node and rsb_input's ports held (bias_node)."""
+    ctl = ["alterparam code=3", "reset", _OP_CHECK]
+    for drv in ("inp", "gtai", "gbbi"):
+        ctl += [f"alterparam a_{drv}=1", "reset", f"ac {PORT_SWEEP}"]
+        ctl += _currents(("inp", "gtai", "gbbi"))
+        ctl += [f"let v_drv = v({drv})"]
+        ctl += [f"wrdata model_input_{drv}.txt v_drv i_inp i_gtai i_gbbi"]
+        ctl += [f"alterparam a_{drv}=0", "destroy all"]
+    # each bias node driven by 1 A, free, the other node and rsb_input's ports held: the
+    # node's voltage and the currents at its paths' far ends
+    for drv in BIAS_PORTS:
+        far = BIAS_PATH_PORTS[drv]
+        ctl += [f"alterparam hold_{drv}=0", f"alterparam a_{drv}=1", "reset", f"ac {BIAS_SWEEP}"]
+        ctl += _currents(far)
+        ctl += [f"let v_drv = v({drv})", f"let i_{drv} = 0*v_drv + 1"]
+        ctl += [f"wrdata model_bias_{drv}.txt v_drv i_{drv} " + " ".join(f"i_{q}" for q in far)]
+        ctl += [f"alterparam a_{drv}=0", f"alterparam hold_{drv}=1", "destroy all"]
+    return _deck("model_input: port runs of rsb_input and the bias nodes", header, cells, _blocks(bias=True), ctl)
 
 
 def dc_deck(header, cells):
@@ -964,7 +1106,8 @@ def read_core(d, code, with_bus=False):
 
 def read_input(d):
     """rsb_input's two paths from the line inp (top path to gtai, bus path to gbbi) and the
-    line's own capacitance, at F_REF; checked for agreement at T_CHECK_F."""
+    line's own capacitance, at F_REF; checked for agreement at T_CHECK_F. The runs hold the
+    bias nodes at AC ground (input_deck), so Rb is the resistor alone."""
     runs = {drv: _port_file(d, f"model_input_{drv}.txt", ("inp", "gtai", "gbbi")) for drv in ("inp", "gtai", "gbbi")}
 
     def y(i, drv, f0):
@@ -990,6 +1133,22 @@ def read_input(d):
     yin = y("inp", "inp", F_REF)
     cp = (yin - t_y11(top, F_REF) - t_y11(bus, F_REF)).imag / (2 * math.pi * F_REF)
     return top, bus, cp
+
+
+def read_bias(d, top, bus):
+    """Each bias node's own impedance from its run (bias_node), its paths checked against the
+    T of rsb_input's runs (vbt: the two top paths, vbb: the two bus paths). Returns
+    {node: {"f", "re", "im"}}."""
+    out = {}
+    for node, path in (("vbt", top), ("vbb", bus)):
+        far = BIAS_PATH_PORTS[node]
+        r = _port_file(d, f"model_bias_{node}.txt", (node,) + far)
+        try:
+            z = bias_node(r.scale, r["v_drv"], r[f"i_{node}"], sum(r[f"i_{q}"] for q in far), path)
+        except MeasureError as exc:
+            raise MeasureError(f"bias node {node}: {exc}") from exc
+        out[node] = {"f": r.scale.tolist(), "re": z.real.tolist(), "im": z.imag.tolist()}
+    return out
 
 
 def read_transfer(d):
@@ -1129,7 +1288,7 @@ def measure_params(d, corner, vdd, temp_c):
     ihalf = read_params(os.path.join(d, "model_op_c3.txt"), ["ihalf"])["ihalf"]
     top, bus, cp = read_input(d)
     return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core,
-                  ihalf=ihalf, transfer=read_transfer(d), cv=read_cv(d))
+                  ihalf=ihalf, transfer=read_transfer(d), cv=read_cv(d), bias=read_bias(d, top, bus))
 
 
 # ---- figures --------------------------------------------------------------------------------
@@ -1213,6 +1372,9 @@ def param_figures(p: Params, figs: Figures):
     figs.add("par_rb_bus_kohm", lambda: p.bus.rb / 1e3)
     figs.add("par_rg_bus_ohm", lambda: p.bus.rg)
     figs.add("par_cline_ff", lambda: p.cp * 1e15)
+    for node in BIAS_PORTS:
+        if node in p.bias:
+            figs.add(f"par_z{node}_10mhz_ohm", lambda node=node: abs(z_at(p.bias[node], F_REF)[0]))
 
 
 def transistor_figures(d, figs: Figures):
@@ -1292,6 +1454,7 @@ def bench():
     params = None
     try:
         run_deck(d, "model_ports", ports_deck(header, cells))
+        run_deck(d, "model_input", input_deck(header, cells))
         run_deck(d, "model_dc", dc_deck(header, cells))
         params = measure_params(d, corner, vdd, temp_c)
     except (ModelError, MeasureError, InputError) as exc:

@@ -133,17 +133,177 @@ def test_t_network_bus_path_and_bad_input():
 
 
 # ---------------------------------------------------------------------------
+# the bias nodes: rsb_input's paths return to vbt and vbb, which are not AC ground
+
+
+def rc_node(r, c):
+    """The own impedance of a bias node that is r in parallel with c."""
+    return lambda f: r / (1 + 1j * W(f) * r * c)
+
+
+def bias_run(path, z_own, f, n_paths=2):
+    """A bias node's port run (node driven by 1 V, lines and gates shorted): the node's
+    current and the summed currents into the paths' far ports (line through Cc, gate
+    through Rg: the path's current splits between them and leaves the circuit there)."""
+    s = 1j * W(f)
+    z1, z3 = 1 / (s * path.cc), path.rg
+    i_path = 1 / (path.rb + z1 * z3 / (z1 + z3))
+    i_line = -i_path * z3 / (z1 + z3)
+    i_gate = -i_path * z1 / (z1 + z3)
+    i_node = 1 / z_own(f) + n_paths * i_path
+    return np.ones_like(s), i_node, {"line": n_paths * i_line, "gate": n_paths * i_gate}
+
+
+BUS_FAULT = M.Path(cc=12.2e-12, rb=2.5e3, rg=25.0, cw=20e-15)  # Rb a decade short
+VBB = rc_node(1.8e3, 3.1e-12)  # a diode-connected mirror node with its decoupling
+
+
+def test_bias_node_recovers_an_rc_node_behind_two_paths():
+    f = np.logspace(4, 10, 121)
+    v, i_node, far = bias_run(BUS_FAULT, VBB, f)
+    z = M.bias_node(f, v, i_node, far["line"] + far["gate"], BUS_FAULT)
+    assert np.allclose(z, VBB(f), rtol=1e-9)
+    # a node that is only a resistance, behind the top paths
+    top = M.Path(cc=2.0e-12, rb=150e3, rg=200.0, cw=25e-15)
+    v, i_node, far = bias_run(top, lambda f: 4e3 + 0 * f, f)
+    z = M.bias_node(f, v, i_node, far["line"] + far["gate"], top)
+    assert np.allclose(z, 4e3, rtol=1e-9)
+
+
+def test_the_t_of_a_free_node_is_rb_plus_the_node_and_of_a_held_one_rb():
+    """The fault's symptom and its cure: with the bias node free, the path from its line
+    (the other path on the node held at both ends) reads Z2 = Rb + Z_node(f), and the T's Rb
+    moves with frequency; held, the T is Cc, Rb, Rg at every frequency."""
+    p = BUS_FAULT
+    rbs = []
+    for f0 in (3e6, 1e7, 3e7):
+        s = 2j * math.pi * f0
+        z_other = p.rb + (1 / (s * p.cc)) * p.rg / (1 / (s * p.cc) + p.rg)
+        z_node = 1 / (1 / VBB(f0) + 1 / z_other)
+        free = M.Path(cc=p.cc, rb=p.rb + z_node, rg=p.rg, cw=p.cw)  # Z2 complex: t_two_port holds it
+        rbs.append(M.t_network(f0, *t_two_port(free, f0)).rb)
+        held = M.t_network(f0, *t_two_port(p, f0))
+        assert held.rb == pytest.approx(p.rb, rel=1e-6)
+        assert held.cc == pytest.approx(p.cc, rel=1e-6)
+        assert held.rg == pytest.approx(p.rg, rel=1e-6)
+    assert max(rbs) - min(rbs) > M.T_TOL * p.rb  # the free node fails the T's check
+
+
+def test_bias_node_garbled_input_fails():
+    f = np.logspace(4, 10, 121)
+    v, i_node, far = bias_run(BUS_FAULT, VBB, f)
+    # paths that are not those of the T (Rb read 30 % high)
+    wrong = M.Path(cc=BUS_FAULT.cc, rb=1.3 * BUS_FAULT.rb, rg=BUS_FAULT.rg, cw=BUS_FAULT.cw)
+    with pytest.raises(MeasureError):
+        M.bias_node(f, v, i_node, far["line"] + far["gate"], wrong)
+    # the gates' share lost (a column dropped)
+    with pytest.raises(MeasureError):
+        M.bias_node(f, v, i_node, far["line"], BUS_FAULT)
+    bad = i_node.copy()
+    bad[40] = np.nan
+    with pytest.raises(MeasureError):
+        M.bias_node(f, v, bad, far["line"] + far["gate"], BUS_FAULT)
+    with pytest.raises(MeasureError):
+        M.bias_node(f, v, i_node[:-1], far["line"] + far["gate"], BUS_FAULT)
+    with pytest.raises(MeasureError):
+        M.bias_node(f[::-1], v, i_node, far["line"] + far["gate"], BUS_FAULT)
+    with pytest.raises(MeasureError):
+        M.bias_node(f, 0 * v, i_node, far["line"] + far["gate"], BUS_FAULT)
+
+
+def write_bias_runs(d, top, bus, z_vbt, z_vbb, f):
+    for node, path, z in (("vbt", top, z_vbt), ("vbb", bus, z_vbb)):
+        v, i_node, far = bias_run(path, z, f)
+        ports = (node,) + M.BIAS_PATH_PORTS[node]
+        # the lines take the line share, the gates the gate share (split between the two each)
+        cur = {node: i_node}
+        for q in M.BIAS_PATH_PORTS[node]:
+            cur[q] = (far["line"] if q in ("inp", "inn") else far["gate"]) / 2
+        write_port_run(os.path.join(d, f"model_bias_{node}.txt"), f, 1.0 + 0j, cur, ports)
+
+
+def test_read_bias_on_synthetic_runs_and_a_missing_or_garbled_file(tmp_path):
+    f = np.logspace(4, 10, 121)
+    top = M.Path(cc=2.0e-12, rb=150e3, rg=200.0, cw=25e-15)
+    vbt = lambda f: 120.0 + 1j * W(f) * 60e-6 / (1 + 1j * W(f) * 15e-9)  # noqa: E731
+    write_bias_runs(tmp_path, top, BUS_FAULT, vbt, VBB, f)
+    got = M.read_bias(str(tmp_path), top, BUS_FAULT)
+    assert np.allclose(M.z_at(got["vbb"], f), VBB(f), rtol=1e-6)
+    assert np.allclose(M.z_at(got["vbt"], f), vbt(f), rtol=1e-6)
+    with pytest.raises(MeasureError):
+        M.z_at(got["vbb"], [1e3])  # below the run
+    # the T read elsewhere does not match the bias run's paths
+    with pytest.raises(MeasureError):
+        M.read_bias(str(tmp_path), top, M.Path(cc=12.2e-12, rb=24.7e3, rg=25.0, cw=20e-15))
+    p = tmp_path / "model_bias_vbb.txt"
+    text = p.read_text()
+    p.write_text(text[: len(text) // 2])
+    with pytest.raises(InputError):
+        M.read_bias(str(tmp_path), top, BUS_FAULT)
+    os.remove(p)
+    with pytest.raises(InputError):
+        M.read_bias(str(tmp_path), top, BUS_FAULT)
+
+
+def test_bias_node_enters_common_mode_only():
+    """Differential drive leaves the bias nodes at AC ground; common mode puts 2*Z_own in
+    series with each Rb (both lines' paths push into the node)."""
+    f = np.logspace(4, 9, 51)
+    p = single_pole_params(cc=12.2e-12, rb=2.5e3, rg=25.0)
+    k = M.Core(gm1=4e-3, c_ft=0.0, kgm2=6e-3, c_fb=0.0, g=5e-3, c_out=0.0, c_tt=50e-15,
+               c_to=0.0, c_tb=0.0, c_bb=800e-15, c_bo=0.0, c_bt=0.0)
+    p.core = {c: k for c in M.CODES}
+    held = [x.copy() for x in M.path_transfers(p, 3, f, "dm")]
+    # the table holds the checked frequencies: no interpolation in the comparison below
+    ft = np.unique(np.concatenate([np.logspace(2, 11, 91), [3e6, 3e7, 3e8]]))
+    p.bias = {"vbt": bias_table(700.0, ft), "vbb": bias_table(VBB, ft)}
+    dm = M.path_transfers(p, 3, f, "dm")
+    assert np.allclose(dm[0], held[0], rtol=1e-12) and np.allclose(dm[1], held[1], rtol=1e-12)
+    # at each frequency the common mode is the held network with Rb + 2*Z_own: a flat 700
+    # ohm node on the top paths, the RC node on the bus paths
+    for f0 in (1e5, 3e6, 3e7, 3e8):
+        pb = single_pole_params(cc=12.2e-12, rb=2.5e3, rg=25.0)
+        pb.core = p.core
+        # a complex Rb is outside Path's meaning but inside the equations: the same network
+        pb.top = M.Path(cc=12.2e-12, rb=2.5e3 + 1400.0, rg=25.0, cw=0.0)
+        pb.bus = M.Path(cc=12.2e-12, rb=2.5e3 + 2 * VBB(f0), rg=25.0, cw=0.0)
+        want = M.path_transfers(pb, 3, np.array([f0]), "dm")
+        got = M.path_transfers(p, 3, np.array([f0]), "cm")
+        assert got[0][0] == pytest.approx(want[0][0], rel=1e-9)
+        assert got[1][0] == pytest.approx(want[1][0], rel=1e-9)
+    # and there the node matters: near the fault's corner it moves the bus path by percents
+    d3 = M.path_transfers(p, 3, np.array([3e6]), "dm")[1][0]
+    c3 = M.path_transfers(p, 3, np.array([3e6]), "cm")[1][0]
+    assert abs(c3 - d3) > 0.05 * abs(d3)
+    # the balanced response does not see the node; with no node in the parameters, the
+    # common mode is an error and the differential mode is not
+    h_node = M.response(p, 3, f)
+    p.bias = {}
+    assert np.allclose(M.response(p, 3, f), h_node, rtol=1e-12)
+    with pytest.raises(M.ModelError):
+        M.path_transfers(p, 3, f, "cm")
+
+
+# ---------------------------------------------------------------------------
 # a synthetic half whose equations reduce to known poles
 
 
-def single_pole_params(g=5e-3, c_out=250e-15, cc=1e-6, rb=1e9, rg=1e-3):
+def bias_table(z, f=np.logspace(2, 11, 91)):
+    """A bias node's Z_own table (Params.bias) of z(f) (a number: flat)."""
+    zz = np.broadcast_to(z(f) if callable(z) else np.asarray(z, dtype=complex), f.shape)
+    return {"f": f.tolist(), "re": np.real(zz).tolist(), "im": np.imag(zz).tolist()}
+
+
+def single_pole_params(g=5e-3, c_out=250e-15, cc=1e-6, rb=1e9, rg=1e-3, z_bias=1e-3):
     """A half with no bus (k*gm2 = 0, gm1 = G: A = 1), no gate capacitance, coupling
-    capacitors so large that the paths pass everything in band: H = 1/(1 + s*(C_out + C_L)/G)."""
+    capacitors so large that the paths pass everything in band: H = 1/(1 + s*(C_out + C_L)/G).
+    The bias nodes are z_bias each (1 mohm: AC ground)."""
     k = M.Core(gm1=g, c_ft=0.0, kgm2=0.0, c_fb=0.0, g=g, c_out=c_out, c_tt=1e-18, c_to=0.0,
                c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0)
     path = M.Path(cc=cc, rb=rb, rg=rg, cw=0.0)
     return M.Params(corner="test", vdd=1.2, temp_c=27.0, top=path, bus=path, cp=0.0,
-                    core={c: k for c in M.CODES}, ihalf=400e-6)
+                    core={c: k for c in M.CODES}, ihalf=400e-6,
+                    bias={n: bias_table(z_bias) for n in M.BIAS_PORTS})
 
 
 def test_bandwidth_of_a_single_pole_rc():

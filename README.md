@@ -86,8 +86,9 @@ its word for a run in which not every block is extracted.
 | output common mode | 0.25 to 0.35 V | 0.278 / 0.324 V (ss_cold / ff_hot) | 0.291 V | met (extracted core) |
 | output common mode at ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.302 V | | met (extracted core) |
 | core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 507.8 MHz (ss_hot) | 596.2 MHz | met (extracted core, ideal bias) |
-| model bandwidth against transistors | <= 10 % | | | not built |
-| logic bench, reset, slack, routing | 0 / 0 / >= 0 / >= 0 / 0 | | | not built |
+| model bandwidth against transistors | <= 10 % | MODEL_README | met (model bench: parameters from port runs at each corner, transistors on the extracted core) |
+| decoder: bench failures, unknown outputs (reset test) | 0 / 0 | 0 / 0 | | met (Icarus: RTL and ip/rsb_ctrl.sp's cells) |
+| decoder: setup slack, hold slack, routing violations | >= 0 ns / >= 0 ns / 0 | 0.884 ns (slow) / 0.261 ns (fast) / 0 | | met (the kit's stock OpenROAD flow, slow and fast Liberty, 5% derate) |
 
 The stretch bandwidth (500 MHz at every corner, extracted) did not come within the three
 attempts decided with the sizing (docs/failures.md F11): the settled sizing is the one

@@ -228,19 +228,37 @@ come from the benches under `signoff`.
   circuit, with its replica loop, from scratch.
 - Fix: one nested DC sweep of both gates from one operating point (8 s a corner).
 
-## F19. Single-line distortion grows with frequency, and the model does not hold it
+## F19. Distortion grows with frequency with the load's current, and the model does not hold it
 - Symptom: the model's single-line THD at 10 MHz is 2.2-4.2 dB lower (better) than the
   transistors' at the five corners (model bench, each corner), and at 100 MHz, 0.4 Vppd the
   transistors give -27.1 dBc at tt and -27.4 dBc at ss_cold (HD2 -27.6 and -28.3 dBc) where
   the model gives -43.6 and -31.1 dBc (`make linearity`, docs/linearity.md).
-- Cause: not found. With the whole EMF on inp, half B is driven on its bus alone; runs with
-  that bus driven by an ideal source (one-off decks, not kept) gave its output HD2 of -50.0
-  dBc at 2.5 MHz and -41.4 dBc at 10 MHz, against -52.3 dBc from its DC transfer, so the
-  second harmonic of the bus-driven half grows with frequency by a mechanism that the
-  model's small-signal charge terms do not hold. One candidate not yet tested: the output's
-  capacitive current (about 60 uA peak at 100 MHz into 1 pF for 0.1 V a side, against about
-  410 uA a half) modulates the stack's current, which a common-source half with a follower
-  load does not cancel.
-- Status: the locked THD row is at 10 MHz and is met (-41.7 dBc at the worst corner); the
-  datasheet states the single-line THD above 10 MHz from the transistor runs, and the
-  model's single-line columns above 10 MHz are marked as no prediction of the circuit.
+- Cause: the load's current. A 0.1 V peak a side at 100 MHz into 1 pF takes about 60 uA peak
+  through the half's stack, against about 410 uA of bias: the stack's current is modulated,
+  and with the whole EMF on one line the halves' second harmonics do not cancel. The review
+  run thd_hf (`signoff sim review/review.toml thd_hf --corner tt`, schematic core, 100 MHz,
+  0.4 Vppd, 2026-12-25) gave -27.5 dBc single-line and -45.0 dBc balanced with 1 pF a side,
+  and -39.5 and -54.5 dBc with 0.1 pF (`--at cl=0.1p`). The model's transfer is a DC sweep at
+  no output current, so it leaves this out.
+- Status: the locked THD row is at 10 MHz and is met (-41.7 dBc at the worst corner). Not
+  fixed: a class-A stage at this current cannot drive 1 pF at 100 MHz with less modulation
+  without more current; the datasheet states the distortion above 10 MHz from the transistor
+  runs, and the model's columns above 10 MHz are marked as no prediction of the circuit. A
+  model that holds it needs the half's transfer against its output current as well.
+
+## F20. The model could not read rsb_input's paths with the bus Rb drawn a decade short
+- Symptom: on a copy with tests/faults/input_bus_rb_decade_low.patch the model bench exited 1
+  at tt: the bus path's Rb read 3599 ohm at 10 MHz and 3347 ohm at 30 MHz, not a T.
+- Cause: the paths' Rb return to vbb (the bias block's diode-connected mirror node with its
+  decoupling: 1.8 kohm at DC, 1567-606j ohm at 10 MHz) and vbt (the OTA's output, about
+  4 kohm at 10-100 MHz), which the path runs left free. With 24.7 kohm it hid in Rb (read
+  26.0 kohm for 24.5 kohm, the model's high-pass corner 2.9% low at tt); with 2.5 kohm it was
+  a third of the path's shunt arm. A one-off deck holding both nodes at AC ground read
+  2577 ohm from 1 to 100 MHz.
+- Fix: the model reads the paths with both nodes held at AC ground and each node's own
+  impedance from its own run, checked against the paths' T. The node stays out of the
+  differential transfer (the two lines' currents cancel in it) and enters the common-mode one
+  as 2*Z_own in series with Rb; putting it in the differential transfer gave 1797 kHz against
+  the transistors' 2941 kHz on the patched copy. Model bench (`signoff sim signoff/rsb.toml
+  model --corner C`): patched copy at tt, model_hp_khz 2888.4 against tr_hp_khz 2941.2;
+  unpatched, model_hp within 0.28-0.42% of tr_hp at the five corners, bw_err_pct 0.03-1.04.

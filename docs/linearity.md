@@ -40,10 +40,14 @@ script in the bench run's folder, the EMF from the AC gain there, 21 periods aft
 
 With the whole EMF on one line the model's THD is 2.2 to 4.2 dB lower (better)
 than the transistors' at 10 MHz and 3.7 to 16.6 dB lower at 100 MHz: the
-transistors' single-line distortion grows with frequency by a mechanism that the model's
-charge terms do not hold, so its single-line columns above 10 MHz are no prediction of the
-circuit (they were lower than the transistors' wherever a run checked them), and the
-balanced ones are unchecked there. The thd bench is the record for the locked row (10 MHz).
+transistors' distortion grows with frequency with the load's current, C_L*dv/dt, which flows
+through the half's stack and modulates its current (about 60 uA peak at 100 MHz into 1 pF for
+0.1 V a side, against about 410 uA a half); the model's transfer is taken at no output current
+and does not hold it. A review run (`signoff sim review/review.toml thd_hf --corner tt`,
+schematic core, 100 MHz, 0.4 Vppd, 2026-12-25) gave -27.5 dBc single-line and -45.0 dBc
+balanced with 1 pF a side, -39.5 and -54.5 dBc with 0.1 pF (`--at cl=0.1p`). So the model's
+columns above 10 MHz, both drives, are no prediction of the circuit (they were lower than the
+transistors' wherever a run checked them). The thd bench is the record for the locked row (10 MHz).
 
 ![THD against output and frequency](linearity.png)
 
