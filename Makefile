@@ -1,8 +1,9 @@
 # rowsensebuffer
 #   make sim    the main bench (whole circuit with its logic) at the typical corner
-#   make test   what CI runs: the measurement code's tests, the core's GDS, then `signoff run`
-#               on every configuration in signoff/ (rsb_core: DRC, LVS, extracted row, layout
-#               fault; rsb: every row on the extracted core, the decoder fault); prints the
+#   make test   what CI runs: the Python tests, the core's GDS, the decoder's flow and netlist,
+#               then `signoff run` on every configuration in signoff/ (rsb_core: DRC, LVS,
+#               extracted row, layout fault; rsb: every row on the extracted core, the model,
+#               the decoder's benches, the rebuilt decoder netlist, three faults); prints the
 #               pending list; fails if any run fails
 #   make bench B=ac C=ss_cold   one bench at one corner while designing
 #   make gds    the core's layout, build/gds/rsb_core.gds, from layout/rsb_core.py (prints its

@@ -49,9 +49,11 @@ rejects it.
 
 ## Results
 
+The datasheet, docs/datasheet.md, gives every row's least, typical and greatest figure, the
+reported figures and the main curves, generated from the same run as this table.
+
 Every figure below is from the whole run of `.ci/run` (`make test`) on a clean clone of commit
-0cee028, 2026-12-25 12:12-12:21 UTC (repeated on commit 442adf7, 12:42-12:49, which changed
-only comments and records: the same figures), worst over the five locked corners (tt; ss at 1.08 V, 0
+691e2ba, 2026-12-25 15:33-15:47 UTC, worst over the five locked corners (tt; ss at 1.08 V, 0
 and 105 C, wcs passives; ff at 1.32 V, 0 and 105 C, bcs passives), CMRR over 30 fixed-seed
 mismatch samples at each corner. In that run the gain core **rsb_core is drawn and
 extracted** (layout/rsb_core.py, Magic's extraction through signoff: devices and 132
@@ -86,7 +88,7 @@ its word for a run in which not every block is extracted.
 | output common mode | 0.25 to 0.35 V | 0.278 / 0.324 V (ss_cold / ff_hot) | 0.291 V | met (extracted core) |
 | output common mode at ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.302 V | | met (extracted core) |
 | core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 507.8 MHz (ss_hot) | 596.2 MHz | met (extracted core, ideal bias) |
-| model bandwidth against transistors | <= 10 % | MODEL_README | met (model bench: parameters from port runs at each corner, transistors on the extracted core) |
+| model bandwidth against transistors | <= 10 % | 1.03 % (ss_cold) | 0.09 % | met (model bench: parameters from port runs at each corner, transistors on the extracted core) |
 | decoder: bench failures, unknown outputs (reset test) | 0 / 0 | 0 / 0 | | met (Icarus: RTL and ip/rsb_ctrl.sp's cells) |
 | decoder: setup slack, hold slack, routing violations | >= 0 ns / >= 0 ns / 0 | 0.884 ns (slow) / 0.261 ns (fast) / 0 | | met (the kit's stock OpenROAD flow, slow and fast Liberty, 5% derate) |
 
@@ -98,9 +100,14 @@ Untrimmed output offset, from the same run's cmrr samples (30 a corner, the same
 each corner): sigma 2.24 mV (tt), 2.26 (ss_cold), 2.20 (ss_hot), 2.26 (ff_cold), 2.21 mV
 (ff_hot); mean -0.73 to -0.78 mV; largest 5.5 mV. Power at ff_hot, the highest of the five
 corners (the locked row is judged at tt): 1.49 mW (`signoff sim signoff/rsb.toml power
---corner ff_hot` on the drawn core, 2026-12-25 12:40). Disabled supply current besides the 50 uA reference: 0.017 uA at tt.
+--corner ff_hot` on the drawn core, 2026-12-25 12:40). Disabled supply current besides the 50 uA reference: 0.018 uA at tt.
 
-Outside CI, on the same circuit: the specification's crossings (`make crossings`, 21
+Distortion above 10 MHz is not a row of the specification: with the whole EMF on one line it
+grows with frequency, to -27.1 dBc at 100 MHz, 0.4 Vppd, tt (transistor run of `make
+linearity`, docs/linearity.md), because the load's current modulates the stack's (docs/failures.md F19).
+
+Outside CI, on the same analog circuit (before the decoder's netlist was generated from the
+flow; its pins are static): the specification's crossings (`make crossings`, 21
 corners, docs/crossings.md) met every row, worst THD -41.0 dBc at ss, 0 C, 1.08 V, bcs, the
 output common mode within 0.260-0.344 V; the stretch bandwidth also missed at ss, 105 C,
 1.08 V, bcs (485.2 MHz). CMRR under 300 mismatch samples (`make mismatch`,
@@ -172,10 +179,13 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
 - `make sim`: the main bench (whole circuit with its decoder, power-up, enable, codes 0 to 3
   with a 10 MHz tone) at tt.
 - `make test`: what CI runs (`.ci/run` installs the Python packages and calls it): the
-  measurement code's tests, the core's GDS (`make gds`), then `signoff run` on every
-  configuration in signoff/ (rsb_core.toml: DRC, LVS, the core-alone row and the layout
-  fault; rsb.toml: every row on the extracted core and the decoder fault), then the pending
-  list. It fails if any run fails.
+  measurement code's and the model's tests, the core's GDS (`make gds`), the decoder's flow
+  (`make flow`) and its netlist (`make ctrl-sp`), then `signoff run` on every configuration in
+  signoff/ (rsb_core.toml: DRC, LVS, the core-alone row and the layout fault; rsb.toml: every
+  row on the extracted core, the model bench, the decoder's Icarus and flow benches, the
+  rebuilt decoder netlist, and three planted faults: the code bits crossed in the decoder's
+  netlist, s1's enable term missing in the RTL, the bus paths' Rb a decade short in
+  rsb_input), then the pending list. It fails if any run fails. About 17 minutes on 8 cores.
 - `make gds`: build/gds/rsb_core.gds from layout/rsb_core.py (KLayout and the kit's PCells);
   prints the placement and the centroid table, and stops if the halves' centroids differ.
   `make layout-png` redraws docs/rsb_core_layout.png from it.
@@ -200,7 +210,10 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
 - `benches/`: plain ngspice decks, one a bench (ac, cmrr, lind, lstep, loop, thd, noise,
   power, startup, main); each AC and noise run checks its operating point first.
 - `rsb/`: the measurement code the decks' post scripts call (`python3 -m rsb.post BENCH`):
-  band edges, THD over whole periods, the step fit, settling, noise density, worst-of.
+  band edges, THD over whole periods, the step fit, settling, noise density, worst-of; and
+  the model, rsb/model.py: the circuit's equations with parameters from port runs of the
+  blocks, run as the command bench `python3 -m rsb.model bench` (its docstring gives the
+  equations; `python3 -m rsb.model params DIR` reprints a run's figures).
 - `tests/`: pytest tests with known answers; `tests/cases/` the inputs the project writes
   (with their generator deck).
 - `signoff/`: `rsb.limits.toml` (a byte-equal copy of the locked limits), `rsb.toml` (the
@@ -211,8 +224,10 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
   scripts, and the generator of ip/rsb_ctrl.sp.
 - `tests/faults/`: the planted faults' patches, each applied by signoff to a copy.
 - `review/`: decks of one-off review runs, the crossings configuration (generated by
-  review/crossings.py from signoff/rsb.toml) and the mismatch runner. `docs/`: review table,
-  failure notes, crossings and mismatch records (generated), the layout picture.
+  review/crossings.py from signoff/rsb.toml), the mismatch runner and the linearity record's
+  script. `docs/`: the datasheet and its generators (plots.py, datasheet_table.py), review
+  table, failure notes, crossings, mismatch and linearity records (generated), the layout
+  picture and the datasheet's plots.
 
 ## Changes to the plan
 
@@ -236,3 +251,7 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
 - rsb_ota and rsb_bias take pdb from the decoder as well as pd (one decoder makes both levels).
 - The thd bench also drives the whole EMF on inp with inn quiet (a rail droop moves one line);
   thd_dbc is the worse of the two drives (docs/review.md S1).
+- The decoder is no longer six hand-placed cells: ip/rsb_ctrl.sp is generated from the
+  stock flow's routed netlist of rtl/rsb_ctrl.sv (14 cells with the flow's port buffers and
+  buf_2 drivers on s2, s2b), so that the transistor benches simulate the gates that the flow
+  routes and times.
