@@ -6,7 +6,7 @@
 # Run from the project's root, outside CI:  sh flow/gate_load.sh
 set -u
 M="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/ngspice"
-W=$(mktemp -d /tmp/rsb_gate_load.XXXXXX) || exit 1
+W="build/gate_load"; rm -rf "$W" && mkdir -p "$W" || exit 1
 cat >"$W/.spiceinit" <<EOI
 set num_threads=1
 set ng_nomodcheck
@@ -65,7 +65,7 @@ echo "load s2 \$&q_s2 s2b \$&q_s2b s1 \$&q_s1 s1b \$&q_s1b pd \$&q_pd pdb \$&q_p
 .endc
 .end
 EOD
-cd "$W" && ngspice -b gate_load.sp >ngspice.log 2>&1 || { cat ngspice.log >&2; exit 1; }
+(cd "$W" && ngspice -b gate_load.sp >ngspice.log 2>&1) || { cat "$W/ngspice.log" >&2; exit 1; }
 line=$(grep '^load ' "$W/ngspice.log") || { echo "gate_load: no result in $W/ngspice.log" >&2; exit 1; }
 # a rising output's source delivers negative current into the gates (ngspice's sign), a falling one positive
 echo "$line" | awk '{ for (i = 2; i < NF; i += 2) { q = $(i + 1); if (q < 0) q = -q;

@@ -18,7 +18,9 @@ import sys
 NETLIST = "build/flow/results/ihp-sg13g2/rsb_ctrl/base/6_final.v"
 SDC = "flow/rsb_ctrl.sdc"
 PORTS = ["en", "g1", "g0", "s1", "s1b", "s2", "s2b", "pd", "pdb", "vdd", "vss"]
-KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("rsb_ctrl_sp: PDK_ROOT is not set (the kit's cell library is read from it)")
+KIT_SPICE = os.path.join(os.environ["PDK_ROOT"],
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 PHYSICAL = re.compile(r"^sg13g2_(fill|decap|tap|filler)")
 # who inserted a cell, from the instance names that yosys and OpenROAD give

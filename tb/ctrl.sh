@@ -3,7 +3,7 @@
 # cells that every transistor bench simulates, on the kit's Verilog models) against the truth
 # table in tb/rsb_ctrl_tb.sv, in Icarus Verilog. Run from the project's root:
 #     sh tb/ctrl.sh        (make ctrl; sign-off's command bench "ctrl")
-# Works in $SIGNOFF_DIR, or in a temporary folder when it is unset. Prints the two figures
+# Works in $SIGNOFF_DIR, or in build/ctrl_tb when it is unset. Prints the two figures
 #     failures = N    output bits unlike the reference, RTL and gate level summed (exhaustive
 #                     inputs, plus known-but-wrong bits in the reset test)
 #     x_outputs = N   unknown (x or z) output bits in the reset test, RTL and gate level summed
@@ -13,7 +13,7 @@ KIT_V="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/veril
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     W="$SIGNOFF_DIR"; mkdir -p "$W" || exit 1
 else
-    W=$(mktemp -d /tmp/rsb_ctrl.XXXXXX) || exit 1
+    W="build/ctrl_tb"; rm -rf "$W" && mkdir -p "$W" || exit 1
 fi
 fail() { echo "ctrl: $*" >&2; exit 1; }
 

@@ -18,7 +18,9 @@ import os
 import re
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell")
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("sp2v: PDK_ROOT is not set (the kit's cell library is read from it)")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell")
 KIT_SPICE = os.path.join(KIT, "spice/sg13g2_stdcell.spice")
 KIT_VERILOG = os.path.join(KIT, "verilog/sg13g2_stdcell.v")
 SUPPLIES = ("vdd", "vss")

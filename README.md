@@ -106,8 +106,8 @@ Distortion above 10 MHz is not a row of the specification: with the whole EMF on
 grows with frequency, to -27.1 dBc at 100 MHz, 0.4 Vppd, tt (transistor run of `make
 linearity`, docs/linearity.md), because the load's current modulates the stack's (docs/failures.md F19).
 
-Outside CI, on the same analog circuit (before the decoder's netlist was generated from the
-flow; its pins are static): the specification's crossings (`make crossings`, 21
+Outside CI, on the circuit as committed (2026-12-25 16:01-16:29, with the generated
+decoder): the specification's crossings (`make crossings`, 21
 corners, docs/crossings.md) met every row, worst THD -41.0 dBc at ss, 0 C, 1.08 V, bcs, the
 output common mode within 0.260-0.344 V; the stretch bandwidth also missed at ss, 105 C,
 1.08 V, bcs (485.2 MHz). CMRR under 300 mismatch samples (`make mismatch`,
@@ -189,10 +189,10 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
 - `make gds`: build/gds/rsb_core.gds from layout/rsb_core.py (KLayout and the kit's PCells);
   prints the placement and the centroid table, and stops if the halves' centroids differ.
   `make layout-png` redraws docs/rsb_core_layout.png from it.
-- `make crossings` and `make mismatch` (review, outside CI, each about 20 and 3 minutes on
-  three cores): ac, thd, loop and startup at the lock's corners and the specification's
-  crossings, written to docs/crossings.md; cmrr with 300 fixed-seed samples at ss_hot,
-  written to docs/mismatch.md. Both use the drawn core once `make gds` has run.
+- `make crossings` and `make mismatch` (review, outside CI, each about 20 to 30 and 4 minutes
+  on three cores): ac, thd, loop and startup at the lock's corners and the specification's
+  crossings, written to docs/crossings.md; cmrr with 300 fixed-seed samples at
+  MISMATCH_CORNER (ss_cold), written to docs/mismatch.md. Both use the drawn core once `make gds` has run.
 - `make bench B=ac C=ss_cold`: one bench at one corner while designing.
 - `make ctrl`, `make flow`, `make ctrl-sp`: the decoder's Icarus benches; its flow into
   build/flow; ip/rsb_ctrl.sp regenerated from the routed netlist into build/ctrl/rsb_ctrl.sp.

@@ -262,10 +262,9 @@ Checked:
 - The drawn core (signoff/rsb_core.toml): DRC with the kit's KLayout deck, LVS, its extracted
   netlist alone at the five corners (the core-alone bandwidth in the reported figures), and a
   planted layout slip (a seg2 drain strapped to the other output) caught by LVS.
-- Outside CI, on the same analog circuit with the drawn core, before the decoder's netlist
-  was generated from the flow (its pins are static; the whole runs before and after gave the
-  same figures to the digits quoted) (records in the review, crossings and mismatch documents
-  of this folder, with their dates and commands): thd, ac, loop and
+- Outside CI, on the circuit as committed, with the drawn core and the generated decoder
+  (records in the review, crossings and mismatch documents of this folder, with their dates
+  and commands): thd, ac, loop and
   start-up at 21 corners that cross process, passives, supply and temperature (`make
   crossings`); CMRR and untrimmed offset over 300 fixed-seed samples at ss_cold (`make
   mismatch`).

@@ -42,8 +42,8 @@ the earlier run's to the digits quoted, except where a row says otherwise.
 | T5 | The single-line THD fails at legal crossings; sizing was to change after the crossings | vref reworked (docs/failures.md F10): the Vgs difference of two NMOS at 8:1 density on a 0.158 V level, so it no longer falls with a low supply and bcs resistors; sizing (F11) settled before the drawing, the crossings and the tail were run after it; the project's rows thd_10mhz_ff_hot_low_supply, thd_10mhz_single_line_ff_hot_low_supply and output_common_mode_ff_hot_low_supply hold ff_hot at 1.08 V in CI | thd and startup at ff_hot with at = {vdd = 1.08} (CI); make crossings (V3) | whole run of commit 0cee028: -42.90 dBc (both THD rows) and 0.302 V at ff_hot, 1.08 V (the F9 circuit: -39.90 dBc); crossings: ss, 105 C, 1.08 V, bcs -43.41 dBc (was -40.24) |
 | V1 | Extracted bandwidth and the stretch attempts | rsb_core's layout key in signoff/rsb.toml: every bench simulates the extracted core (132 capacitors, devices with pre_layout=0); three stretch attempts (F11), the last kept (bus Rg 25 ohm) | ac bench at every corner (CI); signoff/rsb_core.toml's core-alone row | whole run of commit 0cee028, code-3 bandwidth on the extracted core: 566.0 (tt), 530.6 (ss_cold), 491.7 (ss_hot), 608.0 (ff_cold), 537.0 MHz (ff_hot): the 350 MHz row met, the 500 MHz stretch missed at ss_hot only (and at the crossing ss, 105 C, 1.08 V, bcs: 485.2 MHz, V3). Output wiring 58.2 / 58.5 fF (F12). Core alone (signoff/rsb_core.toml, core_bw on the extracted core, ideal bias, vref 0.30 V): 507.8 MHz at ss_hot, 545.6-642.0 MHz at the others, limit 350 MHz |
 | V2 | Common-centroid placement | layout/rsb_core.py: four rows (top; three bottom rows), each a palindrome of interleaved A and B units with dummies at both ends; replica top at the top row's centre, its three bottom units at the middle bottom row's centre; the script exits non-zero if a group's A and B centroids differ by more than one pitch (2.5 um) | `make gds` (every CI run) | table printed in the CI run of commit 0cee028: top, base, seg1, seg2, replica top against the halves' top, replica bottom against the halves' bottom: A and B centroids equal (0.000 um apart) for every group |
-| V3 | The crossings on the settled circuit | review/crossings.toml (generated from signoff/rsb.toml, so it simulates the drawn core), 21 corners: the lock's five, ss at 1.32 V and ff at 1.08 V, each process against the other passives' corner, sf and fs at the supply and temperature ends | `make crossings` (outside CI), 2026-12-25 12:03-12:25 | docs/crossings.md: no failure in thd, ac, loop, startup at any of the 21 corners. Worst THD -41.02 dBc (ss, 0 C, 1.08 V, bcs); output common mode 0.260-0.344 V; code-3 gain 5.47-6.12 dB; bandwidth 485.2 MHz at least (stretch missed there and at ss_hot); phase margin 85.4 deg at least; start-up 2.46 us at most |
-| V4 | The mismatch tail on the settled circuit | every core device a separate instance (R4), drawn common-centroid (V2); cmrr simulated on the extracted core | `make mismatch` (outside CI): cmrr with 300 fixed-seed samples at ss_cold, the corner of the worst of 30 samples in the whole run of commit 0cee028 (49.1 dB) | docs/mismatch.md (2026-12-25 12:30): worst 49.11 dB (sample 20), median 64.01 dB, none of 300 under 34 dB or under the 40 dB stretch; untrimmed output offset sigma 2.18 mV, largest 6.2 mV. An earlier run of the same command at ss_hot (12:04, same circuit): worst 49.91 dB, median 63.76 dB, offset sigma 2.12 mV |
+| V3 | The crossings on the settled circuit | review/crossings.toml (generated from signoff/rsb.toml, so it simulates the drawn core), 21 corners: the lock's five, ss at 1.32 V and ff at 1.08 V, each process against the other passives' corner, sf and fs at the supply and temperature ends | `make crossings` (outside CI), 2026-12-25 16:01-16:29 with the generated decoder (12:03-12:25 with the six-cell one gave the same figures to the digits quoted) | docs/crossings.md: no failure in thd, ac, loop, startup at any of the 21 corners. Worst THD -41.02 dBc (ss, 0 C, 1.08 V, bcs); output common mode 0.260-0.344 V; code-3 gain 5.47-6.12 dB; bandwidth 485.2 MHz at least (stretch missed there and at ss_hot); phase margin 85.4 deg at least; start-up 2.46 us at most |
+| V4 | The mismatch tail on the settled circuit | every core device a separate instance (R4), drawn common-centroid (V2); cmrr simulated on the extracted core | `make mismatch` (outside CI): cmrr with 300 fixed-seed samples at ss_cold, the corner of the worst of 30 samples in the whole run of commit 0cee028 (49.1 dB) | docs/mismatch.md (2026-12-25 16:05, rerun with the generated decoder; 12:30 with the six-cell one gave the same figures): worst 49.11 dB (sample 20), median 64.01 dB, none of 300 under 34 dB or under the 40 dB stretch; untrimmed output offset sigma 2.18 mV, largest 6.2 mV. An earlier run of the same command at ss_hot (12:04, same circuit): worst 49.91 dB, median 63.76 dB, offset sigma 2.12 mV |
 | W1 | The model's agreement at every corner | rsb/model.py: the circuit's equations (docstring), parameters from port runs (T2); `python3 -m rsb.model bench` prints bw_err_pct and the model's gain per code, high-pass corner, CMRR, THD and noise beside the transistors'; tests/test_model.py checks its measurement code on known answers (single-pole RC, known harmonics, a garbled or cut file) | model bench at every corner (CI), row model_bandwidth (at most 10%) | whole run of commit 691e2ba: largest error 1.03 % at ss_cold (model 536.0 MHz, transistors 530.6 MHz); code-3 bandwidth model / transistors 565.5 / 566.0 (tt), 494.0 / 491.7 (ss_hot), 606.3 / 608.0 (ff_cold), 536.8 / 537.0 MHz (ff_hot); high-pass corner within 0.3-0.4 % (518.4 / 516.6 kHz at tt); gains per code within 0.02 dB; noise 7-15 % low (the switches' channels and the bias nodes are left out); single-line THD at 10 MHz 2.2-4.2 dB low (F19). The datasheet's reported figures list every pair |
 | W2 | The linearity record | review/linearity.py (`make linearity`, outside CI): the model bench at tt and ss_cold, THD over 0.1-0.8 Vppd and 1-200 MHz for both drives, and one transistor run at 100 MHz single-line for each | docs/linearity.md, made 2026-12-25 15:41 UTC by `make linearity` | at 0.4 Vppd and 10 MHz the model gives -58.3 dBc balanced and -47.4 dBc single-line at tt (transistors -57.3 and -43.2). The transistors' single-line THD at 100 MHz is -27.1 dBc (tt) and -27.4 dBc (ss_cold), the model's -43.6 and -31.1: the load's current modulates the stack (F19; review run thd_hf at tt, schematic core: -27.5 dBc with 1 pF a side, -39.5 dBc with 0.1 pF). Not a row of the specification (THD is at 10 MHz); stated in the datasheet |
 | W3 | Which decoder netlist the benches simulate, and how it is held to the RTL | ip/rsb_ctrl.sp is generated by flow/rsb_ctrl_sp.py from the flow's routed netlist (6_final.v): 14 cells (the logic, the flow's port buffers, buf_2 on s2 and s2b). The ctrl bench runs rtl/rsb_ctrl.sv and a structural view of ip/rsb_ctrl.sp's cells (tb/sp2v.py, on the kit's Verilog models) against one truth table; the [[rebuilt]] entry of signoff/rsb.toml and flow/flow.sh require ip/rsb_ctrl.sp byte-equal to what the generator writes | ctrl bench, flow bench and the rebuilt check (CI) | whole run of commit b957a50: failures 0, x_outputs 0; rebuilt 1 of 1 passed; flow's comparison passed. On the generated decoder at tt: gains 0.100 / 2.562 / 4.424 / 5.892 dB and main gain error 0.134 dB, as on the six hand-placed cells before |
