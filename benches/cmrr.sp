@@ -33,6 +33,7 @@ if abs(vcm-0.3) > 0.1
   quit 1
 end
 let offset = v(outp) - v(outn)
+echo "vocm_v = $&vcm"
 echo "offset_v = $&offset" > cmrr_params.txt
 ac dec 10 1meg 100meg
 let adm = v(outp,outn)

@@ -46,7 +46,7 @@ Xdut gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd 0 rsb_core
 .control
 op
 let vcm = (v(outp)+v(outn))/2
-let ihalf = -i(vdd)*6/13*1e6
+let ihalf = -i(vdd)*4/9*1e6
 if abs(v(vrep)-0.3) > 0.005
   echo "ERROR: operating point: vrep at $&v(vrep) V, not 0.30 V (replica loop)"
   quit 1

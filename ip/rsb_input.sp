@@ -35,7 +35,7 @@ XRgtb ntb gtb vss rppd w=1u l=0.5u
 * ---- bottom paths: Cc 12.2 pF, Rb 24.7 kohm ----
 * Cc = 12.2 pF: the code-3 bus load is about 0.8 pF (the 0.5 um bottom segments' gates, Cgd
 * seen times 1+A, the on switches' channels and junctions); with 0.13 um bottoms and 4.5 pF
-* the code-3 gain fell 0.9 dB at the bus alone (docs/failures.md F1), so Cc is about 15
+* the code-3 gain fell 0.9 dB at the bus alone (doc/failures.md F1), so Cc is about 15
 * times the code-3 load and the segments absorb the rest (design review R3); 90 um square.
 XCba nba inn cap_cmim w=90u l=90u
 XCbb nbb inp cap_cmim w=90u l=90u
@@ -47,7 +47,7 @@ XRbbb nbb vbb vss rppd w=0.5u l=48u
 * negative resistance to damp, so Rg only has to be small: with the 50 ohm source it sets the
 * pole of the code-3 bus (about 0.8 pF), which is a part of the code-3 bandwidth. 100 ohm gave
 * 473 MHz at ss_hot, 50 ohm 504 MHz, 25 ohm 519 MHz (ac bench, schematic core; the stretch
-* attempts of docs/failures.md F11). From 50 to 25 ohm, peaking with 10 nH (ff_cold) and
+* attempts of doc/failures.md F11). From 50 to 25 ohm, peaking with 10 nH (ff_cold) and
 * ringing (ss_cold) moved by less than 0.0001 dB and 0.00001%; at 25 ohm the five corners
 * gave at most 0.0123 dB and 0.0083% (lind, lstep, schematic core).
 XRgba nba gba vss rppd w=8u l=0.5u

@@ -3,11 +3,11 @@
     python3 review/crossings.py config                 writes review/crossings.toml
     python3 review/crossings.py jobs BENCHES CORNERS    prints one 'BENCH CORNER' line a run
     python3 review/crossings.py run BENCH CORNER        one signoff sim run, its output kept
-    python3 review/crossings.py report BENCHES CORNERS  writes docs/crossings.md
+    python3 review/crossings.py report BENCHES CORNERS  writes doc/crossings.md
 
 BENCHES and CORNERS are one argument each, names with spaces between them; an empty CORNERS
 means every corner of review/crossings.toml. `make crossings` calls them in this order, with
-the runs three at a time (xargs -P3), each in its own folder on one core.
+the runs JOBS at a time (xargs), each in its own folder on one core.
 
 The configuration is generated, so that it follows the sign-off configuration: [library],
 [[cell]], [spice] and [vars] are copied whole from signoff/rsb.toml (a layout key that it gets
@@ -29,8 +29,8 @@ from pathlib import Path
 SIGNOFF = Path("signoff/rsb.toml")
 CONFIG = Path("review/crossings.toml")
 RUNS = Path("build/crossings")
-DOC = Path("docs/crossings.md")
-BENCHES = ["thd", "ac", "loop", "startup"]  # the longest first, for three workers
+DOC = Path("doc/crossings.md")
+BENCHES = ["thd", "ac", "loop", "startup", "cmrr", "iref"]  # the longest first
 COPIED = ["vars", "spice", "library", "cell"]  # the keys that say which netlist is simulated
 
 
@@ -96,7 +96,7 @@ def config():
         "# The crossings review, outside CI: the benches ac, thd, loop and startup at the lock's five",
         "# corners and at the crossings the specification's ranges allow. It includes no limits file,",
         "# so that it may hold more than five corners: signoff judges no row here, and",
-        "# review/crossings.py compares the figures with the locked rows (docs/crossings.md).",
+        "# review/crossings.py compares the figures with the locked rows (doc/crossings.md).",
         "# [library], [[cell]], [spice] and [vars] are signoff/rsb.toml's, so a layout key there",
         "# (the drawn core) is simulated here too.",
         "#   signoff sim review/crossings.toml BENCH --corner CORNER -j 1 --out DIR",
@@ -249,7 +249,7 @@ def report(benches, corners, argv):
                   f"Corners: {len(corners)} of {len(known)}; benches: {', '.join(benches)} (of {', '.join(BENCHES)}).", ""]
     lines += [
         f"Command: `{' '.join(argv)}`. Each run: `signoff sim {CONFIG} BENCH --corner CORNER -j 1 "
-        f"--out {RUNS}/runs/BENCH.CORNER`, three at a time; its printed output is in {RUNS}/BENCH.CORNER.out.",
+        f"--out {RUNS}/runs/BENCH.CORNER`, several at a time; its printed output is in {RUNS}/BENCH.CORNER.out.",
         f"Configuration: {CONFIG}, generated from {SIGNOFF} and its limits file. Figures are compared with the "
         "rows of the limits file and the project's rows in signoff/rsb.toml (the same limits at every corner).",
         "",

@@ -6,7 +6,7 @@ corner (rsb_core extracted, the other blocks schematic) and its own transistor r
 10 MHz, 0.4 Vppd. One more transistor run at each corner (single-line, 100 MHz, 0.4 Vppd)
 checks the model's frequency trend. The model then sweeps THD over the differential output
 amplitude and the tone's frequency for the balanced and the single-line drive, and this
-script writes docs/linearity.md (tables, the points above -40 dBc) and docs/linearity.png.
+script writes doc/linearity.md (tables, the points above -40 dBc) and doc/linearity.png.
 
     python3 review/linearity.py [--runs DIR]
 
@@ -38,8 +38,8 @@ FREQS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6)  # Hz
 LIMIT = -40.0  # dBc, the locked THD row (10 MHz, 0.4 Vppd)
 CHECK_F = 100e6  # Hz, a transistor run of the single-line drive, 0.4 Vppd, beside the model's
 DRIVES = {"bal": "balanced", "se": "single-line (whole EMF on inp)"}
-OUT_MD = os.path.join(ROOT, "docs", "linearity.md")
-OUT_PNG = os.path.join(ROOT, "docs", "linearity.png")
+OUT_MD = os.path.join(ROOT, "doc", "linearity.md")
+OUT_PNG = os.path.join(ROOT, "doc", "linearity.png")
 CONFIG = "signoff/rsb.toml"
 
 

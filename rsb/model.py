@@ -71,7 +71,7 @@ passes the output pole. Balanced drive cancels the even orders between matched h
 model's balanced HD2 is zero and not printed. Not in the model: the single-line drive's
 second harmonic that grows with frequency beyond what those small-signal charges give (the
 model's single-line THD is 2 to 4 dB low at 10 MHz and 4 to 17 dB low at 100 MHz against
-transistor runs at tt and ss_cold, docs/linearity.md).
+transistor runs at tt and ss_cold, doc/linearity.md).
 
 Noise at 10 MHz, input-referred (per half, differential = 2 halves, over the gain squared):
 drain noise 4kT*gamma*(gm1 + gm2_all) (gamma = 2/3; every bottom unit makes noise, on the bus

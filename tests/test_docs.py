@@ -1,4 +1,4 @@
-"""Tests of the datasheet generators (docs/plots.py, docs/datasheet_table.py) on a small
+"""Tests of the datasheet generators (doc/plots.py, doc/datasheet_table.py) on a small
 synthetic run folder laid out as signoff leaves one: known values in, known table lines out;
 a missing or garbled input, or a run that contradicts its report, must fail."""
 
@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DOCS = ROOT / "docs"
+DOCS = ROOT / "doc"
 sys.path.insert(0, str(DOCS))
 
 

@@ -1,6 +1,6 @@
-"""Generates the datasheet's PNG plots in docs/ from one run folder of signoff/rsb.toml.
+"""Generates the datasheet's PNG plots in doc/ from one run folder of signoff/rsb.toml.
 
-    python3 docs/plots.py [RUN] --label "CI run of <commit>" [--model] [--out docs]
+    python3 doc/plots.py [RUN] --label "CI run of <commit>" [--model] [--out doc]
 
 RUN is the folder that `signoff run signoff/rsb.toml` (or `signoff sim`) leaves, default
 build/signoff/rsb; its spec/values.csv and each bench's run folder spec/<bench>/<corner>/ are
@@ -19,7 +19,7 @@ Written (each under 120 kB, matplotlib's Agg backend):
     model_transistors.png  only with --model: the model against the transistors, from each corner's
                            spec/model/<corner>/model_ac.txt (columns f_hz, transistor dB, model dB)
 
-The layout picture, docs/rsb_core_layout.png, is drawn by layout/plot_png.py (`make
+The layout picture, doc/rsb_core_layout.png, is drawn by layout/plot_png.py (`make
 layout-png`); this script only checks that it is there.
 
 Any input it is asked to use that is missing, cut or garbled, a figure that cannot be
@@ -612,7 +612,7 @@ def main(argv=None) -> int:
     ap.add_argument("run", nargs="?", default="build/signoff/rsb", help="run folder (default build/signoff/rsb)")
     ap.add_argument("--label", required=True, help='the run, as each plot names it, e.g. "CI run of 7eef9de"')
     ap.add_argument("--model", action="store_true", help="also draw the model against the transistors")
-    ap.add_argument("--out", default=str(ROOT / "docs"), help="folder of the PNGs (default docs/)")
+    ap.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNGs (default doc/)")
     args = ap.parse_args(argv)
     run, out_dir = Path(args.run), Path(args.out)
     if not args.label.strip():
@@ -623,7 +623,7 @@ def main(argv=None) -> int:
     try:
         if not run.is_dir():
             raise PlotError(f"{run}: no such run folder")
-        check_layout_png(ROOT / "docs")
+        check_layout_png(ROOT / "doc")
         out_dir.mkdir(parents=True, exist_ok=True)
         ctx = context(run, args.label.strip())
         for name, fn in plots:
@@ -640,7 +640,7 @@ def main(argv=None) -> int:
     for path, final in tmp:
         os.replace(path, final)
         print(f"{final}: {sizes[final.name]} bytes")
-    print(f"plots: {len(tmp)} PNGs written to {out_dir}; layout: docs/{LAYOUT_PNG} (not redrawn)")
+    print(f"plots: {len(tmp)} PNGs written to {out_dir}; layout: doc/{LAYOUT_PNG} (not redrawn)")
     return 0
 
 

@@ -1,0 +1,223 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the design: the plan of the whole circuit (R1 to R7 and
+the lesser points L1 to L6, with S1 from a second reading), the plan for the drawn core, the model and the
+logic (T1 to T5), and the landed IP (U1 to U7). V and W rows are the project's own records that later
+findings rest on. Severity is high where a binding row failed or would fail, medium where a row held with
+little margin or a check could pass falsely, and low for documentation and form. CI is `make test`
+(``.ci/run``), which runs ``signoff run`` on signoff/rsb.toml and signoff/rsb_core.toml. Figures are in the
+records that each row names (doc/datasheet.md, doc/crossings.md, doc/mismatch.md, doc/linearity.md,
+doc/failures.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A PMOS pair over an NMOS mirror cannot lift the OTA's first stage to the PMOS output device's gate at
+       ff, 1.32 V, so vbt rails and the output common mode goes to 0.75-0.95 V.
+     - high
+     - The pair is folded into NMOS diodes under a PMOS mirror, so the first stage sits one PMOS Vsg under vdd
+       at every corner.
+     - loop bench (vbt_v, vstage1_v) and startup.vocm_v at every corner, CI.
+   * - R2
+     - NMOS gain-code switches passing the vbb level have 1.6-7.3 kohm at ss_cold, a signal-dependent pole
+       near the band.
+     - high
+     - Transmission gates with the PMOS in an n-well on vbb, sized for Ron·Cseg under 50 ps at ss_cold.
+     - ac and thd at every corner, CI; review runs switch_ron and seg_pole at ss_cold.
+   * - R3
+     - The bus's coupling loss grows with the code (Cgd seen times 1+A), so codes 1-3 fall 0.1-0.5 dB under
+       code 0.
+     - high
+     - Bottom Cc 12.2 pF; seg1 and seg2 sized against the bus load at their own code (base 4, seg1 6, seg2
+       12 units).
+     - the four gain rows, ac bench at every corner, CI.
+   * - R4
+     - The kit's 2 nm length mismatch is drawn once per instance, so one-instance devices reach about 35 dB
+       CMRR at the worst of 150 draws.
+     - high
+     - Every core device is a separate unit instance (6 top and 22 bottom a half), bottom length 0.5 um.
+     - cmrr bench with 30 samples at every corner, CI; ``make mismatch`` (300 samples).
+   * - R5
+     - The bottom devices leave saturation at the output's low peak when hot, with vref low at bcs.
+     - high
+     - vref follows the bottom devices' headroom (rises with temperature, see T5 and U1); bottom Vdsat kept
+       at or under 0.18 V at ff_hot.
+     - thd at every corner, CI; ``make crossings``.
+   * - R6
+     - An AC magnitude cannot tell an unstable pole from its mirror, and a short fit window absorbs a slow
+       ring, so the 10 nH rows could pass an oscillator.
+     - high
+     - lstep fits one or two decaying exponentials over 20 ns to 1.2 us with a fixed baseline and checks the
+       fitted step against 20 mV times the 10 MHz gain.
+     - tests/test_measure.py and tests/test_post.py; lstep at every corner and code, CI.
+   * - R7
+     - The pin node's negative resistance behind 10 nH is worst at code 0, ff_cold, about -70 to -90 ohm near
+       6.5 GHz.
+     - medium
+     - Rg of 200 ohm on the top gates and 25 ohm on the bottom buses (see V1 for the bus value).
+     - lind at every corner and code, CI.
+   * - L1
+     - A floating differential noise source leaves the pins without a DC path.
+     - low
+     - Each leg has a noiseless 1 Gohm path to its DC level.
+     - noise bench, CI; review run rppd_noise.
+   * - L2
+     - The reference diode sits at a higher Vds than the bottom devices.
+     - low
+     - vbb comes from two bottom units as a diode with a small drop from gate to drain.
+     - ac bench's operating point, CI.
+   * - L3
+     - ac, thd, lind and lstep must drive balanced, cmrr from one EMF.
+     - low
+     - Bench conventions as stated.
+     - the decks in benches/.
+   * - L4
+     - The decoder's outputs must be known while disabled with the code pins unknown.
+     - medium
+     - Every select is gated with en.
+     - ctrl bench (x_outputs), CI.
+   * - L5
+     - The main bench's code windows must start after start-up has settled.
+     - low
+     - main waits 8 us after en and measures the last 1 us of each code.
+     - main at every corner, CI.
+   * - L6
+     - CI time was estimated at about 20 minutes.
+     - low
+     - Short benches, one run a worker.
+     - the CI run.
+   * - S1
+     - A rail droop moves one sense line only, and single-line THD was -33.5 dBc with the first cut's
+       0.13 um stack.
+     - high
+     - The thd bench drives both ways and prints the worse; the core was lengthened (0.25 um top, 0.5 um
+       bottom).
+     - thd at every corner and the project row thd_10mhz_single_line, CI.
+   * - T1
+     - A circuit fault planted in the drawn core moves nothing, because the benches simulate the extracted
+       netlist.
+     - high
+     - Circuit faults are planted in blocks that stay schematic (rsb_ctrl, rsb_input).
+     - faults check of signoff/rsb.toml, CI.
+   * - T2
+     - Device parameters read by name do not exist on the extracted core.
+     - high
+     - The model reads every parameter from port runs that exist on both netlists.
+     - model bench at every corner (model_bandwidth), CI.
+   * - T3
+     - CI ran one configuration, and a layout fault without a build step would see the clean GDS.
+     - high
+     - ``make test`` builds the GDS and runs every configuration; the layout fault has build = "make gds".
+     - the CI run.
+   * - T4
+     - A static decoder's hold and setup slack pass by construction, and an unconstrained port prints no
+       slack.
+     - medium
+     - set_max_delay 2.0 ns on every pin-to-output path, set_min_delay 0, the flow script fails on any
+       unconstrained endpoint. Hold slack is trivial for a combinational decoder on static pins and is
+       reported as such.
+     - flow bench, CI.
+   * - T5
+     - Single-line THD was -39.9 dBc at ff, 105 C, 1.08 V, bcs with vref made of the supply and the sheet
+       resistance.
+     - high
+     - vref carries a Vgs difference that rises with temperature; the case is held in CI by three rows at
+       ff_hot with vdd 1.08 V.
+     - the rows at ff_hot, 1.08 V, CI; ``make crossings``.
+   * - U1
+     - Under mismatch the output common mode left 0.25-0.35 V at legal crossings (0.242 V at ss, 0 C, 1.08 V,
+       bcs; 0.363 V at ff, 105 C, 1.32 V, wcs) and single-line THD reached -39.3 dBc, while the locked
+       corners stayed inside.
+     - high
+     - Every device that sets vref or the OTA's offset is sized for its own sigma at or under about 2 mV, and
+       the common mode is centred over the crossings (doc/failures.md).
+     - rows output_common_mode_mismatch (30 samples, every corner) and thd_10mhz_single_line_mismatch
+       (30 samples, ss_cold), CI; ``make mismatch`` at the worst crossings.
+   * - U2
+     - The iref pin sat at 0.878 V of 1.08 V at ss_cold behind a cascode in triode, so a real PMOS mirror
+       delivered 47.5 uA.
+     - high
+     - The resistor and cascode are gone and the pin is a plain NMOS diode.
+     - iref bench (PMOS-mirror feed) with rows iref_delivered and output_common_mode_mirror_fed at every
+       corner, CI.
+   * - U3
+     - The replica was 1/6 of a half with 3.36 um bottom fingers, 5.8% denser than the halves, and its
+       outputs sat 4.8 mV over vrep.
+     - medium
+     - A quarter-scale replica of the halves' own fingers (3 top fingers of 1.88 um, 11 bottom fingers of
+       2.75 um, each an instance), drawn in the common-centroid rows.
+     - ``make gds`` centroid table and LVS in signoff/rsb_core.toml, CI.
+   * - U4
+     - The Rb fault was judged on the transistor row only, and the model's distortion leaves out the load's
+       current (-43.6 against -27.1 dBc single-line at 100 MHz).
+     - medium
+     - A project row on the model's own high-pass corner, named by the Rb fault. The distortion with the
+       load's current is open (doc/linearity.md states where the model holds).
+     - row model_highpass_corner and its fault, CI; ``make linearity``.
+   * - U5
+     - The decoder's hold row is trivial, and the pins' levels and supply domain are unstated.
+     - low
+     - Stated in the datasheet (digital pins).
+     - doc/datasheet.md.
+   * - U6
+     - The datasheet lacks what an integrator needs (ratings, levels, input range, supply rejection, disabled
+       state, settling).
+     - low
+     - Open: the datasheet sections are listed in signoff/pending.
+     - doc/datasheet.md.
+   * - U7
+     - The review table had no severity column, no script of the project's own measured LU.b and the
+       wide-metal spacing, and the files did not follow the house style.
+     - low
+     - This table; layout/rules.py run by every ``make gds`` with its tests (tests/test_rules.py). Style is
+       open (signoff/pending).
+     - ``make gds`` and pytest, CI.
+   * - V1
+     - Extracted code-3 bandwidth at ss_hot is under the 500 MHz stretch row.
+     - low
+     - Three attempts recorded (doc/failures.md F11); the row is printed and gates nothing.
+     - ac at every corner, CI.
+   * - V2
+     - The halves and the replica must share their centroids.
+     - medium
+     - Rows of interleaved A and B units, palindromes with dummies at both ends; the script stops if a
+       group's centroids differ by more than one pitch.
+     - ``make gds``, CI.
+   * - V3
+     - The crossings must be run on the settled circuit.
+     - medium
+     - ``make crossings`` after every sizing change.
+     - doc/crossings.md.
+   * - V4
+     - The CMRR tail must be run on the settled circuit.
+     - medium
+     - ``make mismatch`` after every sizing change.
+     - doc/mismatch.md.
+   * - W1
+     - The model must agree with the transistors at every corner.
+     - medium
+     - Parameters from port runs at the corner (T2).
+     - model bench (model_bandwidth), CI.
+   * - W2
+     - The model's single-line THD is optimistic at high frequency.
+     - medium
+     - The linearity record states where the model holds.
+     - ``make linearity``.
+   * - W3
+     - The decoder netlist that the benches simulate must be the routed one.
+     - medium
+     - ip/rsb_ctrl.sp is generated from the routed netlist and held byte-equal by a [[rebuilt]] entry.
+     - ctrl bench and the rebuilt check, CI.
+   * - W4
+     - Each planted fault must move the figure it claims.
+     - medium
+     - Faults in rsb_ctrl, rsb_input, the RTL and the layout script, each with the row it fails.
+     - faults checks of both configurations, CI.

@@ -49,7 +49,7 @@ rejects it.
 
 ## Results
 
-The datasheet, docs/datasheet.md, gives every row's least, typical and greatest figure, the
+The datasheet, doc/datasheet.md, gives every row's least, typical and greatest figure, the
 reported figures and the main curves, generated from the same run as this table.
 
 Every figure below is from the whole run of `.ci/run` (`make test`) on a clean clone of commit
@@ -72,7 +72,7 @@ its word for a run in which not every block is extracted.
 | gain, code 2 (4.44 dB) | 3.6 to 5.2 dB | 4.13 dB (ss_hot) | 4.42 dB | met (extracted core) |
 | gain, code 3 (6.02 dB) | 5.2 to 6.8 dB | 5.59 dB (ss_hot) | 5.89 dB | met (extracted core) |
 | bandwidth, code 3 | >= 350 MHz | 491.7 MHz (ss_hot) | 566.0 MHz | met (extracted core) |
-| bandwidth, code 3, stretch | >= 500 MHz | 491.7 MHz (ss_hot) | 566.0 MHz | **missed at ss_hot** (extracted core); met at the other four corners; three attempts in docs/failures.md F11 |
+| bandwidth, code 3, stretch | >= 500 MHz | 491.7 MHz (ss_hot) | 566.0 MHz | **missed at ss_hot** (extracted core); met at the other four corners; three attempts in doc/failures.md F11 |
 | high-pass corner, worst code | <= 1000 kHz | 637.6 kHz (ff_cold) | 516.6 kHz | met (extracted core) |
 | CMRR at 10 MHz, code 3 (stretch 40 dB) | >= 34 dB | 49.1 dB (ss_cold, sample 20) | 50.5 dB worst of 30 | met, stretch met (extracted core) |
 | peaking with 10 nH | <= 2 dB | 0.012 dB (ff_cold) | 0.006 dB | met (extracted core) |
@@ -93,7 +93,7 @@ its word for a run in which not every block is extracted.
 | decoder: setup slack, hold slack, routing violations | >= 0 ns / >= 0 ns / 0 | 0.884 ns (slow) / 0.261 ns (fast) / 0 | | met (the kit's stock OpenROAD flow, slow and fast Liberty, 5% derate) |
 
 The stretch bandwidth (500 MHz at every corner, extracted) did not come within the three
-attempts decided with the sizing (docs/failures.md F11): the settled sizing is the one
+attempts decided with the sizing (doc/failures.md F11): the settled sizing is the one
 drawn, and the stretch row stays printed as missed at ss_hot (491.7 MHz, 1.7% short).
 
 Untrimmed output offset, from the same run's cmrr samples (30 a corner, the same seeds at
@@ -104,21 +104,21 @@ corners (the locked row is judged at tt): 1.49 mW (`signoff sim signoff/rsb.toml
 
 Distortion above 10 MHz is not a row of the specification: with the whole EMF on one line it
 grows with frequency, to -27.1 dBc at 100 MHz, 0.4 Vppd, tt (transistor run of `make
-linearity`, docs/linearity.md), because the load's current modulates the stack's (docs/failures.md F19).
+linearity`, doc/linearity.md), because the load's current modulates the stack's (doc/failures.md F19).
 
 Outside CI, on the circuit as committed (2026-12-25 16:01-16:29, with the generated
 decoder): the specification's crossings (`make crossings`, 21
-corners, docs/crossings.md) met every row, worst THD -41.0 dBc at ss, 0 C, 1.08 V, bcs, the
+corners, doc/crossings.md) met every row, worst THD -41.0 dBc at ss, 0 C, 1.08 V, bcs, the
 output common mode within 0.260-0.344 V; the stretch bandwidth also missed at ss, 105 C,
 1.08 V, bcs (485.2 MHz). CMRR under 300 mismatch samples (`make mismatch`,
-docs/mismatch.md) is in docs/review.md (V4). The rows not met and the parts not built yet
+doc/mismatch.md) is in doc/design_review.rst (V4). The rows not met and the parts not built yet
 are listed in `signoff/pending`, with their reasons. The design review's findings and the
-runs that cover them are in docs/review.md; design failures met on the way, with their
-causes and fixes, in docs/failures.md.
+runs that cover them are in doc/design_review.rst; design failures met on the way, with their
+causes and fixes, in doc/failures.md.
 
 ## Layout
 
-![rsb_core layout](docs/rsb_core_layout.png)
+![rsb_core layout](doc/rsb_core_layout.png)
 
 The gain core and its replica (rsb_core) are drawn by layout/rsb_core.py from the kit's
 PCells (sg13_lv_nmos, sg13_lv_pmos, ptap1, ntap1), four rows of unit devices on a 2.5 um
@@ -126,8 +126,8 @@ pitch: the top units of both halves in one row, the bottom units in three, each 
 palindrome of interleaved half-A and half-B units with dummies at its ends, the replica's
 units at the centre; the gain-code switches below, their PMOS in one n-well on vbb. The
 script prints each matched group's centroid for both halves and stops if they differ by
-more than one pitch (docs/review.md V2). DRC (the kit's KLayout deck): 0 errors; LVS: match
-(signoff/rsb_core.toml, the CI run above). docs/rsb_core_layout.png is drawn from the built
+more than one pitch (doc/design_review.rst V2). DRC (the kit's KLayout deck): 0 errors; LVS: match
+(signoff/rsb_core.toml, the CI run above). doc/rsb_core_layout.png is drawn from the built
 GDS by layout/plot_png.py (`make layout-png`). Not checked: antenna and density rules
 (signoff runs neither on this block) and current density in the output straps (two 1.5 um
 Metal3 straps and a 0.4 um Metal2 track per row for each output's 0.4 mA); no
@@ -188,20 +188,20 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
   rsb_input), then the pending list. It fails if any run fails. About 17 minutes on 8 cores.
 - `make gds`: build/gds/rsb_core.gds from layout/rsb_core.py (KLayout and the kit's PCells);
   prints the placement and the centroid table, and stops if the halves' centroids differ.
-  `make layout-png` redraws docs/rsb_core_layout.png from it.
+  `make layout-png` redraws doc/rsb_core_layout.png from it.
 - `make crossings` and `make mismatch` (review, outside CI, each about 20 to 30 and 4 minutes
   on three cores): ac, thd, loop and startup at the lock's corners and the specification's
-  crossings, written to docs/crossings.md; cmrr with 300 fixed-seed samples at
-  MISMATCH_CORNER (ss_cold), written to docs/mismatch.md. Both use the drawn core once `make gds` has run.
+  crossings, written to doc/crossings.md; cmrr with 300 fixed-seed samples at
+  MISMATCH_CORNER (ss_cold), written to doc/mismatch.md. Both use the drawn core once `make gds` has run.
 - `make bench B=ac C=ss_cold`: one bench at one corner while designing.
 - `make ctrl`, `make flow`, `make ctrl-sp`: the decoder's Icarus benches; its flow into
   build/flow; ip/rsb_ctrl.sp regenerated from the routed netlist into build/ctrl/rsb_ctrl.sp.
 - `make plots RUN=build/signoff/rsb RUN_LABEL="CI run of <commit>"`: the datasheet's PNGs,
-  its electrical table and its plots' captions (docs/datasheet.md), from one run folder.
+  its electrical table and its plots' captions (doc/datasheet.md), from one run folder.
 - `make linearity` (outside CI): the model's THD over output amplitude and frequency, written
-  to docs/linearity.md.
+  to doc/linearity.md.
 - Review runs of the design review's findings (outside CI): `signoff sim review/review.toml
-  switch_ron --corner ss_cold` (also seg_pole, rppd_noise); results in docs/review.md.
+  switch_ron --corner ss_cold` (also seg_pole, rppd_noise); results in doc/design_review.rst.
 
 ## Layout of the project
 
@@ -225,7 +225,7 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
 - `tests/faults/`: the planted faults' patches, each applied by signoff to a copy.
 - `review/`: decks of one-off review runs, the crossings configuration (generated by
   review/crossings.py from signoff/rsb.toml), the mismatch runner and the linearity record's
-  script. `docs/`: the datasheet and its generators (plots.py, datasheet_table.py), review
+  script. `doc/`: the datasheet and its generators (plots.py, datasheet_table.py), review
   table, failure notes, crossings, mismatch and linearity records (generated), the layout
   picture and the datasheet's plots.
 
@@ -235,22 +235,22 @@ to be byte-equal to what the generator writes from the routed netlist (`make ctr
   length), and about 410 uA a half instead of 300 uA (1.21 mW at tt, whole run). A rail droop moves only
   the rail-sense line, and under that single-line drive the first cut's 0.13 um stack gave
   -33.5 dBc; the longer devices give -41.7 dBc at the worst corner (whole run, extracted core;
-  docs/failures.md F2).
+  doc/failures.md F2).
 - The replica is 1/6 of a half (1 top unit, 3 bottom devices of 22/18 unit width), not 1/4: a
   half has 6 top and 22 bottom units, and 1/6 keeps the top unit whole.
 - The bottom device has 22 units (base 4, seg1 6, seg2 12) and the bottom coupling capacitors
   are 12.2 pF, not 18 units and 4.5 pF: the code-dependent bus load needed both (design review
-  R3, docs/failures.md F1).
+  R3, doc/failures.md F1).
 - vref is not the reference alone: the Vgs difference of two NMOS at 8:1 density (0.12 V at
   0 C, 0.16 V at 105 C, no supply or resistor dependence) on a 0.16 V level that is half a
   supply tap and half the reference through rppd. In this core the bottoms' headroom is
   shortest hot and fast at a low supply with bcs resistors, not at the wcs corners
-  (docs/failures.md F9, F10).
+  (doc/failures.md F9, F10).
 - The bottom paths' Rg is 25 ohm, not 100 ohm: the bus is a common-source gate with no
   follower's negative resistance, and a smaller Rg raises the code-3 bus pole (F11).
 - rsb_ota and rsb_bias take pdb from the decoder as well as pd (one decoder makes both levels).
 - The thd bench also drives the whole EMF on inp with inn quiet (a rail droop moves one line);
-  thd_dbc is the worse of the two drives (docs/review.md S1).
+  thd_dbc is the worse of the two drives (doc/design_review.rst S1).
 - The decoder is no longer six hand-placed cells: ip/rsb_ctrl.sp is generated from the
   stock flow's routed netlist of rtl/rsb_ctrl.sv (14 cells with the flow's port buffers and
   buf_2 drivers on s2, s2b), so that the transistor benches simulate the gates that the flow

@@ -6,7 +6,7 @@ were being drawn up); their numbers guided sizing and are not the project's figu
 come from the benches under `signoff`.
 
 ## F1. Code-dependent coupling loss on the bottom buses (design review R3)
-(First cut, 0.13 um devices; the present core is F2's. Its gains are in docs/review.md, R3.)
+(First cut, 0.13 um devices; the present core is F2's. Its gains are in doc/design_review.rst, R3.)
 - Symptom: with the first sizing (bottom Cc 4.5 pF; bottom units base 3, seg1 5, seg2 10 of
   18; top 6 x 4.2 um), the gains at 10 MHz fell short of 20log10(1 + c/3) by -0.35, -0.40,
   -0.52 and -0.68 dB for codes 0 to 3 (exploratory AC run with rsb_input and rsb_core, tt).
@@ -79,6 +79,7 @@ come from the benches under `signoff`.
 - Cause: the l = 1 um NMOS mirror gains about 10% of current from Vds 0.4 to 0.8 V, and its
   drain follows vbp (0.51 V at ss_cold to 0.87 V at ff_hot).
 - Fix: a cascode gated at the iref pin holds its drain within 0.1 V of vbn: 4.92-5.14 uA.
+- Superseded: the cascode left the pin 0.2 V short of a real source's compliance (F24).
 
 ## F7. OTA output device out of saturation at the slow corners
 - Symptom: with a 40 um output PMOS and the real core, Vsd was 2 and 9 mV below Vdsat at
@@ -116,6 +117,7 @@ come from the benches under `signoff`.
   the time (run since: F10).
 
 ## F10. The F9 vref fell at the crossings of a low supply with bcs resistors
+(Superseded by F23, which takes the supply tap out of vref.)
 - Symptom: single-line THD -39.9 dBc at ff, 105 C, 1.08 V, bcs passives and -40.2 dBc at ss,
   105 C, 1.08 V, bcs (design review T5); review runs on the F9 circuit reproduced them:
   `signoff sim signoff/rsb.toml thd --corner ff_hot --at vdd=1.08` gave -39.90 dBc, and
@@ -148,7 +150,7 @@ come from the benches under `signoff`.
   bcs -41.4 (the new worst, at the low end of the common mode). With the drawn core:
   -42.9 dBc at ff_hot and 1.08 V (`signoff sim signoff/rsb.toml thd --corner ff_hot --at
   vdd=1.08`), now a row of the project's configuration. The crossings' record is
-  docs/crossings.md.
+  doc/crossings.md.
 
 ## F11. Stretch bandwidth: three attempts, the last kept, 500 MHz still missed at ss_hot
 - Symptom: the stretch row asks for 500 MHz at code 3 on the extracted core at every
@@ -232,7 +234,7 @@ come from the benches under `signoff`.
 - Symptom: the model's single-line THD at 10 MHz is 2.2-4.2 dB lower (better) than the
   transistors' at the five corners (model bench, each corner), and at 100 MHz, 0.4 Vppd the
   transistors give -27.1 dBc at tt and -27.4 dBc at ss_cold (HD2 -27.6 and -28.3 dBc) where
-  the model gives -43.6 and -31.1 dBc (`make linearity`, docs/linearity.md).
+  the model gives -43.6 and -31.1 dBc (`make linearity`, doc/linearity.md).
 - Cause: the load's current. A 0.1 V peak a side at 100 MHz into 1 pF takes about 60 uA peak
   through the half's stack, against about 410 uA of bias: the stack's current is modulated,
   and with the whole EMF on one line the halves' second harmonics do not cancel. The review
@@ -262,3 +264,54 @@ come from the benches under `signoff`.
   the transistors' 2941 kHz on the patched copy. Model bench (`signoff sim signoff/rsb.toml
   model --corner C`): patched copy at tt, model_hp_khz 2888.4 against tr_hp_khz 2941.2;
   unpatched, model_hp within 0.28-0.42% of tr_hp at the five corners, bw_err_pct 0.03-1.04.
+
+## F21. The replica ran denser than the halves
+The output common mode sat 4.8 mV above vrep at ss_cold because the 1/6 replica's bottom used
+3.36 um fingers where the halves use 2.75 um, so it carried 5.8% more current density at the same
+Vgs. The replica is now a quarter of a half built from the halves' own fingers (3 top fingers of
+1.88 um, 11 bottom fingers of 2.75 um), each finger its own instance, and layout/rsb_core.py places
+them in the common-centroid rows. With the old bias on the schematic the nominal output common mode
+moved from 0.260 to 0.255 V at ss, 0 C, 1.08 V, bcs and from 0.344 to 0.341 V at ff, 105 C, 1.32 V,
+wcs (`signoff sim review/crossings.toml cmrr --schematic`), so the common mode had to be recentred
+(F23).
+
+## F22. The kit's deck does not measure the space between two wide lines
+A test layout of two 0.31 um Metal1 lines 0.20 um apart, and two 0.4 um Metal2 lines 0.22 um
+apart, passed the kit's KLayout deck (run_drc.py, metal1 and metaln tables, flat and deep), while a
+wide line beside a narrow one was flagged. The deck checks the layer against its own wide part, so
+the wide part's edges hide another wide line. layout/rules.py measures the space beside each wide
+line against every other shape of its layer, so `make gds` stops on such a case.
+
+## F23. The output common mode left its window under mismatch at the crossings
+At ss, 0 C, 1.08 V, bcs the output common mode was 0.260 V nominal with a sigma of 9.8 mV, and 6 of
+30 samples fell under 0.25 V (0.242 V lowest); at ff, 105 C, 1.32 V, wcs 9 of 30 rose over 0.35 V
+(design review U1, reproduced by `signoff sim review/crossings.toml cmrr --corner ss_bcs_lv_cold
+--samples 30`: 0.242-0.279 V). Single-line THD followed it down to -39.3 dBc. The common-mode
+reference's I*R half came from one 1u/1u mirror device (6.3 mV on vref), the OTA's offset from its
+1u/1u folding diodes and mirrors (5.7 mV), and the nominal spread over the crossings used 84 of the
+window's 100 mV. Seven attempts were run on the schematic, each with the quarter-scale replica (F21):
+a new vref with the follower's drain on vdd put the common mode at 0.185-0.246 V; a diode-connected
+XM2 with a 3.6 kohm R1 gave 0.254-0.331 V but a 6.8 mV sigma from the old OTA; longer folding devices
+cut the OTA's offset to 1.1 mV but left 44.5 deg of phase margin at ff_cold; a 3 pF Miller capacitor
+restored 80-88 deg but lifted the folding nodes into the pair's headroom at ff_hot; degenerating each
+folding device with its own 80 kohm rppd (a 0.1 V drop that divides its threshold mismatch at the
+input by four or more) gave a 0.6 mV offset sigma and 77-82 deg; a PMOS self-cascode on the reference
+was dropped for its 2,400 um2; and R1's length was set from single-line THD at the bcs low-supply
+corners (30.3 um gave -40.5 dBc at ff, 105 C, 1.08 V, bcs; 32.3 um gave -42.2 dBc). The kept
+circuit takes no share of the supply, and its devices contribute 1.4 mV of sigma together against
+the replica's own 3.6 mV. With it the 30-sample output common mode stays within 0.2536-0.3466 V at
+every locked corner and at the crossings ss_bcs_lv_cold, ff_wcs_hv_hot, ff_bcs_lv_hot and
+ss_wcs_hv_hot, and single-line THD within -42.4 to -40.85 dBc at ss_cold and ss_bcs_lv_cold
+(`signoff sim ... --schematic --samples 30`). The nominal spread is still 77 mV (0.262-0.338 V),
+because R1's term follows the rppd corner by 10% and the temperature rise that the bcs corners need
+is about 33 mV; the records on the drawn core are doc/crossings.md and doc/mismatch.md.
+
+## F24. The iref pin left a real source no compliance at ss_cold
+The pin sat at 0.878 V of 1.08 V at ss_cold, behind 7.2 kohm of rppd and a cascode that was in
+triode there, so a 1:1 PMOS mirror at the design's own density delivered 47.5 uA and the output
+common mode fell 6 mV (design review U2). The resistor and the cascode are gone. The reference is
+ten self-cascode NMOS pairs (4/8 um under 32/4 um) whose upper device holds the lower one's drain at
+0.2-0.28 V, and the mirrors below copy that drain voltage, so the pin is the diode itself at
+0.40-0.48 V and XN1's error against its output voltage fell from 5.7% to 0.55%. The iref bench, which
+feeds the pin from a kit PMOS mirror at the corner's supply, gives 49.97-50.27 uA and 0.404-0.479 V
+over the 21 corners of `make crossings` (doc/crossings.md).
