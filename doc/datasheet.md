@@ -35,7 +35,7 @@ pins and holds no ESD protection).
 | inp | analog in | DC blocked inside (the benches hold it at 0.75 V, the rail-sense line's level) | rail-sense line: through cap_cmim to half A's top gate (2.0 pF) and half B's bottom bus (12.2 pF) |
 | inn | analog in | DC blocked inside (the benches hold it at 0 V, the ground-sense line's level) | ground-sense line: to half B's top gate and half A's bottom bus, as inp |
 | outp, outn | analog out | common mode 0.30 V nominal, held by the replica loop (row: 0.25 to 0.35 V); 0.4 V peak-to-peak differential at code 3 for the THD row | differential output, outp - outn = A (inp - inn); load: the ADC's 1 pF per side |
-| iref | bias in | 50 uA flowing from vdd into the pin; the pin sits 0.36 V (7.2 kohm) above ten NMOS diodes (their Vgs 0.42 V at tt, 0.48 V at ss_cold, from the block's notes) | reference current; every bias of the IP scales from it |
+| iref | bias in | 50 uA flowing from vdd into the pin, which is an NMOS self-cascode diode at 0.40 to 0.48 V (0.474 V at ss_cold; iref bench, `make crossings`, 21 corners, extracted core) | reference current; every bias of the IP scales from it. Fed from a 1:1 PMOS mirror at the corner's supply the pin receives 49.97 to 50.27 uA |
 | en | digital in | static CMOS, vss or vdd | high: enabled; low: powered down |
 | g1, g0 | digital in | static CMOS, vss or vdd | gain code (below) |
 | vdd | supply | 1.08 to 1.32 V | the one supply |
@@ -53,22 +53,22 @@ hold. en, g1 and g0 are static pins driven by a register of the accelerator; the
        │           └─ Rb 150k ─ vbt  │   rsb_core              │   bottom A: base 4, seg1 6, seg2 12 units ← gba
        └─ Cc 12p ──┬─ Rg 25 ─── gbb ─┤   half A: top gta, bottom gba
                    └─ Rb 25k ── vbb  │   half B: top gtb, bottom gbb
-  inn ─┬─ Cc 2.0p ─┬─ Rg 200 ── gtb ─┤   replica (1/6 of a half): top vbt, bottom vbb ─ vrep
+  inn ─┬─ Cc 2.0p ─┬─ Rg 200 ── gtb ─┤   replica (1/4 of a half): top vbt, bottom vbb ─ vrep
        │           └─ Rb 150k ─ vbt  │                         └── top B ─ outn ──┤ 1 pF
        └─ Cc 12p ──┬─ Rg 25 ─── gba ─┘                              bottom B ← gbb
                    └─ Rb 25k ── vbb
       rsb_input (a)                    segment gates ← bus (s=1) or ← vbb (sb=1), transmission gates
 
-  vref 0.27-0.32 V ─(+)┐
+  vref 0.26-0.34 V ─(+)┐
   vrep ────────────(−)─┤ rsb_ota (c): PMOS pair folded into NMOS diodes, PMOS-mirror stage, PMOS CS output, Miller ─ vbt
-  iref 50 uA ─ rsb_bias (d): vbb (decoupled), vref (Vgs difference rising with temperature on a small tap), vbn, vbp; pd/pdb divert and clamp
+  iref 50 uA ─ rsb_bias (d): vbb (decoupled), vref (I*R plus a Vgs difference rising with temperature), vbn, vbp; pd/pdb divert and clamp
   en g1 g0 ─ rsb_ctrl (kit standard cells): s1 s1b s2 s2b pd pdb                   vdd, vss: one supply
 ```
 
 | block | file | what it holds |
 |---|---|---|
 | rsb_input (a) | ip/rsb_input.sp | four cap_cmim coupling capacitors, four rppd bias resistors (Rb·Cc = 300 ns at tt), four rppd gate resistors |
-| rsb_core (b), drawn | ip/rsb_core.sp, layout/rsb_core.py | two halves of 6 top and 22 bottom unit NMOS each, gain-code transmission gates, the 1/6 replica |
+| rsb_core (b), drawn | ip/rsb_core.sp, layout/rsb_core.py | two halves of 6 top and 22 bottom unit NMOS each, gain-code transmission gates, the quarter-scale replica (3 top and 11 bottom fingers of the halves' own size) |
 | rsb_ota (c) | ip/rsb_ota.sp | two-stage Miller OTA of the replica loop: sets vbt so that vrep equals vref |
 | rsb_bias (d) | ip/rsb_bias.sp | reference diodes and mirrors, vbb, vref, OTA biases, power-down |
 | rsb_ctrl | ip/rsb_ctrl.sp | decoder: s1 = en·g0, s2 = en·g1, complements, pd = !en, pdb |
@@ -230,8 +230,10 @@ current left, besides the 50 uA reference, is in the reported figures.
 
 **Reference current.** 50 uA flowing from vdd into iref, from the accelerator's reference.
 vbb (and with it the halves' current, about 400 uA each, and the replica's), the OTA's
-biases and half of vref's level are derived from it (rsb_bias). The 50 uA counts in the
-supply-power row.
+biases and vref's I*R part are derived from it (rsb_bias), so vref moves about 2 mV for each 1%
+of reference current. The pin is a diode at 0.40 to 0.48 V, so a PMOS mirror at the lowest
+supply keeps its compliance: fed from a 1:1 PMOS mirror it receives 49.97 to 50.27 uA over the
+21 corners of `make crossings` (iref bench). The 50 uA counts in the supply-power row.
 
 **Start-up.** With en tied high the supply may ramp (the benches ramp it in 1 us), or en may
 rise with the supply up; in both cases the output common mode settles within 4 mV of its
@@ -257,17 +259,21 @@ Checked:
   to 2.0 ns; ip/rsb_ctrl.sp byte-equal to the netlist generated from the routed decoder.
   Four planted slips, each caught in CI: the two code bits crossed in the decoder's netlist (the
   code-1 gain row), the enable term of s1 missing in the RTL (the decoder bench), the bus
-  paths' Rb a decade short in rsb_input (the high-pass corner row), and a seg2 drain strapped
-  to the other output in the core's layout (LVS).
+  paths' Rb a decade short in rsb_input (the transistors' high-pass corner row and the model's
+  own), and a seg2 drain strapped to the other output in the core's layout (LVS).
+  The output common mode with 30 mismatch samples at every corner, single-line THD with 30
+  samples at ss_cold, and the iref pin fed from a PMOS mirror at every corner.
 - The drawn core (signoff/rsb_core.toml): DRC with the kit's KLayout deck, LVS, its extracted
   netlist alone at the five corners (the core-alone bandwidth in the reported figures), and a
   planted layout slip (a seg2 drain strapped to the other output) caught by LVS.
 - Outside CI, on the circuit as committed, with the drawn core and the generated decoder
-  (records in the review, crossings and mismatch documents of this folder, with their dates
-  and commands): thd, ac, loop and
-  start-up at 21 corners that cross process, passives, supply and temperature (`make
-  crossings`); CMRR and untrimmed offset over 300 fixed-seed samples at ss_cold (`make
-  mismatch`).
+  (records in the crossings and mismatch documents of this folder, with their dates and
+  commands): thd, ac, loop, start-up, cmrr and iref at 21 corners that cross process, passives,
+  supply and temperature (`make crossings`); CMRR and untrimmed offset over 300 fixed-seed
+  samples at ss_cold, and the output common mode and single-line THD over 30 samples at the
+  three worst crossings (`make mismatch`).
+- The drawn core's LU.b distance and wide-metal spaces, measured by layout/rules.py in every
+  `make gds` (figures in the README, section Layout).
 - The measurement code (band edges, THD, step fit, settling, noise density) and the model's
   (port fits, the input network, the switches' pole, harmonics of a known polynomial) against
   signals with known answers (`make pytest`).
@@ -294,7 +300,7 @@ Not checked:
   its wiring; the transistor benches simulate its cells (ip/rsb_ctrl.sp) without wire loads.
 - Noise is from .noise at tt only (the specification's row); no other corner, and no noise in
   transient runs.
-- Mismatch is simulated only in the CMRR bench (with the offset it reports); the other rows
-  are at nominal devices.
+- Mismatch is simulated in the CMRR bench (with the offset and the output common mode it
+  reports) and the THD bench at ss_cold; the other rows are at nominal devices.
 - Not simulated: supply rejection, other reference currents, loads other than 1 pF, input
   levels beyond the benches' sources, supply ramps other than 1 us, ESD.
