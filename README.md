@@ -50,7 +50,7 @@ rejects it.
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make test`) on a clean clone of commit 5e1ab9e,
-2026-12-25 21:49-23:10 UTC, the worst over the five locked corners (tt; ss at 1.08 V, 0 and
+2026-12-25 21:49-23:09 UTC (80 minutes, with `make mismatch` running beside it), the worst over the five locked corners (tt; ss at 1.08 V, 0 and
 105 C, wcs passives; ff at 1.32 V, 0 and 105 C, bcs passives). In that run the gain core
 rsb_core is extracted from its drawn layout (Magic, devices and wiring capacitance) and
 rsb_input, rsb_bias, rsb_ota and rsb_ctrl are simulated from their SPICE netlists with
