@@ -99,9 +99,11 @@ doc/failures.md.
 Outside CI, on the same circuit: the specification's crossings (`make crossings`, 21 corners,
 doc/crossings.md) meet every row, with worst THD -41.0 dBc and the nominal output common mode
 within 0.262-0.338 V; the stretch bandwidth also misses at four hot crossings (482.8 MHz at
-ss, 105 C, 1.08 V, bcs). The mismatch records (`make mismatch`, doc/mismatch.md) give the
-CMRR tail over 300 samples and the output common mode and single-line THD over 30 samples at
-the three worst crossings.
+ss, 105 C, 1.08 V, bcs). The mismatch records (`make mismatch`, doc/mismatch.md, 2026-12-25
+23:20 UTC) give a worst CMRR of 50.5 dB over 300 samples at ss_cold and, over 30 samples at the
+three worst crossings, no sample outside a limit: the output common mode spans 0.2515 V
+(ss, 0 C, 1.08 V, bcs) to 0.3455 V (ff, 105 C, 1.32 V, wcs) and single-line THD is -40.49 dBc
+at worst (ff, 105 C, 1.08 V, bcs). Those margins are thin (doc/failures.md F23).
 
 ## Layout
 
