@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times before and during the design: the plan of the whole circuit (R1 to R7 and
 the lesser points L1 to L6, with S1 from a second reading), the plan for the drawn core, the model and the
-logic (T1 to T5), and the landed IP (U1 to U7). V and W rows are the project's own records that later
+logic (T1 to T5), the landed IP (U1 to U7), and the plan for a second monitored rail (M1 to M5, open until it is built). V and W rows are the project's own records that later
 findings rest on. Severity is high where a binding row failed or would fail, medium where a row held with
 little margin or a check could pass falsely, and low for documentation and form. CI is `make test`
 (``.ci/run``), which runs ``signoff run`` on signoff/rsb.toml and signoff/rsb_core.toml. Figures are in the
@@ -221,3 +221,33 @@ doc/failures.md).
      - medium
      - Faults in rsb_ctrl, rsb_input, the RTL and the layout script, each with the row it fails.
      - faults checks of both configurations, CI.
+   * - M1
+     - The second rail's selectors add capacitance to the coupling dividers: selectors sized for Ron put
+       code 0 at -0.94 dB and code 3 at 4.52 dB at ss_hot.
+     - high
+     - Open, the second rail is not built: selectors budgeted by capacitance, Cc raised by their share, 0.3 dB
+       of gain margin at ss_hot and the hot low-supply bcs crossing.
+     - signoff/pending (second_rail).
+   * - M2
+     - A bus selector's own capacitance lowers the code-3 bandwidth by up to 22%, and the model has no mux
+       block.
+     - high
+     - Open, as M1: the bus selector at the best Ron·C trade and rsb_mux in the model's cells.
+     - signoff/pending (second_rail).
+   * - M3
+     - A rail-change row with idle rails passes a circuit that misses 4 mV by 1 us with a tone present.
+     - medium
+     - Open, as M1: full-scale tones on both rails, sel toggled at a peak, compared with the incoming rail
+       selected throughout.
+     - signoff/pending (second_rail).
+   * - M4
+     - An RTL slip in sel cannot fail a transistor row, because the benches simulate the generated netlist.
+     - medium
+     - Open, as M1: sel in the logic bench's truth table and reset test, a netlist slip in rsb_mux on the
+       rail-1 gain row.
+     - signoff/pending (second_rail).
+   * - M5
+     - A PMOS-only top selector floats the core's gates in power-down.
+     - medium
+     - Open, as M1: transmission gates for the top selectors.
+     - signoff/pending (second_rail).
