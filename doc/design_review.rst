@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the design: the plan of the whole circuit (R1 to R7 and
+The plan was reviewed five times before and during the design: the plan of the whole circuit (R1 to R7 and
 the lesser points L1 to L6, with S1 from a second reading), the plan for the drawn core, the model and the
-logic (T1 to T5), the landed IP (U1 to U7), and the plan for a second monitored rail (M1 to M5, open until it is built). V and W rows are the project's own records that later
+logic (T1 to T5), the landed IP (U1 to U7), the landed IP after the mismatch repair (V1 to V3), and the plan for a second monitored rail (M1 to M5, open until it is built). P and W rows are the project's own records that later
 findings rest on. Severity is high where a binding row failed or would fail, medium where a row held with
 little margin or a check could pass falsely, and low for documentation and form. CI is `make test`
 (``.ci/run``), which runs ``signoff run`` on signoff/rsb.toml and signoff/rsb_core.toml. Figures are in the
@@ -180,23 +180,23 @@ doc/failures.md).
      - This table; layout/rules.py run by every ``make gds`` with its tests (tests/test_rules.py). Style is
        open (signoff/pending).
      - ``make gds`` and pytest, CI.
-   * - V1
+   * - P1
      - Extracted code-3 bandwidth at ss_hot is under the 500 MHz stretch row.
      - low
      - Three attempts recorded (doc/failures.md F11); the row is printed and gates nothing.
      - ac at every corner, CI.
-   * - V2
+   * - P2
      - The halves and the replica must share their centroids.
      - medium
      - Rows of interleaved A and B units, palindromes with dummies at both ends; the script stops if a
        group's centroids differ by more than one pitch.
      - ``make gds``, CI.
-   * - V3
+   * - P3
      - The crossings must be run on the settled circuit.
      - medium
      - ``make crossings`` after every sizing change.
      - doc/crossings.md.
-   * - V4
+   * - P4
      - The CMRR tail must be run on the settled circuit.
      - medium
      - ``make mismatch`` after every sizing change.

@@ -116,7 +116,7 @@ palindrome of interleaved half-A and half-B units with dummies at its ends. The 
 3 top fingers sit in the top row and its 11 bottom fingers are spread 2, 7 and 2 over the
 bottom rows, so its centroids fall on the halves'. The gain-code switches are placed below,
 their PMOS in one n-well on vbb. The script prints each matched group's centroid for both
-halves and stops if they differ by more than one pitch (doc/design_review.rst V2). DRC (the
+halves and stops if they differ by more than one pitch (doc/design_review.rst P2). DRC (the
 kit's KLayout deck) and LVS are run by signoff/rsb_core.toml. doc/rsb_core_layout.png is drawn
 from the built GDS by layout/plot_png.py (`make layout-png`).
 
