@@ -1,64 +1,13 @@
-* thd: distortion at 10 MHz, 0.4 V peak-to-peak differential output, code 3 (rowsensebuffer)
-*
-* Source as ac (EMF behind 50 ohm per side, 0.75 V DC on inp, 0 V on inn, 1 pF per side).
-* The EMF amplitude is set from the AC gain at 10 MHz for 0.4 Vppd at the output. Two drives:
-* balanced (half the EMF on each line), and the whole EMF on inp with inn quiet (a droop of
-* the rail moves the rail-sense line, not the ground-sense line). Transients of 3.2 us from
-* the operating point; the spectrum is taken over whole periods after 1.1 us (thd.txt,
-* thd_se.txt); `python3 -m rsb.post thd` prints thd_dbc (harmonics 2 to 7, the worse of the
-* two drives) and vout_ppd.
-.include ip/rsb_top.sp
-.param ap=0.05 an=-0.05
-
-Vdd vdd 0 {vdd}
-Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} 10meg)
-Ven emfn 0 dc 0 ac -0.5 sin(0 {an} 10meg)
-Rsp emfp inp 50
-Rsn emfn inn 50
-Cl1 outp 0 1p
-Cl2 outn 0 1p
-Iref vdd iref 50u
-Ven1 pen 0 {vdd}
-Rpen pen en 1k
-Rpg0 pen g0 1k
-Rpg1 pen g1 1k
-Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top
+* thd: distortion at 10 MHz, 0.4 V peak-to-peak differential output, code 3, single-line and balanced drive (rowsensebuffer)
+.include thd_se.sp
 
 .control
-set wr_singlescale
-set wr_vecnames
-op
-let vcm = (v(outp)+v(outn))/2
-if abs(vcm-0.3) > 0.1
-  echo "ERROR: operating point: output common mode $&vcm V"
-  quit 1
-end
-ac lin 1 10meg 10meg
-let a10 = abs(v(outp) - v(outn))
-* EMF peak for 0.2 V peak differential at the output
-let epk = 0.2/a10
-let half = epk/2
-let mhalf = -epk/2
-set epkv = $&epk
-set halfv = $&half
-set mhalfv = $&mhalf
-echo "f0 = 1e7" > thd_params.txt
-echo "t_start = 1.1e-6" >> thd_params.txt
-echo "emf_pk = $&epk" >> thd_params.txt
-* balanced drive
+* balanced drive, half the EMF on each line
+destroy all
 alterparam ap=$halfv
 alterparam an=$mhalfv
 reset
-tran 0.1n 3.2u 0 0.1n
-* written as v(outp,outn), the name rsb.post reads
+tran 1.5n 1.3u 0 1.5n
 wrdata thd.txt v(outp,outn)
-destroy all
-* the whole EMF on the rail-sense line
-alterparam ap=$epkv
-alterparam an=0
-reset
-tran 0.1n 3.2u 0 0.1n
-* written as v(outp,outn), the name rsb.post reads
-wrdata thd_se.txt v(outp,outn)
 .endc
 .end

@@ -62,6 +62,9 @@ differential output v(outp,outn) over the source's EMF; f_ref = 10 MHz):
          thd_se_dbc, each drive's; vout_ppd (peak-to-peak of v(outp,outn) of
          the balanced drive over the same window, V), vout_se_ppd. Time steps
          of at most 1/56 period (1.79 ns at 10 MHz) over the window.
+``thd_se``
+    in:  thd_se.txt and thd_params.txt, as thd, the single-line drive alone.
+    out: thd_se_dbc, vout_se_ppd, as thd.
 ``noise``
     in:  noise.txt: frequency, inoise_spectrum (V/rtHz referred to the EMF),
          onoise_spectrum.
@@ -134,6 +137,7 @@ LSTEP_PARAMS = "lstep_params.txt"
 THD_FILE = "thd.txt"
 THD_PARAMS = "thd_params.txt"
 THD_SE_FILE = "thd_se.txt"
+THD_FILES = {"bal": THD_FILE, "se": THD_SE_FILE}
 NOISE_FILE = "noise.txt"
 POWER_FILE = "power.txt"
 POWER_PD_FILE = "power_pd.txt"
@@ -276,25 +280,36 @@ def bench_lstep(d):
     return figs
 
 
-def bench_thd(d):
+def _thd_drives(d, drives):
+    """THD of each drive's file over whole periods from t_start: (figures, {drive: ThdResult},
+    {drive: thd_dbc or None})."""
     par = read_params(_path(d, THD_PARAMS), [P_F0, P_T_START])
-    drives = {
-        "bal": read_wrdata(_path(d, THD_FILE), "time", [OUT_VEC]),
-        "se": read_wrdata(_path(d, THD_SE_FILE), "time", [OUT_VEC]),
-    }
+    waves = {drive: read_wrdata(_path(d, THD_FILES[drive]), "time", [OUT_VEC]) for drive in drives}
     figs = Figures()
     res = {}
     thd = {}
-    for drive, data in drives.items():
+    for drive, data in waves.items():
 
         def run(data=data, drive=drive):
             res[drive] = m.thd_dbc(data.scale, data[OUT_VEC], par[P_F0], par[P_T_START])
             return res[drive].thd_dbc
 
         thd[drive] = figs.add(f"thd_{drive}_dbc", run)
+    return figs, res, thd
+
+
+def bench_thd(d):
+    figs, res, thd = _thd_drives(d, ("bal", "se"))
     figs.add_worst_of_runs("thd_dbc", thd, "max")
     if "bal" in res:
         figs.add("vout_ppd", lambda: res["bal"].vpp)
+    if "se" in res:
+        figs.add("vout_se_ppd", lambda: res["se"].vpp)
+    return figs
+
+
+def bench_thd_se(d):
+    figs, res, _ = _thd_drives(d, ("se",))
     if "se" in res:
         figs.add("vout_se_ppd", lambda: res["se"].vpp)
     return figs
@@ -384,6 +399,7 @@ BENCHES = {
     "lind": bench_lind,
     "lstep": bench_lstep,
     "thd": bench_thd,
+    "thd_se": bench_thd_se,
     "main": bench_main,
     "cmrr": bench_cmrr,
     "noise": bench_noise,

@@ -286,6 +286,17 @@ def test_thd_known_answers(case_dir):
     assert fig["vout_ppd"] == pytest.approx(np.ptp(y), rel=0.005)
 
 
+def test_thd_se_reads_the_single_line_file_alone(case_dir):
+    both = figures(run_post("thd", case_dir).stdout)
+    (case_dir / "thd.txt").unlink()
+    r = run_post("thd_se", case_dir)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert sorted(fig) == ["thd_se_dbc", "vout_se_ppd"]
+    assert fig["thd_se_dbc"] == both["thd_se_dbc"]
+    assert fig["vout_se_ppd"] == both["vout_se_ppd"]
+
+
 def test_main_known_answers(case_dir):
     r = run_post("main", case_dir)
     assert r.returncode == 0, r.stderr
@@ -372,12 +383,14 @@ WAVE_OF = {
     "lind": "lind_c3.txt",
     "lstep": "lstep_c1.txt",
     "thd": "thd.txt",
+    "thd_se": "thd_se.txt",
     "main": "main.txt",
     "cmrr": "cmrr.txt",
 }
 PARAMS_OF = {
     "lstep": "lstep_params.txt",
     "thd": "thd_params.txt",
+    "thd_se": "thd_params.txt",
     "main": "main_params.txt",
     "cmrr": "cmrr_params.txt",
 }

@@ -1,0 +1,57 @@
+* thd_se: distortion at 10 MHz, 0.4 V peak-to-peak differential output, code 3, the whole EMF on inp (rowsensebuffer)
+.include ip/rsb_top.sp
+.param ap=0.05 an=-0.05 ph=0
+
+* source as ac: EMF behind 50 ohm per side, 0.75 V DC on inp, 0 V on inn
+Vdd vdd 0 {vdd}
+Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} 10meg 0 0 {ph})
+Ven emfn 0 dc 0 ac -0.5 sin(0 {an} 10meg 0 0 {ph})
+Rsp emfp inp 50
+Rsn emfn inn 50
+Cl1 outp 0 1p
+Cl2 outn 0 1p
+Iref vdd iref 50u
+Ven1 pen 0 {vdd}
+Rpen pen en 1k
+Rpg0 pen g0 1k
+Rpg1 pen g1 1k
+Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vcm = (v(outp)+v(outn))/2
+if abs(vcm-0.3) > 0.1
+  echo "ERROR: operating point: output common mode $&vcm V"
+  quit 1
+end
+
+* EMF peak for 0.2 V peak differential at the output
+ac lin 1 10meg 10meg
+let a10 = abs(v(outp) - v(outn))
+let epk = 0.2/a10
+* The tone starts early by the top path's lead, about 3 degrees (Rb*Cc = 300 ns), so that the
+* operating point holds the coupling networks' steady state and the run starts without droop.
+let lead = 180/pi*ph(v(xdut.gta)/v(inp))
+let start = -lead
+set startv = $&start
+alterparam ph=$startv
+let half = epk/2
+let mhalf = -epk/2
+set epkv = $&epk
+set halfv = $&half
+set mhalfv = $&mhalf
+echo "f0 = 1e7" > thd_params.txt
+echo "t_start = 3e-7" >> thd_params.txt
+echo "lead_deg = $&lead" >> thd_params.txt
+echo "emf_pk = $&epk" >> thd_params.txt
+
+* the whole EMF on the rail-sense line, inn quiet
+alterparam ap=$epkv
+alterparam an=0
+reset
+tran 1.5n 1.3u 0 1.5n
+wrdata thd_se.txt v(outp,outn)
+.endc
+.end
