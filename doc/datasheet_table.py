@@ -72,7 +72,7 @@ VERDICT_WORDS = {
 }
 
 # command benches: where their figures come from
-COMMAND_SOURCE = {"model": "model", "ctrl": "Icarus", "flow": "OpenROAD flow"}
+COMMAND_SOURCE = {"model": "model", "model_hp": "model", "ctrl": "Icarus", "flow": "OpenROAD flow"}
 
 # short names of the rows in the table (a row not listed here shows its `about` text)
 TITLES = {

@@ -81,7 +81,9 @@ each referred through its own path's gain; the 50 ohm sources' 4kT*50 each, prin
 
 `python3 -m rsb.model bench` is the command bench (signoff/rsb.toml, bench model): it runs
 the port runs and the DC transfer at the corner, the whole circuit's AC, THD and noise, and
-prints the model's figures beside the transistors'. `python3 -m rsb.model params DIR` prints
+prints the model's figures beside the transistors'. `python3 -m rsb.model highpass` (bench
+model_hp) runs only the port runs that the differential paths need and prints the model's
+high-pass corners. `python3 -m rsb.model params DIR` prints
 the model's figures from the parameters that a bench run saved in DIR (model_params.json).
 """
 
@@ -845,7 +847,7 @@ def _currents(ports):
     return [f"let i_{q} = -i(vp{q})" for q in ports]
 
 
-def ports_deck(header, cells):
+def ports_deck(header, cells, cv=True):
     ctl = []
     for c in CODES:
         ctl += [f"alterparam code={c}", "reset", _OP_CHECK]
@@ -861,7 +863,7 @@ def ports_deck(header, cells):
             ctl += [f"alterparam a_{drv}=0", "destroy all"]
     # the capacitances among each gate and outp (the other ports AC-shorted) against the gate's
     # DC offset, code 3: the gate driven (model_cv_G_K.txt), then outp (model_cvo_G_K.txt)
-    for name, (par, port) in CV_GATES.items():
+    for name, (par, port) in CV_GATES.items() if cv else ():
         for k, off in enumerate(CV_OFFSETS):
             ctl += [f"alterparam {par}={off}", f"alterparam a_{port}=1", "reset", "op",
                     f"let vg = v({port})", f'echo "v = $&vg" > model_cv_{name}_{k}_op.txt',
@@ -877,7 +879,7 @@ def ports_deck(header, cells):
     return _deck("model_ports: port runs of rsb_core", header, cells, _blocks(), ctl)
 
 
-def input_deck(header, cells):
+def input_deck(header, cells, bias=True):
     """rsb_input's paths and the bias nodes at code 3 (the code does not reach the paths).
     The paths from the line inp (top to gtai, bus to gbbi) with both bias nodes held at AC
     ground: each a T whose Rb returns to its node; then each node driven by 1 A, free, with
@@ -891,7 +893,7 @@ def input_deck(header, cells):
         ctl += [f"alterparam a_{drv}=0", "destroy all"]
     # each bias node driven by 1 A, free, the other node and rsb_input's ports held: the
     # node's voltage and the currents at its paths' far ends
-    for drv in BIAS_PORTS:
+    for drv in BIAS_PORTS if bias else ():
         far = BIAS_PATH_PORTS[drv]
         ctl += [f"alterparam hold_{drv}=0", f"alterparam a_{drv}=1", "reset", f"ac {BIAS_SWEEP}"]
         ctl += _currents(far)
@@ -1276,7 +1278,7 @@ def switch_pole(f, y_seg, c_seg, band=SW_BAND):
     return tau
 
 
-def measure_params(d, corner, vdd, temp_c):
+def measure_params(d, corner, vdd, temp_c, whole=True):
     runs = {c: read_core(d, c, with_bus=True) for c in CODES}
     core = {c: runs[c][0] for c in CODES}
     f, y0 = runs[0][1], runs[0][2]
@@ -1287,8 +1289,9 @@ def measure_params(d, corner, vdd, temp_c):
         k.tau_sw = switch_pole(f, runs[c][2] - y0, k.c_seg)
     ihalf = read_params(os.path.join(d, "model_op_c3.txt"), ["ihalf"])["ihalf"]
     top, bus, cp = read_input(d)
-    return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core,
-                  ihalf=ihalf, transfer=read_transfer(d), cv=read_cv(d), bias=read_bias(d, top, bus))
+    # the high-pass bench reads the differential paths alone
+    more = dict(transfer=read_transfer(d), cv=read_cv(d), bias=read_bias(d, top, bus)) if whole else {}
+    return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core, ihalf=ihalf, **more)
 
 
 # ---- figures --------------------------------------------------------------------------------
@@ -1319,9 +1322,7 @@ def model_figures(p: Params, figs: Figures):
     for c in CODES:
         figs.add(f"model_gain_c{c}_db", lambda c=c: gain_db(p, c))
     figs.add("model_bw_c3_mhz", lambda: bandwidth_mhz(p, 3))
-    hp = [figs.add(f"model_hp_c{c}_khz", lambda c=c: highpass_khz(p, c)) for c in CODES]
-    if all(h is not None for h in hp):
-        figs.add("model_hp_khz", lambda: max(hp))
+    highpass_figures(p, figs)
     fo, fb, fg = poles_mhz(p)
     figs.add("model_pole_out_mhz", lambda: fo)
     figs.add("model_pole_bus_mhz", lambda: fb)
@@ -1347,6 +1348,12 @@ def model_figures(p: Params, figs: Figures):
             figs.add(f"model_hd3_{drive}_dbc", lambda hd3=hd3: hd3)
     figs.add("model_en_nv", lambda: noise_nv(p))
     figs.add("model_en_with_source_nv", lambda: noise_nv(p, sources=True))
+
+
+def highpass_figures(p: Params, figs: Figures):
+    hp = [figs.add(f"model_hp_c{c}_khz", lambda c=c: highpass_khz(p, c)) for c in CODES]
+    if all(h is not None for h in hp):
+        figs.add("model_hp_khz", lambda: max(hp))
 
 
 def param_figures(p: Params, figs: Figures):
@@ -1437,8 +1444,8 @@ def write_model_ac(d, p: Params, f, h_tr):
             fh.write(f"{fi:.6e} {20 * math.log10(a):.6f} {20 * math.log10(b):.6f}\n")
 
 
-def bench():
-    """The command bench. Exit 0 when every simulation ran and every figure was computed."""
+def _bench_env():
+    """(run folder, header, cells, rsb_top.sp, corner, vdd, temp) of a run under signoff."""
     d = _env("SIGNOFF_DIR")
     header = _env("SIGNOFF_HEADER")
     cells = _env("SIGNOFF_NETLIST")
@@ -1450,6 +1457,35 @@ def bench():
     for path in (header, cells, top):
         if not os.path.isfile(path):
             raise ModelError(f"{path} is missing")
+    return d, header, cells, top, corner, vdd, temp_c
+
+
+def _print(figs, order):
+    for name in order:
+        if name in figs.values:
+            print(f"{name} = {figs.values[name]:.6g}")
+    for e in figs.errors:
+        print(f"rsb.model: {e}", file=sys.stderr)
+    return 1 if figs.errors else 0
+
+
+def highpass():
+    """The command bench model_hp: the core's and rsb_input's port runs without the C-V and bias
+    node runs, and the model's high-pass corners from them."""
+    d, header, cells, _, corner, vdd, temp_c = _bench_env()
+    figs = Figures()
+    try:
+        run_deck(d, "model_ports", ports_deck(header, cells, cv=False))
+        run_deck(d, "model_input", input_deck(header, cells, bias=False))
+        highpass_figures(measure_params(d, corner, vdd, temp_c, whole=False), figs)
+    except (ModelError, MeasureError, InputError) as exc:
+        figs.errors.append(f"block runs: {exc}")
+    return _print(figs, sorted(figs.values))
+
+
+def bench():
+    """The command bench. Exit 0 when every simulation ran and every figure was computed."""
+    d, header, cells, top, corner, vdd, temp_c = _bench_env()
     figs = Figures()
     params = None
     try:
@@ -1483,20 +1519,14 @@ def bench():
                 write_model_ac(d, params, *curve)
             except ModelError as exc:
                 figs.errors.append(f"model_ac.txt: {exc}")
-    order = ["bw_err_pct"] + sorted(k for k in figs.values if k != "bw_err_pct")
-    for name in order:
-        if name in figs.values:
-            print(f"{name} = {figs.values[name]:.6g}")
-    for e in figs.errors:
-        print(f"rsb.model: {e}", file=sys.stderr)
-    return 1 if figs.errors else 0
+    return _print(figs, ["bw_err_pct"] + sorted(k for k in figs.values if k != "bw_err_pct"))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv == ["bench"]:
+    if argv in (["bench"], ["highpass"]):
         try:
-            return bench()
+            return bench() if argv == ["bench"] else highpass()
         except ModelError as exc:
             print(f"rsb.model: {exc}", file=sys.stderr)
             return 1
@@ -1512,7 +1542,7 @@ def main(argv=None):
         for e in figs.errors:
             print(f"rsb.model: {e}", file=sys.stderr)
         return 1 if figs.errors else 0
-    print("usage: python3 -m rsb.model bench | params RUN_DIR", file=sys.stderr)
+    print("usage: python3 -m rsb.model bench | highpass | params RUN_DIR", file=sys.stderr)
     return 2
 
 
