@@ -5,6 +5,9 @@ BENCHES ?= thd ac loop startup cmrr iref
 CORNERS ?=
 N ?= 300
 MISMATCH_CORNER ?= ss_cold
+CROSSING_N ?= 30
+MISMATCH_CROSSINGS ?=
+MISMATCH_JOBS ?= 6
 JOBS ?= 3
 RUN ?= build/signoff/rsb
 RUN_LABEL ?= the run in $(RUN)
@@ -58,7 +61,8 @@ crossings: setup gds
 mismatch: setup gds
 	$(PYTHON) review/crossings.py config
 	rm -rf build/mismatch
-	$(PYTHON) review/mismatch.py $(MISMATCH_CORNER) $(N)
+	$(PYTHON) review/mismatch.py --tail-corner $(MISMATCH_CORNER) --tail $(N) --samples $(CROSSING_N) \
+		--crossings "$(MISMATCH_CROSSINGS)" --jobs $(MISMATCH_JOBS)
 
 linearity: setup gds
 	$(PYTHON) review/linearity.py

@@ -1,10 +1,16 @@
 """Mismatch records outside CI, written to doc/mismatch.md.
 
-    python3 review/mismatch.py CORNER SAMPLES [CROSSING_SAMPLES]
+    python3 review/mismatch.py [--tail-corner C] [--tail N] [--samples N] [--crossings "A B"] [--jobs N]
+
+The CMRR tail takes N fixed-seed samples at one corner; the output common mode and single-line
+THD take their samples at each crossing of review/crossings.toml in the list. A run with fewer
+samples or crossings than the record's is a trial and writes build/mismatch/mismatch.md.
 """
 
+import argparse
 import datetime
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -14,16 +20,22 @@ import numpy as np
 
 LIMITS = Path("signoff/rsb.limits.toml")
 SIGNOFF = Path("signoff/rsb.toml")
-CROSSINGS = Path("review/crossings.toml")
+CROSSINGS_CONFIG = Path("review/crossings.toml")
 OUT = Path("build/mismatch")
 DOC = Path("doc/mismatch.md")
-WORKERS = 6
+TRIAL_DOC = OUT / "mismatch.md"
+TAIL_CORNER = "ss_cold"
+TAIL_SAMPLES = 300
+SAMPLES = 30
 
-# worst crossings for the output common mode and single-line THD (design review U1)
-WORST_CROSSINGS = ["ss_bcs_lv_cold", "ff_wcs_hv_hot", "ff_bcs_lv_hot"]
+# every cold crossing (design review V1), then the hot low-supply bcs ones (design review U1, T5)
+CROSSINGS = ["ss_cold", "ss_bcs_lv_cold", "ss_wcs_hv_cold", "ss_bcs_hv_cold",
+             "ff_cold", "ff_bcs_lv_cold", "ff_wcs_hv_cold", "ff_wcs_lv_cold",
+             "sf_lv_cold", "sf_hv_cold", "fs_lv_cold", "fs_hv_cold",
+             "ff_bcs_lv_hot", "ss_bcs_lv_hot"]
 
 # figure: (bench, locked row whose limits it takes)
-CROSSING_FIGURES = {"vocm_v": ("cmrr", "output_common_mode"), "thd_se_dbc": ("thd", "thd_10mhz")}
+CROSSING_FIGURES = {"vocm_v": ("cmrr", "output_common_mode"), "thd_se_dbc": ("thd_se", "thd_10mhz")}
 
 
 def read_figures(folder, names):
@@ -56,9 +68,9 @@ def sample_folder(out, bench, corner, seed):
     return out / "spec" / bench / re.sub(r"[^\w.+-]", "_", f"{corner} sample {seed}")
 
 
-def simulate(config, bench, corner, samples, out):
+def simulate(config, bench, corner, samples, out, jobs):
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(WORKERS), "--out", str(out)]
+               "-j", str(jobs), "--out", str(out)]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print(done.stdout, end="", flush=True)
@@ -128,15 +140,16 @@ def tail_section(corner, samples, command, done, failures):
     return lines + [""], bool(cmrr)
 
 
-def crossing_section(samples, runs, failures):
+def crossing_section(crossings, samples, runs, failures):
     limits = locked_rows()
-    lines = ["## Output common mode and single-line THD at the worst crossings", "",
+    lines = ["## Output common mode and single-line THD at the crossings", "",
              f"Fixed seeds 1 to {samples} at each crossing of review/crossings.toml. The output common mode is "
-             "the cmrr bench's operating point and the THD is the thd bench's single-line drive (the whole EMF "
-             "on inp, inn quiet).", "",
-             "| crossing | figure | limit | worst | median | sigma | outside the limit |", "|---|---|---|---|---|---|---|"]
+             "the cmrr bench's operating point and the THD is the thd_se bench's (the whole EMF on inp, inn "
+             "quiet). The margin is the worst sample's distance to the limit, negative outside it.", "",
+             "| crossing | figure | limit | worst | margin | median | sigma | outside the limit |",
+             "|---|---|---|---|---|---|---|---|"]
     missed = []
-    for corner in WORST_CROSSINGS:
+    for corner in crossings:
         for name, (bench, row) in CROSSING_FIGURES.items():
             command, done = runs[(corner, bench)]
             if done.returncode != 0:
@@ -145,15 +158,18 @@ def crossing_section(samples, runs, failures):
             failures += lost
             low, high = limits[row].get("min"), limits[row].get("max")
             limit = " to ".join(f"{v:g}" for v in (low, high) if v is not None)
+            if low is None or high is None:
+                limit = ("<= " if low is None else ">= ") + limit
             if not values[name]:
-                lines.append(f"| {corner} | {name} | {limit} | no sample | | | |")
+                lines.append(f"| {corner} | {name} | {limit} | no sample | | | | |")
                 continue
             _, _, median, sigma = statistics(values[name])
             worst = min(values[name], key=lambda seed: margin(values[name][seed], low, high))
             outside = misses(values[name], low, high)
             missed += [(corner, name, seed, v) for seed, v in sorted(outside.items())]
             lines.append(f"| {corner} | {name} | {limit} | {values[name][worst]:.4g} (sample {worst}) | "
-                         f"{median:.4g} | {sigma:.3g} | {len(outside)} of {len(values[name])} |")
+                         f"{margin(values[name][worst], low, high):+.3g} | {median:.4g} | {sigma:.3g} | "
+                         f"{len(outside)} of {len(values[name])} |")
     lines += ["", "### Samples outside a limit", ""]
     if missed:
         lines += ["| crossing | figure | sample (seed) | value |", "|---|---|---|---|"]
@@ -163,33 +179,54 @@ def crossing_section(samples, runs, failures):
     return lines + [""], missed
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Mismatch records outside CI.")
+    parser.add_argument("--tail-corner", default=TAIL_CORNER)
+    parser.add_argument("--tail", type=int, default=TAIL_SAMPLES, help="samples of the CMRR tail")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="samples at each crossing")
+    parser.add_argument("--crossings", default="", help="names with spaces between them; empty: the record's list")
+    parser.add_argument("--jobs", type=int, default=6)
+    args = parser.parse_args(argv[1:])
+    args.crossings = args.crossings.split() or CROSSINGS
+    known = [c["name"] for c in tomllib.loads(CROSSINGS_CONFIG.read_text())["corner"]]
+    if bad := [c for c in [args.tail_corner, *args.crossings] if c not in known]:
+        raise SystemExit(f"mismatch.py: {bad} not in {CROSSINGS_CONFIG}")
+    if min(args.tail, args.samples, args.jobs) < 1:
+        raise SystemExit("mismatch.py: samples and jobs must be 1 or more")
+    return args
+
+
 def main(argv):
-    if len(argv) not in (3, 4) or not all(a.isdigit() for a in argv[2:]):
-        raise SystemExit(__doc__)
-    corner, samples = argv[1], int(argv[2])
-    crossing_samples = int(argv[3]) if len(argv) == 4 else 30
+    args = arguments(argv)
+    trial = (args.tail < TAIL_SAMPLES or args.samples < SAMPLES or args.tail_corner != TAIL_CORNER
+             or not set(CROSSINGS) <= set(args.crossings))
+    doc = TRIAL_DOC if trial else DOC
     failures = []
 
-    command, done = simulate(SIGNOFF, "cmrr", corner, samples, OUT / "tail")
+    command, done = simulate(SIGNOFF, "cmrr", args.tail_corner, args.tail, OUT / "tail", args.jobs)
     runs = {}
-    for crossing in WORST_CROSSINGS:
+    for crossing in args.crossings:
         for bench in sorted({b for b, _ in CROSSING_FIGURES.values()}):
-            runs[(crossing, bench)] = simulate(CROSSINGS, bench, crossing, crossing_samples, OUT / bench / crossing)
+            runs[(crossing, bench)] = simulate(CROSSINGS_CONFIG, bench, crossing, args.samples,
+                                               OUT / bench / crossing, args.jobs)
 
     now = datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
-    lines = ["# Mismatch records", "",
-             f"Generated by `python3 review/mismatch.py {' '.join(argv[1:])}` (`make mismatch`) on {now}, "
-             "with the gain core extracted from its drawn layout and the other blocks schematic; do not edit.", ""]
-    tail, read = tail_section(corner, samples, command, done, failures)
-    crossing, missed = crossing_section(crossing_samples, runs, failures)
+    lines = ["# Mismatch records", ""]
+    if trial:
+        lines += ["**TRIAL RUN: a test of the runner with fewer samples or crossings, not the record.**", ""]
+    lines += [f"Generated by `python3 review/mismatch.py {shlex.join(argv[1:])}` (`make mismatch`) on {now}, "
+              "with the gain core extracted from its drawn layout and the other blocks schematic; do not edit.", ""]
+    tail, read = tail_section(args.tail_corner, args.tail, command, done, failures)
+    crossing, missed = crossing_section(args.crossings, args.samples, runs, failures)
     lines += tail + crossing + ["## Runs without a whole result", ""]
     if failures:
         lines += ["Each counts as a failure.", "", "| run | what was seen |", "|---|---|"]
         lines += [f"| {where} | {what} |" for where, what in failures]
     else:
         lines.append("None.")
-    DOC.write_text("\n".join(lines) + "\n")
-    print(f"wrote {DOC}: {len(failures)} runs without a whole result, {len(missed)} samples outside a limit")
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text("\n".join(lines) + "\n")
+    print(f"wrote {doc}: {len(failures)} runs without a whole result, {len(missed)} samples outside a limit")
     return 1 if failures or missed or not read else 0
 
 
