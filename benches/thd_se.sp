@@ -1,11 +1,11 @@
 * thd_se: distortion at 10 MHz, 0.4 V peak-to-peak differential output, code 3, the whole EMF on inp (rowsensebuffer)
 .include ip/rsb_top.sp
-.param ap=0.05 an=-0.05 ph=0
+.param ap=0.05 an=-0.05 phase=0
 
 * source as ac: EMF behind 50 ohm per side, 0.75 V DC on inp, 0 V on inn
 Vdd vdd 0 {vdd}
-Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} 10meg 0 0 {ph})
-Ven emfn 0 dc 0 ac -0.5 sin(0 {an} 10meg 0 0 {ph})
+Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} 10meg 0 0 {phase})
+Ven emfn 0 dc 0 ac -0.5 sin(0 {an} 10meg 0 0 {phase})
 Rsp emfp inp 50
 Rsn emfn inn 50
 Cl1 outp 0 1p
@@ -36,7 +36,7 @@ let epk = 0.2/a10
 let lead = 180/pi*ph(v(xdut.gta)/v(inp))
 let start = -lead
 set startv = $&start
-alterparam ph=$startv
+alterparam phase=$startv
 let half = epk/2
 let mhalf = -epk/2
 set epkv = $&epk
