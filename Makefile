@@ -18,7 +18,7 @@ KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # the core's configuration first; each runs whatever the verdict of the one before
 CONFIGS = signoff/rsb_core.toml $(filter-out signoff/rsb_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test setup pytest signoff pending bench gds layout-png crossings mismatch linearity ctrl flow ctrl-sp plots
+.PHONY: sim test setup pytest signoff pending bench gds layout-png crossings mismatch linearity thd-check ctrl flow ctrl-sp plots
 
 # main job
 sim: setup gds
@@ -66,6 +66,11 @@ mismatch: setup gds
 
 linearity: setup gds
 	$(PYTHON) review/linearity.py
+
+# the thd bench against the transient it replaced; doc/linearity.md shows the record
+thd-check: setup gds
+	$(PYTHON) review/crossings.py config
+	$(PYTHON) review/thd_check.py --jobs $(JOBS)
 
 # logic
 ctrl:

@@ -11,8 +11,9 @@ script writes doc/linearity.md (tables, the points above -40 dBc) and doc/linear
     python3 review/linearity.py [--runs DIR]
 
 --runs DIR reads the bench runs already in DIR/CORNER (each made by the signoff command above)
-instead of running them (and the transistor checks, if they are there). Exits non-zero if a
-run or a figure fails.
+instead of running them (and the transistor checks, if they are there). The record also shows
+review/thd_check.toml (`make thd-check`), the thd bench against the transient it replaced.
+Exits non-zero if a run or a figure fails.
 """
 
 from __future__ import annotations
@@ -24,6 +25,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -41,6 +43,7 @@ DRIVES = {"bal": "balanced", "se": "single-line (whole EMF on inp)"}
 OUT_MD = os.path.join(ROOT, "doc", "linearity.md")
 OUT_PNG = os.path.join(ROOT, "doc", "linearity.png")
 CONFIG = "signoff/rsb.toml"
+THD_CHECK = os.path.join(ROOT, "review", "thd_check.toml")
 
 
 class LinearityError(RuntimeError):
@@ -199,7 +202,7 @@ def plot(results):
         raise LinearityError(f"{OUT_PNG} is {size} bytes, over 100 kB")
 
 
-def write_md(results, base, when, cmdline):
+def write_md(results, base, when, cmdline, check):
     lines = [
         "# Linearity (model)",
         "",
@@ -242,7 +245,8 @@ def write_md(results, base, when, cmdline):
     lines += [
         "",
         f"And at {CHECK_F / 1e6:g} MHz, single-line, 0.4 Vppd (a transistor run of the whole circuit made by this",
-        "script in the bench run's folder, the EMF from the AC gain there, 21 periods after 1.1 us):",
+        f"script in the bench run's folder, the EMF from the AC gain there, {M.THD_PERIODS} periods after"
+        f" {M.THD_START * 1e6:g} us):",
         "",
         "| corner | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |",
         "|---|---|---|---|---|",
@@ -285,9 +289,55 @@ def write_md(results, base, when, cmdline):
         lines.append("")
     lines += ["## Points above -40 dBc", ""]
     lines += [f"- {x}" for x in over_all] if over_all else ["None."]
-    lines.append("")
+    lines += [""] + check
     with open(OUT_MD, "w") as fh:
         fh.write("\n".join(lines))
+
+
+def thd_check_section():
+    """The thd bench against the transient it replaced, from review/thd_check.toml."""
+    try:
+        with open(THD_CHECK, "rb") as fh:
+            record = tomllib.load(fh)
+        before = record["before"]
+        runs = {(r["bench"], r["corner"]): r for r in record["run"]}
+        corners = list(dict.fromkeys(r["corner"] for r in record["run"]))
+        old = f"thd_{before}"
+        rows, worst = [], 0.0
+        for corner in corners:
+            for drive, name in (("bal", "balanced"), ("se", "single-line")):
+                a, b = runs[(old, corner)][f"thd_{drive}_dbc"], runs[("thd", corner)][f"thd_{drive}_dbc"]
+                se = f"{runs[('thd_se', corner)]['thd_se_dbc']:.2f}" if drive == "se" else ""
+                worst = max(worst, abs(b - a))
+                rows.append(f"| {corner} | {name} | {a:.2f} | {b:.2f} | {se} | {b - a:+.2f} |")
+        cpu = {bench: [runs[(bench, c)]["cpu_s"] for c in corners] for bench in (old, "thd", "thd_se")}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as exc:
+        raise LinearityError(f"{THD_CHECK}: {exc} (make thd-check writes it)") from exc
+    step_ns = M.THD_STEP / M.F_REF * 1e9
+    stop_us = (M.THD_START + M.THD_PERIODS / M.F_REF) * 1e6
+    lines = [
+        "## The thd bench's transient",
+        "",
+        "The thd and thd_se benches start the tone early by the top coupling path's lead at 10 MHz",
+        "(about 3 degrees, read from each run's AC), so that the operating point already holds the",
+        f"coupling paths' steady state. They run {stop_us:g} us at steps of {step_ns:g} ns and take the",
+        f"spectrum over the {M.THD_PERIODS} periods after {M.THD_START * 1e6:g} us. The thd deck of {before} started",
+        "the tone at phase 0, which leaves a droop of about 5% of the amplitude that decays with",
+        "Rb*Cc = 300 ns, and ran 3.2 us at 0.1 ns with the spectrum over 21 periods after 1.1 us.",
+        f"Both on the same circuit, by `make thd-check` at {record['commit']} on {record['date']}, each",
+        f"run `{record['command']}` on one core. THD in dBc:",
+        "",
+        f"| corner | drive | thd of {before} | thd | thd_se | thd less {before} (dB) |",
+        "|---|---|---|---|---|---|",
+        *rows,
+        "",
+        f"The largest difference is {worst:.2f} dB. CPU time of one run (two transients for thd, one for",
+        f"thd_se): {min(cpu[old]):.0f} to {max(cpu[old]):.0f} s for the deck of {before},",
+        f"{min(cpu['thd']):.0f} to {max(cpu['thd']):.0f} s for thd, {min(cpu['thd_se']):.0f} to"
+        f" {max(cpu['thd_se']):.0f} s for thd_se.",
+        "",
+    ]
+    return lines
 
 
 def main(argv=None):
@@ -296,6 +346,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     cmdline = f"python3 review/linearity.py --runs {args.runs}" if args.runs else "make linearity"
     try:
+        check = thd_check_section()
         if args.runs:
             base = os.path.abspath(args.runs)
         else:
@@ -314,7 +365,7 @@ def main(argv=None):
                           "check_model": M.distortion(p, CHECK_F, M.OUT_VPP, "se")}
         plot(results)
         when = dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        write_md(results, base, when, cmdline)
+        write_md(results, base, when, cmdline, check)
     except (LinearityError, M.ModelError, M.MeasureError, OSError, ValueError) as exc:
         print(f"linearity: {exc}", file=sys.stderr)
         return 1

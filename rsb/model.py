@@ -160,6 +160,11 @@ SW_BAND = (100e6, 1e9)  # Hz, where the switched segments' loss gives their swit
 SW_TOL = 0.25  # that pole's spread over the band, relative
 
 TR_SWEEP = "dec 40 10k 10g"  # the whole circuit's AC, as benches/ac.sp
+# the whole circuit's THD, as benches/thd.sp: spectrum from THD_START over THD_PERIODS periods,
+# simulator steps of THD_STEP of a period
+THD_START = 0.3e-6
+THD_PERIODS = 10
+THD_STEP = 0.015
 
 
 class ModelError(RuntimeError):
@@ -960,28 +965,32 @@ def tr_ac_deck(header, cells, top):
 
 
 def tr_thd_deck(header, cells, top, f0=F_REF, drives=("bal", "se"), name="model_tr_thd"):
-    """The whole circuit at f0, code 3, the EMF set from the AC gain at f0 for 0.4 Vppd out
-    (as benches/thd.sp at 10 MHz): for each drive a transient of 1.1 us to settle the
-    coupling paths (3.7 times Rb*Cc) and 21 periods more, steps of 0.1 ns and at most 1/100
-    period; writes NAME_DRIVE.txt and NAME_params.txt (f0, t_start)."""
+    """The whole circuit at f0, code 3, the EMF set from the AC gain at f0 for 0.4 Vppd out, as
+    benches/thd.sp at 10 MHz: the tone starts early by the top path's lead at f0, so the
+    coupling paths start settled, and each drive runs THD_START and THD_PERIODS periods more;
+    writes NAME_DRIVE.txt and NAME_params.txt (f0, t_start)."""
     fm = f"{f0 / 1e6:g}meg"
-    step = min(0.1e-9, 0.01 / f0)
-    t_stop = 1.1e-6 + 21 / f0
-    body = [f".include {top}", ".param ap=0.05 an=-0.05", "Vdd vdd 0 {vdd}"] + _top_lines(
-        "0.5", "-0.5", f"sin(0.75 {{ap}} {fm})", f"sin(0 {{an}} {fm})") + [
+    step = THD_STEP / f0
+    t_stop = THD_START + THD_PERIODS / f0
+    body = [f".include {top}", ".param ap=0.05 an=-0.05 phase=0", "Vdd vdd 0 {vdd}"] + _top_lines(
+        "0.5", "-0.5", f"sin(0.75 {{ap}} {fm} 0 0 {{phase}})", f"sin(0 {{an}} {fm} 0 0 {{phase}})") + [
         "Rpg0 pen g0 1k", "Rpg1 pen g1 1k"]
     ctl = [
         _OP_CHECK.replace("v(vbt)", "v(xdut.vbt)"),
         f"ac lin 1 {fm} {fm}",
         "let a10 = abs(v(outp) - v(outn))",
         f"let epk = {OUT_VPP / 2}/a10",
+        "let lead = 180/pi*ph(v(xdut.gta)/v(inp))",
+        "let start = -lead",
+        "set startv = $&start",
+        "alterparam phase=$startv",
         "let half = epk/2",
         "let mhalf = -epk/2",
         "set epkv = $&epk",
         "set halfv = $&half",
         "set mhalfv = $&mhalf",
         f'echo "f0 = {f0:g}" > {name}_params.txt',
-        f'echo "t_start = 1.1e-6" >> {name}_params.txt',
+        f'echo "t_start = {THD_START:g}" >> {name}_params.txt',
     ]
     amps = {"bal": ("$halfv", "$mhalfv"), "se": ("$epkv", "0")}
     for drive in drives:
