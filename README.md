@@ -96,14 +96,18 @@ not built yet are listed in `signoff/pending` with their reasons; the design rev
 are in doc/design_review.rst and design failures with their causes and fixes in
 doc/failures.md.
 
-Outside CI, on the same circuit: the specification's crossings (`make crossings`, 21 corners,
-doc/crossings.md) meet every row, with worst THD -41.0 dBc and the nominal output common mode
+Outside CI, on the same circuit: the specification's crossings (doc/crossings.md, 21 corners,
+`make crossings`) meet every row, with worst THD -41.0 dBc and the nominal output common mode
 within 0.262-0.338 V; the stretch bandwidth also misses at four hot crossings (482.8 MHz at
 ss, 105 C, 1.08 V, bcs). The mismatch records (`make mismatch`, doc/mismatch.md, 2026-12-25
 23:20 UTC) give a worst CMRR of 50.5 dB over 300 samples at ss_cold and, over 30 samples at the
 three worst crossings, no sample outside a limit: the output common mode spans 0.2515 V
 (ss, 0 C, 1.08 V, bcs) to 0.3455 V (ff, 105 C, 1.32 V, wcs) and single-line THD is -40.49 dBc
-at worst (ff, 105 C, 1.08 V, bcs). Those margins are thin (doc/failures.md F23).
+at worst (ff, 105 C, 1.08 V, bcs). Those margins are thin (doc/failures.md F23). The project
+row of single-line THD with 30 samples at ff_cold, added after that CI run, is not met on this
+circuit: `signoff sim signoff/rsb.toml thd_se --corner ss_cold,ff_cold --samples 30` gives
+-41.97 to -39.86 dBc at ff_cold, samples 14 and 26 above -40 dBc (design review V1), and -42.17 to
+-40.78 dBc at ss_cold.
 
 ## Layout
 
@@ -198,9 +202,11 @@ GDS (`make gds`), so both README commands work on a fresh clone.
 | `make bench B=ac C=ss_cold` | one bench at one corner while designing |
 | `make gds` | build/gds/rsb_core.gds from layout/rsb_core.py, its centroid table, then layout/rules.py on it |
 | `make layout-png` | doc/rsb_core_layout.png from the built GDS |
-| `make crossings JOBS=6` | thd, ac, loop, startup, cmrr and iref at the lock's five corners and the 16 crossings of review/crossings.toml, one run a core; writes doc/crossings.md |
-| `make mismatch` | cmrr with 300 fixed-seed samples at ss_cold, and the output common mode and single-line THD with 30 samples at the worst crossings (ss, 0 C, 1.08 V, bcs; ff, 105 C, 1.32 V, wcs; ff, 105 C, 1.08 V, bcs); writes doc/mismatch.md, every sample outside a limit listed with its seed |
+| `make crossings JOBS=6` | thd, ac, loop, startup, cmrr and iref at the lock's five corners and the 18 crossings of review/crossings.toml, one run a core; writes doc/crossings.md |
+| `make mismatch` | cmrr with 300 fixed-seed samples at ss_cold, and the output common mode and single-line THD (thd_se) with 30 samples at the 14 crossings of review/mismatch.py (every cold one, and ss and ff at 105 C, 1.08 V, bcs); writes doc/mismatch.md, every sample outside a limit listed with its seed |
+| `make mismatch N=2 CROSSING_N=2 MISMATCH_CROSSINGS="ss_cold ff_cold" MISMATCH_JOBS=2` | a trial of the same runner, written to build/mismatch/mismatch.md |
 | `make linearity` | the model's THD over output amplitude and frequency; writes doc/linearity.md |
+| `make thd-check JOBS=2` | the thd deck of 04ec2b4 beside thd and thd_se at tt, ss_cold and ff_cold; writes review/thd_check.toml, which doc/linearity.md shows |
 | `make ctrl`, `make flow`, `make ctrl-sp` | the decoder's Icarus benches; its flow into build/flow; ip/rsb_ctrl.sp regenerated from the routed netlist |
 | `make plots RUN=build/signoff/rsb RUN_LABEL="CI run of <commit>"` | the datasheet's PNGs, electrical table and captions from one run folder |
 | `signoff sim review/review.toml switch_ron --corner ss_cold` | one-off review runs (also seg_pole, rppd_noise, thd_hf) |
@@ -209,13 +215,15 @@ GDS (`make gds`), so both README commands work on a fresh clone.
 
 - `ip/`: one block a file, hand-written SPICE with the reasons for the sizes beside the
   devices; `rsb_top.sp` wires them and is `.include`d by the benches.
-- `benches/`: plain ngspice decks, one a bench (ac, cmrr, iref, lind, lstep, loop, thd, noise,
-  power, startup, main, and core_bw for the core alone); each checks its operating point first.
+- `benches/`: plain ngspice decks, one a bench (ac, cmrr, iref, lind, lstep, loop, thd, thd_se,
+  noise, power, startup, main, and core_bw for the core alone); each checks its operating point
+  first. thd.sp includes thd_se.sp, the single-line drive, and adds the balanced one.
 - `rsb/`: the measurement code the decks' post scripts call (`python3 -m rsb.post BENCH`):
   band edges, THD over whole periods, the step fit, settling, noise density, worst-of; and
   the model, rsb/model.py: the circuit's equations with parameters from port runs of the
   blocks, run as the command bench `python3 -m rsb.model bench` (its docstring gives the
-  equations; `python3 -m rsb.model params DIR` reprints a run's figures).
+  equations; `python3 -m rsb.model params DIR` reprints a run's figures), and its high-pass
+  corner alone as `python3 -m rsb.model highpass` (bench model_hp).
 - `tests/`: pytest tests with known answers; `tests/cases/` the inputs the project writes
   (with their generator deck).
 - `signoff/`: `rsb.limits.toml` (a byte-equal copy of the locked limits), `rsb.toml` (the
@@ -227,8 +235,9 @@ GDS (`make gds`), so both README commands work on a fresh clone.
   scripts, and the generator of ip/rsb_ctrl.sp.
 - `tests/faults/`: the planted faults' patches, each applied by signoff to a copy.
 - `review/`: decks of one-off review runs, the crossings configuration (generated by
-  review/crossings.py from signoff/rsb.toml), the mismatch runner and the linearity record's
-  script. `doc/`: the datasheet and its generators (plots.py, datasheet_table.py), design review
+  review/crossings.py from signoff/rsb.toml), the mismatch runner, the linearity record's
+  script, and thd_check.py with its record, the thd bench against its earlier transient.
+  `doc/`: the datasheet and its generators (plots.py, datasheet_table.py), design review
   table, failure notes, crossings, mismatch and linearity records (generated), the layout
   picture and the datasheet's plots.
 
@@ -256,7 +265,8 @@ GDS (`make gds`), so both README commands work on a fresh clone.
   follower's negative resistance, and a smaller Rg raises the code-3 bus pole (F11).
 - rsb_ota and rsb_bias take pdb from the decoder as well as pd (one decoder makes both levels).
 - The thd bench also drives the whole EMF on inp with inn quiet (a rail droop moves one line);
-  thd_dbc is the worse of the two drives (doc/design_review.rst S1).
+  thd_dbc is the worse of the two drives (doc/design_review.rst S1). The rows with samples run
+  that drive alone, bench thd_se.
 - The decoder is no longer six hand-placed cells: ip/rsb_ctrl.sp is generated from the
   stock flow's routed netlist of rtl/rsb_ctrl.sv (14 cells with the flow's port buffers and
   buf_2 drivers on s2, s2b), so that the transistor benches simulate the gates that the flow

@@ -315,3 +315,21 @@ ten self-cascode NMOS pairs (4/8 um under 32/4 um) whose upper device holds the 
 0.40-0.48 V and XN1's error against its output voltage fell from 5.7% to 0.55%. The iref bench, which
 feeds the pin from a kit PMOS mirror at the corner's supply, gives 49.97-50.27 uA and 0.404-0.479 V
 over the 21 corners of `make crossings` (doc/crossings.md).
+
+## F25. The thd bench simulated about twenty times what its spectrum needed
+CI took 52 minutes on 8 cores (design review V2), and of the 13,900 s of single-thread
+simulation in its spec group the thd bench took about 10,100 s: 36 runs of two 3.2 us transients at
+0.1 ns, 30 of them for a row that reads the single-line drive alone. The tone started at phase 0.
+ngspice's transient operating point takes each source's value at t = 0, so the coupling capacitors
+start with their DC charge, while their steady state at that instant holds about 5% of the tone's
+amplitude (the paths lead by about 3 degrees at 10 MHz, Rb*Cc = 300 ns). That droop decays with
+300 ns, so the spectrum waited until 1.1 us. A cosine start would charge them to the tone's peak
+instead. The tone now starts early by the top path's lead, read from each run's AC at 10 MHz (2.46
+degrees at ss_cold, 2.97 at tt, 3.68 at ff_cold), the spectrum is taken over 10 periods after
+0.3 us with steps of 1.5 ns (the measurement allows 1.79 ns for the 7th harmonic), and the rows with
+samples run thd_se, the single-line drive alone. A run takes 11 s for thd and 7 s for thd_se at tt,
+against 208 s. `make thd-check` puts the new decks within 0.09 dB of the old one at tt, ss_cold and
+ff_cold (doc/linearity.md), and thd_se's 30 samples at ff_cold give -41.97 to -39.86 dBc, samples
+14 and 26 above -40 dBc, as the old deck gave in design review V1. The model bench's fault, which
+reran the whole model bench at five corners for a high-pass figure, now runs model_hp, the port
+runs of the differential paths alone (34 s a corner at tt against 308 s).
