@@ -83,8 +83,8 @@ each referred through its own path's gain; the 50 ohm sources' 4kT*50 each, prin
 the port runs and the DC transfer at the corner, the whole circuit's AC, THD and noise, and
 prints the model's figures beside the transistors'. `python3 -m rsb.model highpass` (bench
 model_hp) runs only the port runs that the differential paths need and prints the model's
-high-pass corners. `python3 -m rsb.model params DIR` prints
-the model's figures from the parameters that a bench run saved in DIR (model_params.json).
+high-pass corners. `python3 -m rsb.model params DIR` prints the model's figures from the
+parameters that a bench run saved in DIR (model_params.json).
 """
 
 from __future__ import annotations

@@ -323,6 +323,25 @@ def test_highpass_of_a_single_rc():
     assert M.highpass_khz(p, 3) == pytest.approx(1 / (2 * math.pi * 300e-9) / 1e3, rel=0.01)
 
 
+def test_highpass_figures_take_the_highest_code_and_need_no_bias_node():
+    # Rb*Cc = 300 ns at every code: 530.5 kHz, without the bias nodes' impedance
+    p = single_pole_params(cc=2e-12, rb=150e3, rg=1e-3)
+    p.bias = {}
+    figs = M.Figures()
+    M.highpass_figures(p, figs)
+    assert figs.errors == []
+    assert figs.values["model_hp_khz"] == max(figs.values[f"model_hp_c{c}_khz"] for c in M.CODES)
+    assert figs.values["model_hp_khz"] == pytest.approx(530.5, rel=0.01)
+
+
+def test_the_highpass_runs_leave_out_the_cv_and_bias_node_runs():
+    whole = M.ports_deck("h", "c") + M.input_deck("h", "c")
+    part = M.ports_deck("h", "c", cv=False) + M.input_deck("h", "c", bias=False)
+    assert "model_cv_" in whole and "model_bias_" in whole
+    assert "model_cv_" not in part and "model_bias_" not in part
+    assert all(f"model_core_c{c}_gta.txt" in part for c in M.CODES) and "model_input_gbbi.txt" in part
+
+
 def test_gain_and_coupling_divider():
     # A = (gm1 + k*gm2)/G = 2; a bus capacitance of Cc/9 loses a tenth of the bus share
     g = 5e-3
