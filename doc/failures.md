@@ -332,4 +332,7 @@ against 208 s. `make thd-check` puts the new decks within 0.09 dB of the old one
 ff_cold (doc/linearity.md), and thd_se's 30 samples at ff_cold give -41.97 to -39.86 dBc, samples
 14 and 26 above -40 dBc, as the old deck gave in design review V1. The model bench's fault, which
 reran the whole model bench at five corners for a high-pass figure, now runs model_hp, the port
-runs of the differential paths alone (34 s a corner at tt against 308 s).
+runs of the differential paths alone (34 s a corner at tt against 308 s). The model bench's own
+transient THD runs as thd does; at 100 MHz, the linearity record's check, the old and the new
+settings gave -26.88 and -26.86 dBc at tt and -27.51 and -27.47 dBc at ss_cold (both decks in the
+run folders of `make linearity`, 2026-12-26).

@@ -1,6 +1,6 @@
 # Linearity (model)
 
-Made 2026-12-25 15:41 UTC by `make linearity`. Parameters from the model bench's block
+Made 2026-12-26 03:50 UTC by `make linearity`. Parameters from the model bench's block
 runs at each corner (`signoff sim signoff/rsb.toml model --corner CORNER --out
 build/linearity/CORNER`): rsb_core extracted from its layout, the other blocks
 schematic. Code 3, THD of v(outp,outn) from harmonics 2 to 7, the EMF set from the model's
@@ -25,21 +25,21 @@ Model against transistors at 10 MHz, 0.4 Vppd (the same bench run's thd deck, wh
 
 | corner | drive | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |
 |---|---|---|---|---|---|
-| tt | balanced | -58.3 dBc | -57.3 dBc | cancels / -58.4 | -95.3 / -57.3 |
-| tt | single-line (whole EMF on inp) | -47.4 dBc | -43.2 dBc | -61.6 / -47.7 | -46.1 / -46.4 |
-| ss_cold | balanced | -58.6 dBc | -56.9 dBc | cancels / -58.6 | -93.0 / -56.9 |
-| ss_cold | single-line (whole EMF on inp) | -43.9 dBc | -41.7 dBc | -46.9 / -47.2 | -44.3 / -45.4 |
+| tt | balanced | -58.3 dBc | -57.2 dBc | cancels / -58.4 | -102.2 / -57.2 |
+| tt | single-line (whole EMF on inp) | -47.3 dBc | -43.0 dBc | -60.0 / -47.6 | -45.8 / -46.3 |
+| ss_cold | balanced | -62.0 dBc | -59.2 dBc | cancels / -62.1 | -110.1 / -59.2 |
+| ss_cold | single-line (whole EMF on inp) | -43.4 dBc | -41.5 dBc | -44.5 / -50.3 | -42.7 / -47.9 |
 
 And at 100 MHz, single-line, 0.4 Vppd (a transistor run of the whole circuit made by this
-script in the bench run's folder, the EMF from the AC gain there, 21 periods after 1.1 us):
+script in the bench run's folder, the EMF from the AC gain there, 10 periods after 0.3 us):
 
 | corner | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |
 |---|---|---|---|---|
-| tt | -43.6 dBc | -27.1 dBc | -45.6 / -48.0 | -27.6 / -36.4 |
-| ss_cold | -31.1 dBc | -27.4 dBc | -31.2 / -47.5 | -28.3 / -34.5 |
+| tt | -43.5 dBc | -26.9 dBc | -45.5 / -47.9 | -27.4 / -36.3 |
+| ss_cold | -31.1 dBc | -27.5 dBc | -31.2 / -50.4 | -28.3 / -35.2 |
 
-With the whole EMF on one line the model's THD is 2.2 to 4.2 dB lower (better)
-than the transistors' at 10 MHz and 3.7 to 16.5 dB lower at 100 MHz: the
+With the whole EMF on one line the model's THD is 1.9 to 4.3 dB lower (better)
+than the transistors' at 10 MHz and 3.6 to 16.6 dB lower at 100 MHz: the
 transistors' distortion grows with frequency with the load's current, C_L*dv/dt, which flows
 through the half's stack and modulates its current (about 60 uA peak at 100 MHz into 1 pF for
 0.1 V a side, against about 410 uA a half); the model's transfer is taken at no output current
@@ -57,27 +57,27 @@ THD (dBc), balanced:
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -85.6 | -85.7 | -85.7 | -85.7 | -85.7 | -85.7 | -85.8 | -85.7 |
-| 0.2 | -73.2 | -73.2 | -73.3 | -73.3 | -73.3 | -73.3 | -73.4 | -73.3 |
+| 0.1 | -85.5 | -85.6 | -85.6 | -85.6 | -85.6 | -85.7 | -85.7 | -85.6 |
+| 0.2 | -73.2 | -73.2 | -73.2 | -73.2 | -73.2 | -73.3 | -73.4 | -73.3 |
 | 0.3 | -65.1 | -65.2 | -65.2 | -65.2 | -65.2 | -65.3 | -65.4 | -65.4 |
-| 0.4 | -58.2 | -58.3 | -58.3 | -58.3 | -58.3 | -58.4 | -58.6 | -58.7 |
-| 0.5 | -51.7 | -51.7 | -51.7 | -51.8 | -51.8 | -51.8 | -52.0 | -52.2 |
-| 0.6 | -45.4 | -45.5 | -45.5 | -45.5 | -45.5 | -45.5 | -45.7 | -46.0 |
+| 0.4 | -58.3 | -58.3 | -58.3 | -58.3 | -58.4 | -58.4 | -58.6 | -58.7 |
+| 0.5 | -51.7 | -51.8 | -51.8 | -51.8 | -51.8 | -51.9 | -52.1 | -52.2 |
+| 0.6 | -45.4 | -45.5 | -45.5 | -45.5 | -45.5 | -45.5 | -45.8 | -46.0 |
 | 0.7 | -40.0 | -40.1 | -40.1 | -40.1 | -40.1 | -40.2 | -40.5 | -40.9 |
-| 0.8 | **-35.9** | **-36.0** | **-36.0** | **-36.0** | **-36.0** | **-36.1** | **-36.4** | **-37.0** |
+| 0.8 | **-35.9** | **-35.9** | **-36.0** | **-36.0** | **-36.0** | **-36.1** | **-36.4** | **-37.0** |
 
 THD (dBc), single-line (whole EMF on inp):
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -67.9 | -67.9 | -67.8 | -67.5 | -66.4 | -62.3 | -57.4 | -52.1 |
-| 0.2 | -60.5 | -60.5 | -60.5 | -60.3 | -59.4 | -55.9 | -51.3 | -46.0 |
-| 0.3 | -54.1 | -54.3 | -54.4 | -54.3 | -53.8 | -51.3 | -47.3 | -42.4 |
-| 0.4 | -46.9 | -47.4 | -47.5 | -47.4 | -47.2 | -46.1 | -43.6 | **-39.4** |
-| 0.5 | -40.0 | -40.5 | -40.6 | -40.6 | -40.6 | -40.2 | **-39.1** | **-36.4** |
-| 0.6 | **-34.7** | **-35.2** | **-35.3** | **-35.3** | **-35.3** | **-35.2** | **-34.8** | **-33.3** |
-| 0.7 | **-31.1** | **-31.5** | **-31.6** | **-31.6** | **-31.6** | **-31.5** | **-31.4** | **-30.7** |
-| 0.8 | **-28.6** | **-28.9** | **-29.0** | **-29.0** | **-29.0** | **-29.0** | **-29.0** | **-28.7** |
+| 0.1 | -67.5 | -67.5 | -67.4 | -67.1 | -66.1 | -62.2 | -57.3 | -52.0 |
+| 0.2 | -60.0 | -60.0 | -60.1 | -59.9 | -59.0 | -55.7 | -51.1 | -46.0 |
+| 0.3 | -53.7 | -53.9 | -54.0 | -53.9 | -53.4 | -51.1 | -47.2 | -42.3 |
+| 0.4 | -46.8 | -47.2 | -47.3 | -47.3 | -47.1 | -46.0 | -43.5 | **-39.4** |
+| 0.5 | -40.0 | -40.5 | -40.6 | -40.6 | -40.5 | -40.2 | **-39.1** | **-36.4** |
+| 0.6 | **-34.8** | **-35.2** | **-35.3** | **-35.3** | **-35.3** | **-35.2** | **-34.8** | **-33.3** |
+| 0.7 | **-31.2** | **-31.5** | **-31.6** | **-31.6** | **-31.6** | **-31.6** | **-31.5** | **-30.7** |
+| 0.8 | **-28.7** | **-29.0** | **-29.0** | **-29.0** | **-29.0** | **-29.0** | **-29.1** | **-28.7** |
 
 
 ## ss_cold (1.08 V, 0 C)
@@ -86,27 +86,27 @@ THD (dBc), balanced:
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -85.6 | -85.6 | -85.6 | -85.6 | -85.6 | -85.7 | -85.8 | -85.7 |
-| 0.2 | -73.5 | -73.5 | -73.5 | -73.5 | -73.5 | -73.5 | -73.6 | -73.5 |
-| 0.3 | -65.6 | -65.6 | -65.6 | -65.6 | -65.6 | -65.7 | -65.8 | -65.8 |
-| 0.4 | -58.5 | -58.6 | -58.6 | -58.6 | -58.6 | -58.6 | -58.8 | -58.9 |
-| 0.5 | -51.5 | -51.5 | -51.5 | -51.5 | -51.6 | -51.6 | -51.8 | -51.9 |
-| 0.6 | -44.7 | -44.7 | -44.7 | -44.7 | -44.7 | -44.8 | -45.0 | -45.2 |
-| 0.7 | **-39.0** | **-39.0** | **-39.0** | **-39.1** | **-39.1** | **-39.2** | **-39.5** | **-39.9** |
-| 0.8 | **-34.9** | **-34.9** | **-34.9** | **-34.9** | **-34.9** | **-35.0** | **-35.4** | **-36.0** |
+| 0.1 | -88.9 | -88.9 | -88.9 | -88.9 | -88.9 | -88.8 | -88.4 | -87.1 |
+| 0.2 | -76.4 | -76.5 | -76.5 | -76.5 | -76.5 | -76.4 | -76.0 | -74.9 |
+| 0.3 | -68.5 | -68.6 | -68.6 | -68.6 | -68.6 | -68.5 | -68.3 | -67.3 |
+| 0.4 | -62.0 | -62.0 | -62.0 | -62.0 | -62.0 | -62.0 | -61.9 | -61.3 |
+| 0.5 | -55.8 | -55.8 | -55.8 | -55.8 | -55.8 | -55.9 | -55.9 | -55.6 |
+| 0.6 | -49.2 | -49.2 | -49.2 | -49.3 | -49.3 | -49.3 | -49.4 | -49.3 |
+| 0.7 | -42.8 | -42.8 | -42.9 | -42.9 | -42.9 | -43.0 | -43.2 | -43.4 |
+| 0.8 | **-37.9** | **-37.9** | **-37.9** | **-37.9** | **-37.9** | **-38.0** | **-38.3** | **-38.6** |
 
 THD (dBc), single-line (whole EMF on inp):
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -58.4 | -58.4 | -58.1 | -57.1 | -54.4 | -48.2 | -42.6 | **-37.1** |
-| 0.2 | -52.2 | -52.3 | -52.0 | -51.0 | -48.4 | -42.2 | **-36.7** | **-31.2** |
-| 0.3 | -48.4 | -48.4 | -48.2 | -47.3 | -44.9 | **-38.9** | **-33.3** | **-27.9** |
-| 0.4 | -44.6 | -44.7 | -44.6 | -43.9 | -41.9 | **-36.4** | **-31.1** | **-25.7** |
-| 0.5 | **-39.2** | **-39.5** | **-39.4** | **-39.1** | **-38.1** | **-34.1** | **-29.2** | **-24.0** |
-| 0.6 | **-34.2** | **-34.4** | **-34.5** | **-34.3** | **-33.8** | **-31.4** | **-27.6** | **-22.8** |
-| 0.7 | **-30.6** | **-30.8** | **-30.8** | **-30.8** | **-30.5** | **-29.0** | **-26.1** | **-21.8** |
-| 0.8 | **-28.1** | **-28.3** | **-28.3** | **-28.3** | **-28.1** | **-27.1** | **-24.9** | **-21.1** |
+| 0.1 | -57.4 | -57.4 | -57.2 | -56.4 | -54.0 | -48.2 | -42.7 | **-37.2** |
+| 0.2 | -51.2 | -51.2 | -51.0 | -50.2 | -48.0 | -42.2 | **-36.8** | **-31.3** |
+| 0.3 | -47.3 | -47.3 | -47.2 | -46.5 | -44.4 | **-38.8** | **-33.4** | **-28.0** |
+| 0.4 | -44.0 | -44.1 | -44.0 | -43.4 | -41.6 | **-36.4** | **-31.1** | **-25.7** |
+| 0.5 | -40.5 | -40.7 | -40.6 | -40.2 | **-38.9** | **-34.4** | **-29.4** | **-24.1** |
+| 0.6 | **-36.3** | **-36.5** | **-36.5** | **-36.3** | **-35.6** | **-32.4** | **-27.9** | **-22.9** |
+| 0.7 | **-32.5** | **-32.7** | **-32.8** | **-32.7** | **-32.3** | **-30.2** | **-26.6** | **-22.0** |
+| 0.8 | **-29.7** | **-29.9** | **-29.9** | **-29.9** | **-29.6** | **-28.3** | **-25.4** | **-21.3** |
 
 
 ## Points above -40 dBc
@@ -116,14 +116,37 @@ THD (dBc), single-line (whole EMF on inp):
 - tt, single-line (whole EMF on inp), 0.5 Vppd: 100, 200 MHz (up to -36.4 dBc)
 - tt, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -33.3 dBc)
 - tt, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -30.7 dBc)
-- tt, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -28.6 dBc)
-- ss_cold, balanced, 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -39.0 dBc)
-- ss_cold, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -34.9 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.1 Vppd: 200 MHz (up to -37.1 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.2 Vppd: 100, 200 MHz (up to -31.2 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.3 Vppd: 50, 100, 200 MHz (up to -27.9 dBc)
+- tt, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -28.7 dBc)
+- ss_cold, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -37.9 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.1 Vppd: 200 MHz (up to -37.2 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.2 Vppd: 100, 200 MHz (up to -31.3 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.3 Vppd: 50, 100, 200 MHz (up to -28.0 dBc)
 - ss_cold, single-line (whole EMF on inp), 0.4 Vppd: 50, 100, 200 MHz (up to -25.7 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.5 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -24.0 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -22.8 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.8 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.1 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.5 Vppd: 20, 50, 100, 200 MHz (up to -24.1 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -22.9 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -22.0 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.3 dBc)
+
+## The thd bench's transient
+
+The thd and thd_se benches start the tone early by the top coupling path's lead at 10 MHz
+(about 3 degrees, read from each run's AC), so that the operating point already holds the
+coupling paths' steady state. They run 1.3 us at steps of 1.5 ns and take the
+spectrum over the 10 periods after 0.3 us. The thd deck of 04ec2b4 started
+the tone at phase 0, which leaves a droop of about 5% of the amplitude that decays with
+Rb*Cc = 300 ns, and ran 3.2 us at 0.1 ns with the spectrum over 21 periods after 1.1 us.
+Both on the same circuit, by `make thd-check` at d599129 on 2026-12-26 03:47 UTC, each
+run `signoff sim build/thd_check/thd_check.toml BENCH --corner CORNER -j 1 --out build/thd_check/BENCH.CORNER` on one core. THD in dBc:
+
+| corner | drive | thd of 04ec2b4 | thd | thd_se | thd less 04ec2b4 (dB) |
+|---|---|---|---|---|---|
+| tt | balanced | -57.23 | -57.16 |  | +0.07 |
+| tt | single-line | -42.98 | -42.97 | -42.97 | +0.01 |
+| ss_cold | balanced | -59.31 | -59.22 |  | +0.09 |
+| ss_cold | single-line | -41.52 | -41.52 | -41.52 | -0.00 |
+| ff_cold | balanced | -54.35 | -54.30 |  | +0.04 |
+| ff_cold | single-line | -41.02 | -41.02 | -41.02 | +0.01 |
+
+The largest difference is 0.09 dB. CPU time of one run (two transients for thd, one for
+thd_se): 216 to 229 s for the deck of 04ec2b4,
+12 to 13 s for thd, 7 to 9 s for thd_se.
