@@ -5,6 +5,9 @@ BENCHES ?= thd ac loop startup cmrr iref
 CORNERS ?=
 N ?= 300
 MISMATCH_CORNER ?= ss_cold
+CROSSING_N ?= 30
+MISMATCH_CROSSINGS ?=
+MISMATCH_JOBS ?= 6
 JOBS ?= 3
 RUN ?= build/signoff/rsb
 RUN_LABEL ?= the run in $(RUN)
@@ -15,7 +18,7 @@ KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # the core's configuration first; each runs whatever the verdict of the one before
 CONFIGS = signoff/rsb_core.toml $(filter-out signoff/rsb_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test setup pytest signoff pending bench gds layout-png crossings mismatch linearity ctrl flow ctrl-sp plots
+.PHONY: sim test setup pytest signoff pending bench gds layout-png crossings mismatch linearity thd-check ctrl flow ctrl-sp plots
 
 # main job
 sim: setup gds
@@ -58,10 +61,16 @@ crossings: setup gds
 mismatch: setup gds
 	$(PYTHON) review/crossings.py config
 	rm -rf build/mismatch
-	$(PYTHON) review/mismatch.py $(MISMATCH_CORNER) $(N)
+	$(PYTHON) review/mismatch.py --tail-corner $(MISMATCH_CORNER) --tail $(N) --samples $(CROSSING_N) \
+		--crossings "$(MISMATCH_CROSSINGS)" --jobs $(MISMATCH_JOBS)
 
 linearity: setup gds
 	$(PYTHON) review/linearity.py
+
+# the thd bench against the transient it replaced; doc/linearity.md shows the record
+thd-check: setup gds
+	$(PYTHON) review/crossings.py config
+	$(PYTHON) review/thd_check.py --jobs $(JOBS)
 
 # logic
 ctrl:

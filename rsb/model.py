@@ -81,8 +81,10 @@ each referred through its own path's gain; the 50 ohm sources' 4kT*50 each, prin
 
 `python3 -m rsb.model bench` is the command bench (signoff/rsb.toml, bench model): it runs
 the port runs and the DC transfer at the corner, the whole circuit's AC, THD and noise, and
-prints the model's figures beside the transistors'. `python3 -m rsb.model params DIR` prints
-the model's figures from the parameters that a bench run saved in DIR (model_params.json).
+prints the model's figures beside the transistors'. `python3 -m rsb.model highpass` (bench
+model_hp) runs only the port runs that the differential paths need and prints the model's
+high-pass corners. `python3 -m rsb.model params DIR` prints the model's figures from the
+parameters that a bench run saved in DIR (model_params.json).
 """
 
 from __future__ import annotations
@@ -158,6 +160,11 @@ SW_BAND = (100e6, 1e9)  # Hz, where the switched segments' loss gives their swit
 SW_TOL = 0.25  # that pole's spread over the band, relative
 
 TR_SWEEP = "dec 40 10k 10g"  # the whole circuit's AC, as benches/ac.sp
+# the whole circuit's THD, as benches/thd.sp: spectrum from THD_START over THD_PERIODS periods,
+# simulator steps of THD_STEP of a period
+THD_START = 0.3e-6
+THD_PERIODS = 10
+THD_STEP = 0.015
 
 
 class ModelError(RuntimeError):
@@ -845,7 +852,7 @@ def _currents(ports):
     return [f"let i_{q} = -i(vp{q})" for q in ports]
 
 
-def ports_deck(header, cells):
+def ports_deck(header, cells, cv=True):
     ctl = []
     for c in CODES:
         ctl += [f"alterparam code={c}", "reset", _OP_CHECK]
@@ -861,7 +868,7 @@ def ports_deck(header, cells):
             ctl += [f"alterparam a_{drv}=0", "destroy all"]
     # the capacitances among each gate and outp (the other ports AC-shorted) against the gate's
     # DC offset, code 3: the gate driven (model_cv_G_K.txt), then outp (model_cvo_G_K.txt)
-    for name, (par, port) in CV_GATES.items():
+    for name, (par, port) in CV_GATES.items() if cv else ():
         for k, off in enumerate(CV_OFFSETS):
             ctl += [f"alterparam {par}={off}", f"alterparam a_{port}=1", "reset", "op",
                     f"let vg = v({port})", f'echo "v = $&vg" > model_cv_{name}_{k}_op.txt',
@@ -877,7 +884,7 @@ def ports_deck(header, cells):
     return _deck("model_ports: port runs of rsb_core", header, cells, _blocks(), ctl)
 
 
-def input_deck(header, cells):
+def input_deck(header, cells, bias=True):
     """rsb_input's paths and the bias nodes at code 3 (the code does not reach the paths).
     The paths from the line inp (top to gtai, bus to gbbi) with both bias nodes held at AC
     ground: each a T whose Rb returns to its node; then each node driven by 1 A, free, with
@@ -891,7 +898,7 @@ def input_deck(header, cells):
         ctl += [f"alterparam a_{drv}=0", "destroy all"]
     # each bias node driven by 1 A, free, the other node and rsb_input's ports held: the
     # node's voltage and the currents at its paths' far ends
-    for drv in BIAS_PORTS:
+    for drv in BIAS_PORTS if bias else ():
         far = BIAS_PATH_PORTS[drv]
         ctl += [f"alterparam hold_{drv}=0", f"alterparam a_{drv}=1", "reset", f"ac {BIAS_SWEEP}"]
         ctl += _currents(far)
@@ -958,28 +965,32 @@ def tr_ac_deck(header, cells, top):
 
 
 def tr_thd_deck(header, cells, top, f0=F_REF, drives=("bal", "se"), name="model_tr_thd"):
-    """The whole circuit at f0, code 3, the EMF set from the AC gain at f0 for 0.4 Vppd out
-    (as benches/thd.sp at 10 MHz): for each drive a transient of 1.1 us to settle the
-    coupling paths (3.7 times Rb*Cc) and 21 periods more, steps of 0.1 ns and at most 1/100
-    period; writes NAME_DRIVE.txt and NAME_params.txt (f0, t_start)."""
+    """The whole circuit at f0, code 3, the EMF set from the AC gain at f0 for 0.4 Vppd out, as
+    benches/thd.sp at 10 MHz: the tone starts early by the top path's lead at f0, so the
+    coupling paths start settled, and each drive runs THD_START and THD_PERIODS periods more;
+    writes NAME_DRIVE.txt and NAME_params.txt (f0, t_start)."""
     fm = f"{f0 / 1e6:g}meg"
-    step = min(0.1e-9, 0.01 / f0)
-    t_stop = 1.1e-6 + 21 / f0
-    body = [f".include {top}", ".param ap=0.05 an=-0.05", "Vdd vdd 0 {vdd}"] + _top_lines(
-        "0.5", "-0.5", f"sin(0.75 {{ap}} {fm})", f"sin(0 {{an}} {fm})") + [
+    step = THD_STEP / f0
+    t_stop = THD_START + THD_PERIODS / f0
+    body = [f".include {top}", ".param ap=0.05 an=-0.05 phase=0", "Vdd vdd 0 {vdd}"] + _top_lines(
+        "0.5", "-0.5", f"sin(0.75 {{ap}} {fm} 0 0 {{phase}})", f"sin(0 {{an}} {fm} 0 0 {{phase}})") + [
         "Rpg0 pen g0 1k", "Rpg1 pen g1 1k"]
     ctl = [
         _OP_CHECK.replace("v(vbt)", "v(xdut.vbt)"),
         f"ac lin 1 {fm} {fm}",
         "let a10 = abs(v(outp) - v(outn))",
         f"let epk = {OUT_VPP / 2}/a10",
+        "let lead = 180/pi*ph(v(xdut.gta)/v(inp))",
+        "let start = -lead",
+        "set startv = $&start",
+        "alterparam phase=$startv",
         "let half = epk/2",
         "let mhalf = -epk/2",
         "set epkv = $&epk",
         "set halfv = $&half",
         "set mhalfv = $&mhalf",
         f'echo "f0 = {f0:g}" > {name}_params.txt',
-        f'echo "t_start = 1.1e-6" >> {name}_params.txt',
+        f'echo "t_start = {THD_START:g}" >> {name}_params.txt',
     ]
     amps = {"bal": ("$halfv", "$mhalfv"), "se": ("$epkv", "0")}
     for drive in drives:
@@ -1276,7 +1287,7 @@ def switch_pole(f, y_seg, c_seg, band=SW_BAND):
     return tau
 
 
-def measure_params(d, corner, vdd, temp_c):
+def measure_params(d, corner, vdd, temp_c, whole=True):
     runs = {c: read_core(d, c, with_bus=True) for c in CODES}
     core = {c: runs[c][0] for c in CODES}
     f, y0 = runs[0][1], runs[0][2]
@@ -1287,8 +1298,9 @@ def measure_params(d, corner, vdd, temp_c):
         k.tau_sw = switch_pole(f, runs[c][2] - y0, k.c_seg)
     ihalf = read_params(os.path.join(d, "model_op_c3.txt"), ["ihalf"])["ihalf"]
     top, bus, cp = read_input(d)
-    return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core,
-                  ihalf=ihalf, transfer=read_transfer(d), cv=read_cv(d), bias=read_bias(d, top, bus))
+    # the high-pass bench reads the differential paths alone
+    more = dict(transfer=read_transfer(d), cv=read_cv(d), bias=read_bias(d, top, bus)) if whole else {}
+    return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core, ihalf=ihalf, **more)
 
 
 # ---- figures --------------------------------------------------------------------------------
@@ -1319,9 +1331,7 @@ def model_figures(p: Params, figs: Figures):
     for c in CODES:
         figs.add(f"model_gain_c{c}_db", lambda c=c: gain_db(p, c))
     figs.add("model_bw_c3_mhz", lambda: bandwidth_mhz(p, 3))
-    hp = [figs.add(f"model_hp_c{c}_khz", lambda c=c: highpass_khz(p, c)) for c in CODES]
-    if all(h is not None for h in hp):
-        figs.add("model_hp_khz", lambda: max(hp))
+    highpass_figures(p, figs)
     fo, fb, fg = poles_mhz(p)
     figs.add("model_pole_out_mhz", lambda: fo)
     figs.add("model_pole_bus_mhz", lambda: fb)
@@ -1347,6 +1357,12 @@ def model_figures(p: Params, figs: Figures):
             figs.add(f"model_hd3_{drive}_dbc", lambda hd3=hd3: hd3)
     figs.add("model_en_nv", lambda: noise_nv(p))
     figs.add("model_en_with_source_nv", lambda: noise_nv(p, sources=True))
+
+
+def highpass_figures(p: Params, figs: Figures):
+    hp = [figs.add(f"model_hp_c{c}_khz", lambda c=c: highpass_khz(p, c)) for c in CODES]
+    if all(h is not None for h in hp):
+        figs.add("model_hp_khz", lambda: max(hp))
 
 
 def param_figures(p: Params, figs: Figures):
@@ -1437,8 +1453,8 @@ def write_model_ac(d, p: Params, f, h_tr):
             fh.write(f"{fi:.6e} {20 * math.log10(a):.6f} {20 * math.log10(b):.6f}\n")
 
 
-def bench():
-    """The command bench. Exit 0 when every simulation ran and every figure was computed."""
+def _bench_env():
+    """(run folder, header, cells, rsb_top.sp, corner, vdd, temp) of a run under signoff."""
     d = _env("SIGNOFF_DIR")
     header = _env("SIGNOFF_HEADER")
     cells = _env("SIGNOFF_NETLIST")
@@ -1450,6 +1466,35 @@ def bench():
     for path in (header, cells, top):
         if not os.path.isfile(path):
             raise ModelError(f"{path} is missing")
+    return d, header, cells, top, corner, vdd, temp_c
+
+
+def _print(figs, order):
+    for name in order:
+        if name in figs.values:
+            print(f"{name} = {figs.values[name]:.6g}")
+    for e in figs.errors:
+        print(f"rsb.model: {e}", file=sys.stderr)
+    return 1 if figs.errors else 0
+
+
+def highpass():
+    """The command bench model_hp: the core's and rsb_input's port runs without the C-V and bias
+    node runs, and the model's high-pass corners from them."""
+    d, header, cells, _, corner, vdd, temp_c = _bench_env()
+    figs = Figures()
+    try:
+        run_deck(d, "model_ports", ports_deck(header, cells, cv=False))
+        run_deck(d, "model_input", input_deck(header, cells, bias=False))
+        highpass_figures(measure_params(d, corner, vdd, temp_c, whole=False), figs)
+    except (ModelError, MeasureError, InputError) as exc:
+        figs.errors.append(f"block runs: {exc}")
+    return _print(figs, sorted(figs.values))
+
+
+def bench():
+    """The command bench. Exit 0 when every simulation ran and every figure was computed."""
+    d, header, cells, top, corner, vdd, temp_c = _bench_env()
     figs = Figures()
     params = None
     try:
@@ -1483,20 +1528,14 @@ def bench():
                 write_model_ac(d, params, *curve)
             except ModelError as exc:
                 figs.errors.append(f"model_ac.txt: {exc}")
-    order = ["bw_err_pct"] + sorted(k for k in figs.values if k != "bw_err_pct")
-    for name in order:
-        if name in figs.values:
-            print(f"{name} = {figs.values[name]:.6g}")
-    for e in figs.errors:
-        print(f"rsb.model: {e}", file=sys.stderr)
-    return 1 if figs.errors else 0
+    return _print(figs, ["bw_err_pct"] + sorted(k for k in figs.values if k != "bw_err_pct"))
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv == ["bench"]:
+    if argv in (["bench"], ["highpass"]):
         try:
-            return bench()
+            return bench() if argv == ["bench"] else highpass()
         except ModelError as exc:
             print(f"rsb.model: {exc}", file=sys.stderr)
             return 1
@@ -1512,7 +1551,7 @@ def main(argv=None):
         for e in figs.errors:
             print(f"rsb.model: {e}", file=sys.stderr)
         return 1 if figs.errors else 0
-    print("usage: python3 -m rsb.model bench | params RUN_DIR", file=sys.stderr)
+    print("usage: python3 -m rsb.model bench | highpass | params RUN_DIR", file=sys.stderr)
     return 2
 
 
