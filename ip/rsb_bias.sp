@@ -18,12 +18,13 @@ XP0 vbp vbp vdd vdd sg13_lv_pmos w=80u l=8u ng=5
 
 * bottom-gate bias
 * Two units of the core's bottom device as a diode whose drain sits one small drop (XRL)
-* below its gate, near the core's output level. XP1 feeds it 37 uA (7.35 PMOS units),
-* so each core bottom unit carries about 18.5 uA.
+* below its gate, near the core's output level. XP1 feeds it 44 uA (8.82 PMOS units),
+* so each core bottom unit carries about 22 uA. The current was raised 1.2 times because
+* at 0 C the common-source half's current swing held single-line THD within 1 dB of the limit.
 XB1 nbd vbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XB2 nbd vbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XRL vbb nbd vss rppd w=0.5u l=3u b=0
-XP1 vbb vbp vdd vdd sg13_lv_pmos w=117.6u l=8u ng=7
+XP1 vbb vbp vdd vdd sg13_lv_pmos w=141.12u l=8u ng=7
 XCB vbb vss cap_cmim w=45u l=45u
 
 * common-mode reference
