@@ -315,3 +315,31 @@ ten self-cascode NMOS pairs (4/8 um under 32/4 um) whose upper device holds the 
 0.40-0.48 V and XN1's error against its output voltage fell from 5.7% to 0.55%. The iref bench, which
 feeds the pin from a kit PMOS mirror at the corner's supply, gives 49.97-50.27 uA and 0.404-0.479 V
 over the 21 corners of `make crossings` (doc/crossings.md).
+
+## F27. Single-line THD at the cold corners kept about 1 dB of margin
+Signoff's 30 fixed-seed samples at ff_cold gave single-line THD of -41.97 to -39.87 dBc, 2 of them
+above -40 dBc, and every cold corner sat within 1.0 to 1.5 dB of the limit at its nominal (design
+review V1). With outp and outn taken apart in the single-line transient, the common-source half (bus
+driven, top gate still) set it, with its own HD2 at -38.9 dB at ss_cold and its HD2 and HD3 at -41.2
+and -42.4 dB at ff_cold, against -56 dB in the follower half. At 0 C its bottom units run at a gm/Id
+of 16 under tops at 10 and swing their current by more than the bias, where the two laws cancel
+worst, and a DC-transfer search of one half (current, top and bottom width and length, code-3 gain
+held) showed that the figure follows the current density alone: 1.2 times the current, or 5/6 of
+both widths at the same current, each gained 2.9 dB at ss_cold in that search. XP1 was widened 1.2
+times (about 22 uA a bottom unit), which needs no redraw and raises the code-3 bandwidth at ss_hot
+from 488 to 523 MHz, where narrower devices would have lowered it. With an ideal source in place of
+vref (single-line deck of 1.3 us, `signoff sim ... --at vcmset=V`), the ten cold corners moved from
+-41.2 to -42.9 dBc to -43.4 to -45.1 dBc at an output common mode of 0.285 to 0.31 V, and the worst
+of 30 samples at either end is -42.86 dBc. The denser bottoms need more headroom when hot, so the
+hot corners want 0.31 V or more (ff_hot -40.9 dBc at 0.30 V, -43.8 dBc at 0.32 V), and with the F23
+reference, which gives 0.297 V at ff_hot, the thd bench fell there from -41.8 to -40.5 dBc.
+
+## F28. The replica's top fingers set most of the output common mode's sigma
+Over 180 samples at ss, 0 C, 1.08 V, bcs the output common mode had a sigma of 3.55 mV, 3.0 mV of it
+from the quarter-scale replica's three top fingers (design review V1), and the 1.2 times current of
+F27 left it at 3.55 mV. The replica is now half of a half, 6 top and 22 bottom fingers of the
+halves' own size, with the bottom fingers drawn 5, 12 and 5 over the three rows so that both
+centroids stay on the halves'. The sigma fell to 2.79 mV (`signoff sim review/crossings.toml cmrr
+--corner ss_bcs_lv_cold --samples 180`, and 3.10 against 4.54 mV over the first 30 samples). It
+costs about 0.13 mW and 376 um2. The core is now 57.04 x 60.55 um, and the IP draws 1.65 mW at tt
+(power bench) against 1.32 mW before F27.
