@@ -27,17 +27,45 @@ XP1 vbb vbp vdd vdd sg13_lv_pmos w=117.6u l=8u ng=7
 XCB vbb vss cap_cmim w=45u l=45u
 
 * common-mode reference
-* vref = I*R1 + Vgs(XM1) - Vgs(XM2). XP2 sources 70 uA into va, of which XNS takes 20 uA
-* through XM2 and XM1 passes 50 uA into R1. The I*R part (0.21 V at tt) follows the sheet
-* resistance, the Vgs difference (0.075 V at 0 C, 0.10 V at 105 C) rises with temperature,
-* and no part is taken from the supply.
-XP2 va vbp vdd vdd sg13_lv_pmos w=224u l=8u ng=14
-* XM1 and XM2 are 45 um2 each, for a sigma(Vth) of 0.6 mV, which reaches vref directly.
-XM1 va va vrc vss sg13_lv_nmos w=15u l=3u ng=2
-XM2 va va vref vss sg13_lv_nmos w=15u l=3u ng=2
-XNS vref vbn vss vss sg13_lv_nmos w=16u l=8u ng=4
-XR1 vrc vss vss rppd w=2u l=32.3u b=0
+* vref = R3/(R1+R3) * (Vbe + 2*R1/R2 * dVsg). A Vbe that falls with temperature and a Vsg
+* difference that rises with it are each scaled by a resistor ratio, so the sheet resistance
+* cancels. R3 sets the level and R2 the slope.
+
+* ptat loop
+* XPA and XPB run in weak inversion at densities 8:1 (W/L 100 at 2.6 uA), where dVsg is n*Vt*ln 8
+* at any current, so the loop current is dVsg/R2. Each has its own well, and the pair is 400 and
+* 3200 um2 because dVsg reaches vref 2.2 times over. XPH cuts their supply in power-down,
+* because without it their leakage added 0.4 uA to the disabled current at ff_hot.
+XPH vdds pd vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XPA pa pa vdds vdds sg13_lv_pmos w=200u l=2u ng=20
+XPB nb pa rs rs sg13_lv_pmos w=1600u l=2u ng=160
+XR2 vdds rs vss rppd w=1u l=100u b=0
+
+* mirror into vref
+* The wide upper devices hold both lower drains at one level, as in the reference diode. With
+* plain devices vref moved 6 mV from 1.08 to 1.32 V, with these 1.1 mV.
+XNBT nb nb nbx vss sg13_lv_nmos w=64u l=4u ng=4
+XNB nbx nb vref vss sg13_lv_nmos w=8u l=16u ng=1
+XNAT pa nb nax vss sg13_lv_nmos w=64u l=4u ng=4
+XNA nax nb vref vss sg13_lv_nmos w=8u l=16u ng=1
+
+* vbe share
+* The pnp's Vbe spreads 0.2 mV over the hbt corners. XPE feeds it twice the loop current, of
+* which R1 takes about two thirds.
+XPE ve pa vdds vdds sg13_lv_pmos w=400u l=2u ng=40
+XQ1 vss vss ve pnpMPA a=4p p=8u
+XR1 ve vref vss rppd w=1u l=500u b=0
+XR3 vref vss vss rppd w=1u l=135.4u b=0
 XCR vref vss cap_cmim w=26u l=26u
+
+* start-up
+* While the loop is off, XS1 pulls st low and XS3 lifts nb. Once XS2 carries loop current it
+* holds st within 30 mV of vdd, which keeps XS3 off.
+XS1 st vbn vss vss sg13_lv_nmos w=1u l=16u ng=1
+XS2 st pa vdd vdd sg13_lv_pmos w=50u l=1u ng=5
+XS3 nb st vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XCLS st pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XCLN nb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * power-down
 XSW iref pd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
