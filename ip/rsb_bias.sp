@@ -33,9 +33,9 @@ XCB vbb vss cap_cmim w=45u l=45u
 
 * ptat loop
 * XPA and XPB run in weak inversion at densities 8:1 (W/L 100 at 2.6 uA), where dVsg is n*Vt*ln 8
-* at any current, so the loop current is dVsg/R2. Each has its own well, and the pair is 400 and
-* 3200 um2 because dVsg reaches vref 2.2 times over. XPH cuts their supply in power-down,
-* because without it their leakage added 0.4 uA to the disabled current at ff_hot.
+* at any current and the loop current is dVsg/R2. XPB's well on its source removes the body effect,
+* and the pair is 400 and 3200 um2 because dVsg reaches vref 2.1 times over. XPH cuts their supply
+* in power-down. A clamp on their gates instead left 0.4 uA of leakage at ff_hot.
 XPH vdds pd vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XPA pa pa vdds vdds sg13_lv_pmos w=200u l=2u ng=20
 XPB nb pa rs rs sg13_lv_pmos w=1600u l=2u ng=160
@@ -64,6 +64,9 @@ XCR vref vss cap_cmim w=26u l=26u
 XS1 st vbn vss vss sg13_lv_nmos w=1u l=16u ng=1
 XS2 st pa vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 XS3 nb st vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+
+* clamps of the reference
+* pa is left free, since no branch conducts with XPH off.
 XCLS st pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCLN nb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
