@@ -9,9 +9,10 @@ XM1 d1 vinp tail tail sg13_lv_pmos w=80u l=1u ng=8
 XM2 d2 vinn tail tail sg13_lv_pmos w=80u l=1u ng=8
 
 * folding diodes and mirrors
-* Every folding device has its own 80 kohm source resistor, 0.1 V at 1.25 uA. The drop
-* divides the devices' threshold mismatch at the input by four or more, where longer
-* devices would have lifted d1 and d2 into the pair's headroom.
+* Every folding device has its own 80 kohm source resistor, 0.1 V at 1.25 uA. With gm*R of
+* 1.2 to 2.0 over the corners (1.7 at tt) the drop divides the devices' threshold mismatch at
+* the input by 2.2 to 3.0, where longer devices would have lifted d1 and d2 into the pair's
+* headroom.
 XD1a d1 d1 s1a vss sg13_lv_nmos w=4u l=4u ng=1
 XD1b d1 d1 s1b vss sg13_lv_nmos w=4u l=4u ng=1
 XD2a d2 d2 s2a vss sg13_lv_nmos w=4u l=4u ng=1
