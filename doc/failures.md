@@ -289,22 +289,24 @@ At ss, 0 C, 1.08 V, bcs the output common mode was 0.260 V nominal with a sigma 
 --samples 30`: 0.242-0.279 V). Single-line THD followed it down to -39.3 dBc. The common-mode
 reference's I*R half came from one 1u/1u mirror device (6.3 mV on vref), the OTA's offset from its
 1u/1u folding diodes and mirrors (5.7 mV), and the nominal spread over the crossings used 84 of the
-window's 100 mV. Seven attempts were run on the schematic, each with the quarter-scale replica (F21):
-a new vref with the follower's drain on vdd put the common mode at 0.185-0.246 V; a diode-connected
-XM2 with a 3.6 kohm R1 gave 0.254-0.331 V but a 6.8 mV sigma from the old OTA; longer folding devices
-cut the OTA's offset to 1.1 mV but left 44.5 deg of phase margin at ff_cold; a 3 pF Miller capacitor
-restored 80-88 deg but lifted the folding nodes into the pair's headroom at ff_hot; degenerating each
-folding device with its own 80 kohm rppd (a 0.1 V drop that divides its threshold mismatch at the
-input by four or more) gave a 0.6 mV offset sigma and 77-82 deg; a PMOS self-cascode on the reference
-was dropped for its 2,400 um2; and R1's length was set from single-line THD at the bcs low-supply
-corners (30.3 um gave -40.5 dBc at ff, 105 C, 1.08 V, bcs; 32.3 um gave -42.2 dBc). The kept
-circuit takes no share of the supply, and its devices contribute 1.4 mV of sigma together against
-the replica's own 3.6 mV. With it the 30-sample output common mode stays within 0.2536-0.3466 V at
-every locked corner and at the crossings ss_bcs_lv_cold, ff_wcs_hv_hot, ff_bcs_lv_hot and
-ss_wcs_hv_hot, and single-line THD within -42.4 to -40.85 dBc at ss_cold and ss_bcs_lv_cold
-(`signoff sim ... --schematic --samples 30`). The nominal spread is still 77 mV (0.262-0.338 V),
-because R1's term follows the rppd corner by 10% and the temperature rise that the bcs corners need
-is about 33 mV; the records on the drawn core are doc/crossings.md and doc/mismatch.md.
+window's 100 mV. Seven attempts were run on the schematic, each with the quarter-scale replica
+(F21): a new vref with the follower's drain on vdd put the common mode at 0.185-0.246 V; a
+diode-connected XM2 with a 3.6 kohm R1 gave 0.254-0.331 V but a 6.8 mV sigma from the old OTA;
+longer folding devices cut the OTA's offset to 1.1 mV but left 44.5 deg of phase margin at ff_cold;
+a 3 pF Miller capacitor restored 80-88 deg but lifted the folding nodes into the pair's headroom at
+ff_hot; degenerating each folding device with its own 80 kohm rppd (a 0.1 V drop at gm*R of 1.2 to
+2.0, which divides its threshold mismatch at the input by 2.2 to 3.0) gave a 0.6 mV offset sigma and
+77-82 deg; a PMOS self-cascode on the reference was dropped for its 2,400 um2; and R1's length was
+set from single-line THD at the bcs low-supply corners (30.3 um gave -40.5 dBc at ff, 105 C, 1.08 V,
+bcs; 32.3 um gave -42.2 dBc). The kept circuit takes no tap of the supply, though its vref still
+rose 3.4 mV from 1.08 to 1.32 V at tt (F26), and its devices contribute 1.4 mV of sigma together
+against the replica's own 3.6 mV. With it the 30-sample output common mode stays within
+0.2536-0.3466 V at every locked corner and at the crossings ss_bcs_lv_cold, ff_wcs_hv_hot,
+ff_bcs_lv_hot and ss_wcs_hv_hot, and single-line THD within -42.4 to -40.85 dBc at ss_cold and
+ss_bcs_lv_cold (`signoff sim ... --schematic --samples 30`). The nominal spread is still 77 mV
+(0.262-0.338 V), because R1's term follows the rppd corner by 10% and the temperature rise that the
+bcs corners need is about 33 mV; the records on the drawn core are doc/crossings.md and
+doc/mismatch.md.
 
 ## F24. The iref pin left a real source no compliance at ss_cold
 The pin sat at 0.878 V of 1.08 V at ss_cold, behind 7.2 kohm of rppd and a cascode that was in
@@ -315,3 +317,38 @@ ten self-cascode NMOS pairs (4/8 um under 32/4 um) whose upper device holds the 
 0.40-0.48 V and XN1's error against its output voltage fell from 5.7% to 0.55%. The iref bench, which
 feeds the pin from a kit PMOS mirror at the corner's supply, gives 49.97-50.27 uA and 0.404-0.479 V
 over the 21 corners of `make crossings` (doc/crossings.md).
+
+## F26. The common-mode reference followed the sheet resistance
+With the F23 reference the nominal output common mode spanned 0.262-0.338 V over the 21 corners of
+`make crossings`, lowest at the bcs corners (0.264 V at ff_cold), and single-line THD failed under
+mismatch at ff_cold (design review V1). Its I*R1 term, 0.21 V of the mirrored 50 uA through one
+rppd, moved 10% with the resistor corner. Its vref also rose 3.4 mV from 1.08 to 1.32 V at tt
+(`signoff sim review/crossings.toml cmrr --corner tt --at vdd=1.08`, then 1.32). The reference is
+now vref = R3/(R1+R3) * (Vbe + 2*R1/R2 * dVsg). A weak-inversion PMOS pair at densities 8:1 sets a
+loop current of dVsg/R2, a self-cascode NMOS mirror returns both halves of it through vref, and R1
+with R3 adds a share of the Vbe of a pnpMPA, which spreads 0.2 mV over the hbt corners. Four
+attempts led there, each screened with an exploratory deck of the reference alone, run by `signoff
+sim` at the corners of review/crossings.toml:
+
+1. An NMOS pair. The kit's long NMOS needs only 0.05-0.25 V of Vgs at these densities, so the
+   diode-connected device left saturation at ff_hot, and at 0 C the Vgs difference was 11% larger
+   at ff than at ss, against 3.4% for a PMOS pair. The PMOS pair was kept.
+2. A PMOS pair at W/L 10 and 5 uA. It ran in moderate inversion, where dVsg follows the current, so
+   dVsg was 0.110 V at ss_cold and 0.121 V at the same corner with bcs resistors. At W/L 100 and
+   2.6 uA the two differ by 0.5%.
+3. A plain NMOS mirror of 8/16 um. vref rose 6.2 mV from 1.08 to 1.32 V at tt, because the output
+   device's drain follows the supply. The self-cascode mirror holds both lower drains at one level,
+   which leaves 0.8 mV in the block deck and 1.1 mV on the whole circuit.
+4. A 1/8 um start-up injector and a clamp on the pair's gates. The startup bench settled in 4.95 us
+   at ss_cold (3.96 us before), and while disabled the large PMOS devices leaked 0.4 uA at ff_hot
+   (power bench, 1.54 against 1.15 uA). A 4/2 um injector and a header (XPH) in place of the clamp
+   give 4.01 us and 1.16 uA.
+
+Over the 21 corners (`make crossings`, drawn core) the output common mode is now 0.293-0.297 V at
+0 C, 0.320-0.325 V at 105 C and 0.303 V at tt. Single-line THD is -41.27 dBc at worst (ss, 0 C,
+1.32 V, wcs), where it was -41.02 dBc at ff_cold, the phase margin is at least 76.6 deg and start-up
+takes at most 4.01 us. Over 100 samples at tt (`signoff sim ... --samples 100`, vref probed in the
+cmrr bench's operating point) vref's own sigma is 0.95 mV and 1.11 mV with the OTA's offset, against
+1.39 and 1.55 mV before. The reference draws 11.4 uA at tt, where XP2 took 70 uA. R3 sets the level
+(1% more length raises the output common mode 2.4 mV at 0 C and 2.5 mV at 105 C) and R2 the slope
+(1% less length raises it 1.6 mV at 0 C and 2.1 mV at 105 C).
