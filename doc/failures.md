@@ -322,13 +322,13 @@ over the 21 corners of `make crossings` (doc/crossings.md).
 With the F23 reference the nominal output common mode spanned 0.262-0.338 V over the 21 corners of
 `make crossings`, lowest at the bcs corners (0.264 V at ff_cold), and single-line THD failed under
 mismatch at ff_cold (design review V1). Its I*R1 term, 0.21 V of the mirrored 50 uA through one
-rppd, moved 10% with the resistor corner. Its vref also rose 3.4 mV from 1.08 to 1.32 V at tt
-(`signoff sim review/crossings.toml cmrr --corner tt --at vdd=1.08`, then 1.32). The reference is
-now vref = R3/(R1+R3) * (Vbe + 2*R1/R2 * dVsg). A weak-inversion PMOS pair at densities 8:1 sets a
-loop current of dVsg/R2, a self-cascode NMOS mirror returns both halves of it through vref, and R1
-with R3 adds a share of the Vbe of a pnpMPA, which spreads 0.2 mV over the hbt corners. Four
-attempts led there, each screened with an exploratory deck of the reference alone, run by `signoff
-sim` at the corners of review/crossings.toml:
+rppd, moved 10% with the resistor corner. The output common mode also rose 3.4 mV from 1.08 to
+1.32 V at tt (`signoff sim review/crossings.toml cmrr --corner tt --at vdd=1.08`, then 1.32). The
+reference is now vref = R3/(R1+R3) * (Vbe + 2*R1/R2 * dVsg). A weak-inversion PMOS pair at densities
+8:1 sets a loop current of dVsg/R2, a self-cascode NMOS mirror returns both halves of it through
+vref, and R1 with R3 adds a share of the Vbe of a pnpMPA, which spreads 0.2 mV over the hbt corners.
+Four attempts led there, each screened with an exploratory deck of the reference alone, run by
+`signoff sim` at the corners of review/crossings.toml:
 
 1. An NMOS pair. The kit's long NMOS needs only 0.05-0.25 V of Vgs at these densities, so the
    diode-connected device left saturation at ff_hot, and at 0 C the Vgs difference was 11% larger
@@ -342,13 +342,17 @@ sim` at the corners of review/crossings.toml:
 4. A 1/8 um start-up injector and a clamp on the pair's gates. The startup bench settled in 4.95 us
    at ss_cold (3.96 us before), and while disabled the large PMOS devices leaked 0.4 uA at ff_hot
    (power bench, 1.54 against 1.15 uA). A 4/2 um injector and a header (XPH) in place of the clamp
-   give 4.01 us and 1.16 uA.
+   give 4.01 us and 1.16 uA. Without the injector the loop stays off, and in a copy of the startup
+   bench with XS3 removed vref is 0.2 mV at ss_cold 28 us after enable.
 
 Over the 21 corners (`make crossings`, drawn core) the output common mode is now 0.293-0.297 V at
-0 C, 0.320-0.325 V at 105 C and 0.303 V at tt. Single-line THD is -41.27 dBc at worst (ss, 0 C,
-1.32 V, wcs), where it was -41.02 dBc at ff_cold, the phase margin is at least 76.6 deg and start-up
-takes at most 4.01 us. Over 100 samples at tt (`signoff sim ... --samples 100`, vref probed in the
-cmrr bench's operating point) vref's own sigma is 0.95 mV and 1.11 mV with the OTA's offset, against
-1.39 and 1.55 mV before. The reference draws 11.4 uA at tt, where XP2 took 70 uA. R3 sets the level
-(1% more length raises the output common mode 2.4 mV at 0 C and 2.5 mV at 105 C) and R2 the slope
-(1% less length raises it 1.6 mV at 0 C and 2.1 mV at 105 C).
+0 C, 0.320-0.325 V at 105 C and 0.303 V at tt. At tt it rises from 0.295 V at 0 C to 0.323 V at
+105 C, 0.26 mV/K. Single-line THD is -41.27 dBc at worst (ss, 0 C, 1.32 V, wcs), where it was
+-41.02 dBc at ff_cold, the phase margin is at least 76.6 deg and start-up takes at most 4.01 us.
+With 30 samples at ff_cold single-line THD is -43.19 to -41.95 dBc (`signoff sim
+review/crossings.toml thd --corner ff_cold --samples 30`), where V1 found two of 30 above -40 dBc.
+Over 100 samples at tt (`signoff sim ... --samples 100`, vref probed in the cmrr bench's operating
+point) vref's own sigma is 0.95 mV and 1.11 mV with the OTA's offset, against 1.39 and 1.55 mV
+before. The reference draws 11.4 uA at tt, where XP2 took 70 uA. R3 sets the level (1% more length
+raises the output common mode 2.4 mV at 0 C and 2.5 mV at 105 C) and R2 the slope (1% less length
+raises it 1.6 mV at 0 C and 2.1 mV at 105 C).
