@@ -93,15 +93,11 @@ XRB2N vbb s2b sb2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XRB2P vbb s2 sb2 vbb sg13_lv_pmos w=8u l=0.13u ng=2
 
 * replica
-* Half of a half from the halves' own fingers (6 of 12 top, 22 of 44 bottom), each finger its own
-* instance, so its current density equals the halves' and vrep sits at their output level. Twice
-* the earlier quarter, because its top fingers set most of the output common mode's sigma.
+* quarter of a half from the halves' own fingers (3 of 12 top, 11 of 44 bottom), each finger its
+* own instance, so its current density equals the halves' and vrep sits at their output level
 XTR1 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
 XTR2 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
 XTR3 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
-XTR4 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
-XTR5 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
-XTR6 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
 XBR1 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
 XBR2 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
 XBR3 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
@@ -113,16 +109,5 @@ XBR8 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
 XBR9 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
 XBR10 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
 XBR11 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR12 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR13 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR14 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR15 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR16 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR17 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR18 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR19 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR20 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR21 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
-XBR22 vrep vbb vss vss sg13_lv_nmos w=2.75u l=0.5u ng=1
 
 .ends rsb_core
