@@ -351,8 +351,11 @@ Over the 21 corners (`make crossings`, drawn core) the output common mode is now
 -41.02 dBc at ff_cold, the phase margin is at least 76.6 deg and start-up takes at most 4.01 us.
 With 30 samples at ff_cold single-line THD is -43.19 to -41.95 dBc (`signoff sim
 review/crossings.toml thd --corner ff_cold --samples 30`), where V1 found two of 30 above -40 dBc.
-Over 100 samples at tt (`signoff sim ... --samples 100`, vref probed in the cmrr bench's operating
-point) vref's own sigma is 0.95 mV and 1.11 mV with the OTA's offset, against 1.39 and 1.55 mV
-before. The reference draws 11.4 uA at tt, where XP2 took 70 uA. R3 sets the level (1% more length
-raises the output common mode 2.4 mV at 0 C and 2.5 mV at 105 C) and R2 the slope (1% less length
-raises it 1.6 mV at 0 C and 2.1 mV at 105 C).
+At ss, 0 C, 1.32 V, wcs, now the worst nominal corner, 30 samples give -41.82 to -40.49 dBc, and the
+nominal figure stays within -41.30 to -41.22 dBc for an output common mode about 7 mV lower or
+higher (R3 3% shorter or longer), so the margin left there belongs to the bottom devices' current
+swing, the other cause that V1 names. Over 100 samples at tt (`signoff sim ... --samples 100`, vref
+probed in the cmrr bench's operating point) vref's own sigma is 0.95 mV and 1.11 mV with the OTA's
+offset, against 1.39 and 1.55 mV before. The reference draws 11.4 uA at tt, where XP2 took 70 uA. R3
+sets the level (1% more length raises the output common mode 2.4 mV at 0 C and 2.5 mV at 105 C) and
+R2 the slope (1% less length raises it 1.6 mV at 0 C and 2.1 mV at 105 C).
