@@ -399,12 +399,15 @@ of 30 samples at either end is -42.86 dBc. The denser bottoms need more headroom
 hot corners want 0.31 V or more (ff_hot -40.9 dBc at 0.30 V, -43.8 dBc at 0.32 V), and with the F23
 reference, which gives 0.297 V at ff_hot, the thd bench fell there from -41.8 to -40.5 dBc.
 
-## F28. The replica's top fingers set most of the output common mode's sigma
+## F28. A larger replica was tried for the output common mode's sigma, and the quarter kept
 Over 180 samples at ss, 0 C, 1.08 V, bcs the output common mode had a sigma of 3.55 mV, 3.0 mV of it
 from the quarter-scale replica's three top fingers (design review V1), and the 1.2 times current of
-F27 left it at 3.55 mV. The replica is now half of a half, 6 top and 22 bottom fingers of the
-halves' own size, with the bottom fingers drawn 5, 12 and 5 over the three rows so that both
-centroids stay on the halves'. The sigma fell to 2.79 mV (`signoff sim review/crossings.toml cmrr
---corner ss_bcs_lv_cold --samples 180`, and 3.10 against 4.54 mV over the first 30 samples). It
-costs about 0.13 mW and 376 um2. The core is now 57.04 x 60.55 um, and the IP draws 1.65 mW at tt
-(power bench) against 1.32 mW before F27.
+F27 left it at 3.55 mV. A replica of half a half (6 top and 22 bottom fingers of the halves' own
+size, the bottom fingers drawn 5, 12 and 5 over the three rows) brought it to 2.79 mV (`signoff sim
+review/crossings.toml cmrr --corner ss_bcs_lv_cold --samples 180`) for about 0.13 mW and 376 um2.
+It was not kept, because the specification's statement of work asks for a quarter-scale replica half
+and the quarter already holds the rows with the F26 reference and the F27 current: 30 samples of the
+thd_se and cmrr benches at each of the twelve cold crossings, the hot low-supply bcs ones, ss_hot,
+ff_hot and tt (`signoff sim review/crossings.toml thd_se cmrr --corner C --samples 30`, extracted
+core, 2026-12-26) gave single-line THD of -42.91 dBc at worst (ss, 0 C, 1.32 V, wcs) and an output
+common mode of 0.2837 to 0.3318 V with a sigma of 4.2 to 4.5 mV.
