@@ -145,7 +145,8 @@ doc/failures.md).
      - The iref pin sat at 0.878 V of 1.08 V at ss_cold behind a cascode in triode, so a real PMOS mirror
        delivered 47.5 uA.
      - high
-     - The resistor and cascode are gone and the pin is a plain NMOS diode.
+     - The resistor and cascode are gone and the pin is a self-cascode NMOS diode (two devices a finger,
+       the upper one wide), at 0.40-0.48 V.
      - iref bench (PMOS-mirror feed) with rows iref_delivered and output_common_mode_mirror_fed at every
        corner, CI.
    * - U3
@@ -180,6 +181,36 @@ doc/failures.md).
      - This table; layout/rules.py run by every ``make gds`` with its tests (tests/test_rules.py). Style is
        open (signoff/pending).
      - ``make gds`` and pytest, CI.
+   * - V1
+     - Single-line THD under mismatch failed at ff_cold (2 of 30 samples above -40 dBc, -39.87 at worst) and
+       at ff, 0 C, 1.08 V, bcs (-39.81), because vref's I·R term followed the rppd corner (the bcs corners sat
+       lowest, 0.264 V at ff_cold) and the common-source half's bottom devices swung their current hardest
+       at 0 C, so every cold corner was within about 1 dB of the limit at its nominal.
+     - high
+     - vref is made of resistor ratios only, a share of a pnp's Vbe and a weak-inversion PTAT term (F26): the
+       nominal output common mode is 0.293-0.297 V at 0 C and 0.320-0.325 V at 105 C over the crossings. The
+       core's current is 1.2 times higher (F27). A half-scale replica was tried and not kept (F28).
+     - rows thd_10mhz_single_line_mismatch (ss_cold) and thd_10mhz_single_line_mismatch_ff_cold, 30 samples
+       each, and output_common_mode_mismatch, CI; ``make mismatch`` at every cold crossing and the hot
+       low-supply bcs ones (doc/mismatch.md).
+   * - V2
+     - CI took 52 minutes on 8 cores, three quarters of it in 36 thd runs of 3.2 us at 0.1 ns, and the model's
+       fault reran the whole model bench at five corners for one high-pass figure; a 2-core machine would
+       not finish within CI's 120 minutes.
+     - high
+     - The thd transient is 1.3 us at 1.5 ns from a tone started in the coupling networks' steady state,
+       within 0.09 dB of the earlier bench at tt, ss_cold and ff_cold (F25, doc/linearity.md); the sample
+       rows run the single-line drive alone (bench thd_se); the model's high-pass row and its fault run on
+       the short command bench model_hp.
+     - ``time make test`` on a fresh clone, written in the README; ``make thd-check``.
+   * - V3
+     - Comments claimed that vref took no part of the supply (it moved about 4 mV from 1.08 to 1.32 V), that
+       the OTA's degeneration divided its folding devices' mismatch by four or more, and that the iref pin was
+       a plain NMOS diode.
+     - low
+     - The sentences say what the runs show: vref moves 1.1 mV over the supply at tt, gm·R of 1.2 to 2.0
+       over the corners divides the mismatch by 2.2 to 3.0, and the pin is a self-cascode (U2).
+     - ip/rsb_bias.sp, ip/rsb_ota.sp, this table.
    * - P1
      - Extracted code-3 bandwidth at ss_hot is under the 500 MHz stretch row.
      - low

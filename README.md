@@ -32,9 +32,9 @@ rejects it.
                    └─ Rb 25k ── vbb
       rsb_input (a)                    segment gates ← bus (s=1) or ← vbb (sb=1), transmission gates
 
-  vref 0.26-0.34 V ─(+)┐
+  vref 0.29-0.33 V ─(+)┐
   vrep ────────────(−)─┤ rsb_ota (c): PMOS pair folded into NMOS diodes, PMOS-mirror stage, PMOS CS output, Miller ─ vbt
-  iref 50 uA ─ rsb_bias (d): vbb (decoupled), vref (I*R plus a Vgs difference rising with temperature), vbn, vbp; pd/pdb divert and clamp
+  iref 50 uA ─ rsb_bias (d): vbb (decoupled), vref (a pnp's Vbe and a PTAT term, in resistor ratios), vbn, vbp; pd/pdb divert and clamp
   en g1 g0 ─ rsb_ctrl (kit standard cells): s1 s1b s2 s2b pd pdb                   vdd, vss: one supply
 ```
 
@@ -149,9 +149,10 @@ density in the output straps; no electromigration run was made.
   coupling capacitors (2 x 36.5 um square, 2 x 90 um square: 18,900 um2), rsb_bias's
   decoupling (45 um square on vbb, 26 um square on vref: 2,700 um2) and the OTA's Miller
   capacitor (45 um square: 2,000 um2). The long, wide bias and OTA devices that set the output
-  common mode under mismatch hold about 7,000 um2 of gate. With rsb_input's resistors (the top
-  paths' Rb are 295 um long) and spacing the IP comes to about 45,000 um2 with spacing, i.e.
-  about 0.045 mm2. This is an estimate from the netlists' sizes, not a drawing.
+  common mode under mismatch hold about 10,000 um2 of gate (3,600 um2 of it the reference's
+  PTAT pair), and the reference's rppd are 735 um long. With rsb_input's resistors (the top
+  paths' Rb are 295 um long) and spacing the IP comes to about 50,000 um2, i.e. about
+  0.05 mm2. This is an estimate from the netlists' sizes, not a drawing.
 
 ## The decoder: RTL, benches, flow
 
@@ -244,21 +245,27 @@ GDS (`make gds`), so both README commands work on a fresh clone.
 ## Changes to the plan
 
 - Device lengths: top units 3.76/0.25 um, bottom units 5.5/0.5 um (the plan had minimum
-  length), and about 410 uA a half instead of 300 uA (1.21 mW at tt, whole run). A rail droop moves only
-  the rail-sense line, and under that single-line drive the first cut's 0.13 um stack gave
-  -33.5 dBc; the longer devices give -41.7 dBc at the worst corner (whole run, extracted core;
-  doc/failures.md F2).
+  length). A rail droop moves only the rail-sense line, and under that single-line drive the
+  first cut's 0.13 um stack gave -33.5 dBc (doc/failures.md F2).
+- About 490 uA a half (22 uA a bottom unit) instead of 300 uA. At 0 C the common-source half's
+  bottom units swing their current by more than their bias, and at 410 uA every cold corner sat
+  within about 1 dB of the THD limit; 1.2 times the current gains 2.3 dB at ss_cold and raises
+  the code-3 bandwidth at ss_hot from 488 to 524 MHz (F27).
 - The replica is a quarter of a half built from the halves' own fingers (3 top fingers of
   1.88 um and 11 bottom fingers of 2.75 um, each its own instance), so its current density is
   the halves' (doc/failures.md F21).
 - The bottom device has 22 units (base 4, seg1 6, seg2 12) and the bottom coupling capacitors
   are 12.2 pF, not 18 units and 4.5 pF: the code-dependent bus load needed both (design review
   R3, doc/failures.md F1).
-- vref is the reference current through rppd plus the Vgs difference of two NMOS (0.075 V at
-  0 C, 0.10 V at 105 C), with no share of the supply. Its devices are sized so that the bias
-  and the OTA add 1.4 mV of sigma to the output common mode, against the replica's own 3.6 mV
-  (doc/failures.md F23). The bottoms' headroom is shortest at the bcs low-supply corners, hot
-  and cold, not at the wcs corners (F9, F10, F23).
+- vref = R3/(R1+R3) (Vbe + 2 (R1/R2) dVsg): a share of a pnpMPA's Vbe, which falls with
+  temperature, and the Vsg difference of two PMOS in weak inversion at densities 8:1 (a
+  self-biased loop with its own start-up), which rises with it. Both terms are scaled by ratios of
+  rppd, so the sheet resistance cancels, and vref moves 1.1 mV over the supply at tt. The output
+  common mode is 0.293-0.297 V at 0 C and 0.320-0.325 V at 105 C over the crossings: the fast cold
+  corners want it no lower, and the hot bottoms want the rise for their headroom (F26). R3's
+  length sets the level (1% raises it 2.4 mV) and R2's the slope. vref and the OTA add 1.1 mV of
+  sigma to the output common mode, against the replica's own 3.6 mV; a half-scale replica was
+  tried and not kept (F28).
 - The iref pin is an NMOS self-cascode diode at 0.40-0.48 V, so a PMOS mirror at the lowest
   supply can feed it (F24).
 - The bottom paths' Rg is 25 ohm, not 100 ohm: the bus is a common-source gate with no
