@@ -202,7 +202,8 @@ doc/failures.md).
        within 0.09 dB of the earlier bench at tt, ss_cold and ff_cold (F25, doc/linearity.md); the sample
        rows run the single-line drive alone (bench thd_se); the model's high-pass row and its fault run on
        the short command bench model_hp.
-     - ``time make test`` on a fresh clone, written in the README; ``make thd-check``.
+     - ``time .ci/run`` on a fresh clone with an empty HOME: 9 min 33 s on 8 cores, 55.6 min of user plus
+       system time (README, Results); ``make thd-check``.
    * - V3
      - Comments claimed that vref took no part of the supply (it moved about 4 mV from 1.08 to 1.32 V), that
        the OTA's degeneration divided its folding devices' mismatch by four or more, and that the iref pin was

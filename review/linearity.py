@@ -263,7 +263,7 @@ def write_md(results, base, when, cmdline, check):
         f"than the transistors' at 10 MHz and {min(gap_hf):.1f} to {max(gap_hf):.1f} dB lower at {CHECK_F / 1e6:g} MHz: the",
         "transistors' distortion grows with frequency with the load's current, C_L*dv/dt, which flows",
         "through the half's stack and modulates its current (about 60 uA peak at 100 MHz into 1 pF for",
-        "0.1 V a side, against about 410 uA a half); the model's transfer is taken at no output current",
+        "0.1 V a side, against about 490 uA a half); the model's transfer is taken at no output current",
         "and does not hold it. A review run (`signoff sim review/review.toml thd_hf --corner tt`,",
         "schematic core, 100 MHz, 0.4 Vppd, 2026-12-25) gave -27.5 dBc single-line and -45.0 dBc",
         "balanced with 1 pF a side, -39.5 and -54.5 dBc with 0.1 pF (`--at cl=0.1p`). So the model's",

@@ -49,65 +49,64 @@ rejects it.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` (`make test`) on a clean clone of commit 5e1ab9e,
-2026-12-25 21:49-23:09 UTC (80 minutes, with `make mismatch` running beside it), the worst over the five locked corners (tt; ss at 1.08 V, 0 and
-105 C, wcs passives; ff at 1.32 V, 0 and 105 C, bcs passives). In that run the gain core
-rsb_core is extracted from its drawn layout (Magic, devices and wiring capacitance) and
-rsb_input, rsb_bias, rsb_ota and rsb_ctrl are simulated from their SPICE netlists with
-estimated wire loads. signoff's own table labels such a run "on the schematic", its word for a
-run in which not every block is extracted. The datasheet, doc/datasheet.md, gives the least,
-typical and greatest figure of every row.
+Every figure below is from one run of `.ci/run` (`make test`) on a clean clone of commit 3b87ef8
+with an empty HOME, 2026-12-26 06:58-07:08 UTC, on 8 cores: 9 min 33 s of wall time and
+55.6 min of user plus system time (`time .ci/run`), with nothing else running. Each figure is the
+worst over the five locked corners (tt; ss at 1.08 V, 0 and 105 C, wcs passives; ff at 1.32 V, 0
+and 105 C, bcs passives). In that run the gain core rsb_core is extracted from its drawn layout
+(Magic, devices and wiring capacitance) and rsb_input, rsb_bias, rsb_ota and rsb_ctrl are
+simulated from their SPICE netlists with estimated wire loads. signoff's own table labels such a
+run "on the schematic", its word for a run in which not every block is extracted. The datasheet,
+doc/datasheet.md, gives the least, typical and greatest figure of every row.
 
 | row | limit | worst (where) | typical | status |
 |---|---|---|---|---|
-| gain, code 0 | -0.8 to 0.8 dB | 0.17 dB (ss_cold) | 0.10 dB | met |
-| gain, code 1 (2.50 dB) | 1.7 to 3.3 dB | 2.31 dB (ss_hot) | 2.56 dB | met |
-| gain, code 2 (4.44 dB) | 3.6 to 5.2 dB | 4.13 dB (ff_hot) | 4.42 dB | met |
-| gain, code 3 (6.02 dB) | 5.2 to 6.8 dB | 5.56 dB (ff_hot) | 5.89 dB | met |
-| bandwidth, code 3 | >= 350 MHz | 488.3 MHz (ss_hot) | 558.8 MHz | met |
-| bandwidth, code 3, stretch | >= 500 MHz | 488.3 MHz (ss_hot) | 558.8 MHz | **missed at ss_hot**, met at the other four corners (doc/failures.md F11) |
-| high-pass corner, worst code | <= 1000 kHz | 637.3 kHz (ff_cold) | 516.4 kHz | met |
-| CMRR at 10 MHz, code 3, 30 samples a corner (stretch 40 dB) | >= 34 dB | 52.4 dB (ss_hot, sample 26) | | met, stretch met |
-| peaking with 10 nH | <= 2 dB | 0.012 dB (ff_cold) | 0.006 dB | met |
-| ringing with 10 nH by 20 ns | <= 1 % | 0.0080 % (ff_cold) | 0.0072 % | met |
-| replica-loop phase margin | >= 55 deg | 77.1 deg (ff_hot) | 79.9 deg | met |
-| THD at 10 MHz, 0.4 Vppd, code 3, worse of the two drives | <= -40 dBc | -41.0 dBc (ff_cold, single-line) | -43.0 dBc (balanced -57.2) | met |
-| THD, single-line drive (project row) | <= -40 dBc | -41.0 dBc (ff_cold) | -43.0 dBc | met |
-| THD, single-line, 30 samples at ss_cold (project row) | <= -40 dBc | -40.78 dBc (sample 20) | -41.5 dBc nominal | met |
-| THD, both rows, ff, 105 C, 1.08 V, bcs (project rows) | <= -40 dBc | -42.0 dBc | | met |
-| input-referred noise at 10 MHz | <= 12 nV/rtHz | | 3.01 nV/rtHz | met |
-| supply power | <= 2 mW | | 1.32 mW | met |
-| main, whole circuit with its logic, worst gain error | <= 0.8 dB | 0.47 dB (ff_hot) | 0.14 dB | met |
-| start-up, later of supply ramp and enable | <= 20 us | 4.05 us (ss_hot) | 3.31 us | met |
-| output common mode | 0.25 to 0.35 V | 0.264 / 0.333 V (ff_cold / ss_hot) | 0.291 V | met |
-| output common mode, 30 samples a corner (project row) | 0.25 to 0.35 V | 0.2539 / 0.3411 V (ff_cold / ss_hot) | 0.281-0.300 V at tt | met |
-| output common mode, ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.294 V | | met |
-| iref fed from a 1:1 PMOS mirror: current delivered (project row) | 49 to 51 uA | 49.97 / 50.27 uA (ss_cold / ff_cold) | 50.12 uA | met |
-| output common mode with that feed (project row) | 0.25 to 0.35 V | 0.265 / 0.333 V | 0.291 V | met |
+| gain, code 0 | -0.8 to 0.8 dB | 0.19 dB (ff_cold) | 0.11 dB | met |
+| gain, code 1 (2.50 dB) | 1.7 to 3.3 dB | 2.32 dB (ss_hot) | 2.58 dB | met |
+| gain, code 2 (4.44 dB) | 3.6 to 5.2 dB | 4.15 dB (ss_hot) | 4.44 dB | met |
+| gain, code 3 (6.02 dB) | 5.2 to 6.8 dB | 5.60 dB (ff_hot) | 5.91 dB | met |
+| bandwidth, code 3 | >= 350 MHz | 524.0 MHz (ss_hot) | 605.5 MHz | met |
+| bandwidth, code 3, stretch | >= 500 MHz | 524.0 MHz (ss_hot) | 605.5 MHz | met |
+| high-pass corner, worst code | <= 1000 kHz | 637.3 kHz (ff_cold) | 516.5 kHz | met |
+| CMRR at 10 MHz, code 3, 30 samples a corner (stretch 40 dB) | >= 34 dB | 52.1 dB (ss_hot, sample 26) | 63.2 dB (median at tt) | met, stretch met |
+| peaking with 10 nH | <= 2 dB | 0.012 dB (ff_cold) | 0.007 dB | met |
+| ringing with 10 nH by 20 ns | <= 1 % | 0.0075 % (ss_cold) | 0.0065 % | met |
+| replica-loop phase margin | >= 55 deg | 76.6 deg (ff_hot) | 79.4 deg | met |
+| THD at 10 MHz, 0.4 Vppd, code 3, worse of the two drives | <= -40 dBc | -43.86 dBc (ss_cold, single-line) | -44.93 dBc (balanced -58.4) | met |
+| THD, single-line drive (project row) | <= -40 dBc | -43.86 dBc (ss_cold) | -44.93 dBc | met |
+| THD, single-line, 30 samples at ss_cold (project row) | <= -40 dBc | -43.23 dBc (sample 20) | | met |
+| THD, single-line, 30 samples at ff_cold (project row) | <= -40 dBc | -43.85 dBc (sample 14) | | met |
+| THD, both rows, ff, 105 C, 1.08 V, bcs (project rows) | <= -40 dBc | -45.23 dBc | | met |
+| input-referred noise at 10 MHz | <= 12 nV/rtHz | | 2.96 nV/rtHz | met |
+| supply power | <= 2 mW | | 1.45 mW | met |
+| main, whole circuit with its logic, worst gain error | <= 0.8 dB | 0.43 dB (ff_hot) | 0.11 dB | met |
+| start-up, later of supply ramp and enable | <= 20 us | 4.01 us (ss_cold) | 3.45 us | met |
+| output common mode | 0.25 to 0.35 V | 0.293 / 0.325 V (ss_cold / ff_hot) | 0.303 V | met |
+| output common mode, 30 samples a corner (project row) | 0.25 to 0.35 V | 0.2837 / 0.3317 V (ss_cold / ff_hot) | 0.3026 V (median at tt) | met |
+| output common mode, ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.323 V | | met |
+| iref fed from a 1:1 PMOS mirror: current delivered (project row) | 49 to 51 uA | 49.97 / 50.27 uA | 50.12 uA | met |
+| output common mode with that feed (project row) | 0.25 to 0.35 V | 0.293 / 0.325 V | 0.303 V | met |
 | core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 505.0 MHz (ss_hot) | 593.0 MHz | met (ideal bias) |
-| model bandwidth against transistors | <= 10 % | 1.08 % (ss_cold) | 0.01 % | met (model) |
-| model's own high-pass corner (project row) | <= 1000 kHz | 639.3 kHz (ff_cold) | 518.2 kHz | met (model) |
+| model bandwidth against transistors | <= 10 % | 1.21 % (ss_cold) | 0.17 % | met (model) |
+| model's own high-pass corner (project row) | <= 1000 kHz | 639.2 kHz (ff_cold) | 518.4 kHz | met (model) |
 | decoder bench failures, unknown outputs | 0 / 0 | 0 / 0 | | met (Icarus) |
-| decoder setup slack, hold slack, routing violations | >= 0 / >= 0 / 0 | see the datasheet | | met (stock OpenROAD flow) |
+| decoder setup slack, hold slack, routing violations | >= 0 / >= 0 / 0 | 0.884 / 0.261 ns / 0 | | met (stock OpenROAD flow) |
 
-Untrimmed output offset, from the same run's cmrr samples: sigma 2.17 to 2.21 mV over the
-corners, largest 4.3 mV. The iref pin sits at 0.40 to 0.48 V. The rows not met and the parts
+Untrimmed output offset, from the same run's cmrr samples: sigma 2.14 to 2.18 mV over the
+corners, largest 4.35 mV. The iref pin sits at 0.40 to 0.48 V. The rows not met and the parts
 not built yet are listed in `signoff/pending` with their reasons; the design review's findings
 are in doc/design_review.rst and design failures with their causes and fixes in
 doc/failures.md.
 
-Outside CI, on the same circuit: the specification's crossings (doc/crossings.md, 21 corners,
-`make crossings`) meet every row, with worst THD -41.0 dBc and the nominal output common mode
-within 0.262-0.338 V; the stretch bandwidth also misses at four hot crossings (482.8 MHz at
-ss, 105 C, 1.08 V, bcs). The mismatch records (`make mismatch`, doc/mismatch.md, 2026-12-25
-23:20 UTC) give a worst CMRR of 50.5 dB over 300 samples at ss_cold and, over 30 samples at the
-three worst crossings, no sample outside a limit: the output common mode spans 0.2515 V
-(ss, 0 C, 1.08 V, bcs) to 0.3455 V (ff, 105 C, 1.32 V, wcs) and single-line THD is -40.49 dBc
-at worst (ff, 105 C, 1.08 V, bcs). Those margins are thin (doc/failures.md F23). The project
-row of single-line THD with 30 samples at ff_cold, added after that CI run, is not met on this
-circuit: `signoff sim signoff/rsb.toml thd_se --corner ss_cold,ff_cold --samples 30` gives
--41.97 to -39.86 dBc at ff_cold, samples 14 and 26 above -40 dBc (design review V1), and -42.17 to
--40.78 dBc at ss_cold.
+Outside CI, on the same circuit: the crossings (doc/crossings.md, `make crossings`, the five
+locked corners and 18 crossings of process, passives, supply and temperature) meet every row
+and the stretch rows, with worst THD -43.61 dBc (ss, 0 C, 1.32 V, wcs), the nominal output
+common mode within 0.293-0.297 V at 0 C and 0.320-0.325 V at 105 C, and the code-3 bandwidth
+at least 524.0 MHz. The mismatch records (doc/mismatch.md, `make mismatch`, 2026-12-26 06:55 UTC)
+give a worst CMRR of 50.3 dB over 300 samples at ss_cold and, over 30 samples at every cold
+crossing and at ss and ff, 105 C, 1.08 V, bcs, no sample outside a limit: single-line THD is
+-42.91 dBc at worst (ss, 0 C, 1.32 V, wcs) and the output common mode spans 0.2837 V (ss_cold) to
+0.3303 V (ff, 105 C, 1.08 V, bcs).
 
 ## Layout
 
@@ -151,7 +150,7 @@ density in the output straps; no electromigration run was made.
   capacitor (45 um square: 2,000 um2). The long, wide bias and OTA devices that set the output
   common mode under mismatch hold about 10,000 um2 of gate (3,600 um2 of it the reference's
   PTAT pair), and the reference's rppd are 735 um long. With rsb_input's resistors (the top
-  paths' Rb are 295 um long) and spacing the IP comes to about 50,000 um2, i.e. about
+  paths' Rb are 295 um long) the IP comes to about 50,000 um2 with spacing, i.e. about
   0.05 mm2. This is an estimate from the netlists' sizes, not a drawing.
 
 ## The decoder: RTL, benches, flow

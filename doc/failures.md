@@ -397,7 +397,9 @@ vref (single-line deck of 1.3 us, `signoff sim ... --at vcmset=V`), the ten cold
 -41.2 to -42.9 dBc to -43.4 to -45.1 dBc at an output common mode of 0.285 to 0.31 V, and the worst
 of 30 samples at either end is -42.86 dBc. The denser bottoms need more headroom when hot, so the
 hot corners want 0.31 V or more (ff_hot -40.9 dBc at 0.30 V, -43.8 dBc at 0.32 V), and with the F23
-reference, which gives 0.297 V at ff_hot, the thd bench fell there from -41.8 to -40.5 dBc.
+reference, which gives 0.297 V at ff_hot, the thd bench fell there from -41.8 to -40.5 dBc. With the F26
+reference as well, the crossings give -43.61 dBc at worst (ss, 0 C, 1.32 V, wcs; `make crossings`,
+2026-12-26) and no sample of the mismatch record is above -42.91 dBc (doc/mismatch.md).
 
 ## F28. A larger replica was tried for the output common mode's sigma, and the quarter kept
 Over 180 samples at ss, 0 C, 1.08 V, bcs the output common mode had a sigma of 3.55 mV, 3.0 mV of it

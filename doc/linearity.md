@@ -1,6 +1,6 @@
 # Linearity (model)
 
-Made 2026-12-26 03:50 UTC by `make linearity`. Parameters from the model bench's block
+Made 2026-12-26 07:17 UTC by `make linearity`. Parameters from the model bench's block
 runs at each corner (`signoff sim signoff/rsb.toml model --corner CORNER --out
 build/linearity/CORNER`): rsb_core extracted from its layout, the other blocks
 schematic. Code 3, THD of v(outp,outn) from harmonics 2 to 7, the EMF set from the model's
@@ -25,24 +25,24 @@ Model against transistors at 10 MHz, 0.4 Vppd (the same bench run's thd deck, wh
 
 | corner | drive | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |
 |---|---|---|---|---|---|
-| tt | balanced | -58.3 dBc | -57.2 dBc | cancels / -58.4 | -102.2 / -57.2 |
-| tt | single-line (whole EMF on inp) | -47.3 dBc | -43.0 dBc | -60.0 / -47.6 | -45.8 / -46.3 |
-| ss_cold | balanced | -62.0 dBc | -59.2 dBc | cancels / -62.1 | -110.1 / -59.2 |
-| ss_cold | single-line (whole EMF on inp) | -43.4 dBc | -41.5 dBc | -44.5 / -50.3 | -42.7 / -47.9 |
+| tt | balanced | -59.4 dBc | -58.4 dBc | cancels / -59.4 | -101.5 / -58.5 |
+| tt | single-line (whole EMF on inp) | -49.5 dBc | -44.9 dBc | -66.2 / -49.8 | -47.7 / -48.4 |
+| ss_cold | balanced | -60.3 dBc | -58.6 dBc | cancels / -60.3 | -107.3 / -58.6 |
+| ss_cold | single-line (whole EMF on inp) | -45.4 dBc | -43.9 dBc | -47.4 / -50.1 | -46.1 / -48.1 |
 
 And at 100 MHz, single-line, 0.4 Vppd (a transistor run of the whole circuit made by this
 script in the bench run's folder, the EMF from the AC gain there, 10 periods after 0.3 us):
 
 | corner | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |
 |---|---|---|---|---|
-| tt | -43.5 dBc | -26.9 dBc | -45.5 / -47.9 | -27.4 / -36.3 |
-| ss_cold | -31.1 dBc | -27.5 dBc | -31.2 / -50.4 | -28.3 / -35.2 |
+| tt | -44.6 dBc | -28.2 dBc | -46.2 / -49.9 | -28.8 / -37.7 |
+| ss_cold | -31.0 dBc | -29.3 dBc | -31.0 / -50.3 | -30.4 / -35.7 |
 
-With the whole EMF on one line the model's THD is 1.9 to 4.3 dB lower (better)
-than the transistors' at 10 MHz and 3.6 to 16.6 dB lower at 100 MHz: the
+With the whole EMF on one line the model's THD is 1.5 to 4.5 dB lower (better)
+than the transistors' at 10 MHz and 1.7 to 16.4 dB lower at 100 MHz: the
 transistors' distortion grows with frequency with the load's current, C_L*dv/dt, which flows
 through the half's stack and modulates its current (about 60 uA peak at 100 MHz into 1 pF for
-0.1 V a side, against about 410 uA a half); the model's transfer is taken at no output current
+0.1 V a side, against about 490 uA a half); the model's transfer is taken at no output current
 and does not hold it. A review run (`signoff sim review/review.toml thd_hf --corner tt`,
 schematic core, 100 MHz, 0.4 Vppd, 2026-12-25) gave -27.5 dBc single-line and -45.0 dBc
 balanced with 1 pF a side, -39.5 and -54.5 dBc with 0.1 pF (`--at cl=0.1p`). So the model's
@@ -57,27 +57,27 @@ THD (dBc), balanced:
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -85.5 | -85.6 | -85.6 | -85.6 | -85.6 | -85.7 | -85.7 | -85.6 |
-| 0.2 | -73.2 | -73.2 | -73.2 | -73.2 | -73.2 | -73.3 | -73.4 | -73.3 |
-| 0.3 | -65.1 | -65.2 | -65.2 | -65.2 | -65.2 | -65.3 | -65.4 | -65.4 |
-| 0.4 | -58.3 | -58.3 | -58.3 | -58.3 | -58.4 | -58.4 | -58.6 | -58.7 |
-| 0.5 | -51.7 | -51.8 | -51.8 | -51.8 | -51.8 | -51.9 | -52.1 | -52.2 |
-| 0.6 | -45.4 | -45.5 | -45.5 | -45.5 | -45.5 | -45.5 | -45.8 | -46.0 |
-| 0.7 | -40.0 | -40.1 | -40.1 | -40.1 | -40.1 | -40.2 | -40.5 | -40.9 |
-| 0.8 | **-35.9** | **-35.9** | **-36.0** | **-36.0** | **-36.0** | **-36.1** | **-36.4** | **-37.0** |
+| 0.1 | -86.4 | -86.4 | -86.4 | -86.4 | -86.4 | -86.5 | -86.5 | -86.3 |
+| 0.2 | -74.0 | -74.1 | -74.1 | -74.1 | -74.1 | -74.1 | -74.1 | -74.0 |
+| 0.3 | -66.1 | -66.1 | -66.1 | -66.1 | -66.1 | -66.2 | -66.2 | -66.2 |
+| 0.4 | -59.3 | -59.4 | -59.4 | -59.4 | -59.4 | -59.4 | -59.6 | -59.6 |
+| 0.5 | -52.9 | -53.0 | -53.0 | -53.0 | -53.0 | -53.0 | -53.2 | -53.4 |
+| 0.6 | -46.7 | -46.8 | -46.8 | -46.8 | -46.8 | -46.9 | -47.0 | -47.3 |
+| 0.7 | -41.2 | -41.3 | -41.3 | -41.3 | -41.3 | -41.4 | -41.6 | -42.1 |
+| 0.8 | **-37.0** | **-37.1** | **-37.1** | **-37.1** | **-37.1** | **-37.2** | **-37.4** | **-38.0** |
 
 THD (dBc), single-line (whole EMF on inp):
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -67.5 | -67.5 | -67.4 | -67.1 | -66.1 | -62.2 | -57.3 | -52.0 |
-| 0.2 | -60.0 | -60.0 | -60.1 | -59.9 | -59.0 | -55.7 | -51.1 | -46.0 |
-| 0.3 | -53.7 | -53.9 | -54.0 | -53.9 | -53.4 | -51.1 | -47.2 | -42.3 |
-| 0.4 | -46.8 | -47.2 | -47.3 | -47.3 | -47.1 | -46.0 | -43.5 | **-39.4** |
-| 0.5 | -40.0 | -40.5 | -40.6 | -40.6 | -40.5 | -40.2 | **-39.1** | **-36.4** |
-| 0.6 | **-34.8** | **-35.2** | **-35.3** | **-35.3** | **-35.3** | **-35.2** | **-34.8** | **-33.3** |
-| 0.7 | **-31.2** | **-31.5** | **-31.6** | **-31.6** | **-31.6** | **-31.6** | **-31.5** | **-30.7** |
-| 0.8 | **-28.7** | **-29.0** | **-29.0** | **-29.0** | **-29.0** | **-29.0** | **-29.1** | **-28.7** |
+| 0.1 | -69.0 | -68.9 | -68.9 | -68.5 | -67.3 | -63.0 | -58.0 | -52.6 |
+| 0.2 | -62.4 | -62.4 | -62.4 | -62.1 | -61.0 | -56.8 | -51.9 | -46.5 |
+| 0.3 | -56.7 | -56.9 | -57.0 | -56.8 | -56.0 | -52.7 | -48.1 | -42.9 |
+| 0.4 | -49.0 | -49.4 | -49.5 | -49.5 | -49.2 | -47.7 | -44.6 | -40.1 |
+| 0.5 | -41.4 | -41.8 | -41.9 | -41.9 | -41.9 | -41.4 | -40.1 | **-37.1** |
+| 0.6 | **-35.7** | **-36.1** | **-36.2** | **-36.2** | **-36.1** | **-36.0** | **-35.5** | **-33.9** |
+| 0.7 | **-31.7** | **-32.1** | **-32.2** | **-32.2** | **-32.2** | **-32.1** | **-31.9** | **-31.1** |
+| 0.8 | **-29.0** | **-29.4** | **-29.4** | **-29.4** | **-29.4** | **-29.4** | **-29.4** | **-29.0** |
 
 
 ## ss_cold (1.08 V, 0 C)
@@ -86,46 +86,45 @@ THD (dBc), balanced:
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -88.9 | -88.9 | -88.9 | -88.9 | -88.9 | -88.8 | -88.4 | -87.1 |
-| 0.2 | -76.4 | -76.5 | -76.5 | -76.5 | -76.5 | -76.4 | -76.0 | -74.9 |
-| 0.3 | -68.5 | -68.6 | -68.6 | -68.6 | -68.6 | -68.5 | -68.3 | -67.3 |
-| 0.4 | -62.0 | -62.0 | -62.0 | -62.0 | -62.0 | -62.0 | -61.9 | -61.3 |
-| 0.5 | -55.8 | -55.8 | -55.8 | -55.8 | -55.8 | -55.9 | -55.9 | -55.6 |
-| 0.6 | -49.2 | -49.2 | -49.2 | -49.3 | -49.3 | -49.3 | -49.4 | -49.3 |
-| 0.7 | -42.8 | -42.8 | -42.9 | -42.9 | -42.9 | -43.0 | -43.2 | -43.4 |
-| 0.8 | **-37.9** | **-37.9** | **-37.9** | **-37.9** | **-37.9** | **-38.0** | **-38.3** | **-38.6** |
+| 0.1 | -87.1 | -87.2 | -87.2 | -87.2 | -87.2 | -87.3 | -87.4 | -87.8 |
+| 0.2 | -74.9 | -75.0 | -75.0 | -75.0 | -75.0 | -75.1 | -75.2 | -75.6 |
+| 0.3 | -67.1 | -67.1 | -67.1 | -67.1 | -67.2 | -67.2 | -67.4 | -67.7 |
+| 0.4 | -60.2 | -60.3 | -60.3 | -60.3 | -60.3 | -60.4 | -60.6 | -60.9 |
+| 0.5 | -53.5 | -53.6 | -53.6 | -53.6 | -53.6 | -53.6 | -53.8 | -54.1 |
+| 0.6 | -46.8 | -46.8 | -46.8 | -46.9 | -46.9 | -46.9 | -47.1 | -47.3 |
+| 0.7 | -40.9 | -40.9 | -41.0 | -41.0 | -41.0 | -41.1 | -41.3 | -41.7 |
+| 0.8 | **-36.5** | **-36.5** | **-36.5** | **-36.5** | **-36.6** | **-36.6** | **-36.9** | **-37.4** |
 
 THD (dBc), single-line (whole EMF on inp):
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -57.4 | -57.4 | -57.2 | -56.4 | -54.0 | -48.2 | -42.7 | **-37.2** |
-| 0.2 | -51.2 | -51.2 | -51.0 | -50.2 | -48.0 | -42.2 | **-36.8** | **-31.3** |
-| 0.3 | -47.3 | -47.3 | -47.2 | -46.5 | -44.4 | **-38.8** | **-33.4** | **-28.0** |
-| 0.4 | -44.0 | -44.1 | -44.0 | -43.4 | -41.6 | **-36.4** | **-31.1** | **-25.7** |
-| 0.5 | -40.5 | -40.7 | -40.6 | -40.2 | **-38.9** | **-34.4** | **-29.4** | **-24.1** |
-| 0.6 | **-36.3** | **-36.5** | **-36.5** | **-36.3** | **-35.6** | **-32.4** | **-27.9** | **-22.9** |
-| 0.7 | **-32.5** | **-32.7** | **-32.8** | **-32.7** | **-32.3** | **-30.2** | **-26.6** | **-22.0** |
-| 0.8 | **-29.7** | **-29.9** | **-29.9** | **-29.9** | **-29.6** | **-28.3** | **-25.4** | **-21.3** |
+| 0.1 | -58.4 | -58.4 | -58.1 | -57.0 | -54.3 | -48.0 | -42.4 | **-36.9** |
+| 0.2 | -52.5 | -52.5 | -52.2 | -51.2 | -48.4 | -42.1 | **-36.5** | **-31.0** |
+| 0.3 | -49.3 | -49.3 | -49.0 | -47.9 | -45.1 | **-38.8** | **-33.2** | **-27.7** |
+| 0.4 | -46.6 | -46.7 | -46.4 | -45.4 | -42.7 | **-36.6** | **-31.0** | **-25.5** |
+| 0.5 | -41.4 | -41.6 | -41.5 | -41.0 | **-39.4** | **-34.5** | **-29.3** | **-23.9** |
+| 0.6 | **-35.7** | **-36.0** | **-36.0** | **-35.8** | **-35.1** | **-32.1** | **-27.7** | **-22.7** |
+| 0.7 | **-31.6** | **-31.8** | **-31.9** | **-31.8** | **-31.4** | **-29.6** | **-26.3** | **-21.7** |
+| 0.8 | **-28.8** | **-29.0** | **-29.1** | **-29.0** | **-28.8** | **-27.6** | **-25.1** | **-21.1** |
 
 
 ## Points above -40 dBc
 
-- tt, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -35.9 dBc)
-- tt, single-line (whole EMF on inp), 0.4 Vppd: 200 MHz (up to -39.4 dBc)
-- tt, single-line (whole EMF on inp), 0.5 Vppd: 100, 200 MHz (up to -36.4 dBc)
-- tt, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -33.3 dBc)
-- tt, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -30.7 dBc)
-- tt, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -28.7 dBc)
-- ss_cold, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -37.9 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.1 Vppd: 200 MHz (up to -37.2 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.2 Vppd: 100, 200 MHz (up to -31.3 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.3 Vppd: 50, 100, 200 MHz (up to -28.0 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.4 Vppd: 50, 100, 200 MHz (up to -25.7 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.5 Vppd: 20, 50, 100, 200 MHz (up to -24.1 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -22.9 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -22.0 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.3 dBc)
+- tt, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -37.0 dBc)
+- tt, single-line (whole EMF on inp), 0.5 Vppd: 200 MHz (up to -37.1 dBc)
+- tt, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -33.9 dBc)
+- tt, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -31.1 dBc)
+- tt, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -29.0 dBc)
+- ss_cold, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -36.5 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.1 Vppd: 200 MHz (up to -36.9 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.2 Vppd: 100, 200 MHz (up to -31.0 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.3 Vppd: 50, 100, 200 MHz (up to -27.7 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.4 Vppd: 50, 100, 200 MHz (up to -25.5 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.5 Vppd: 20, 50, 100, 200 MHz (up to -23.9 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -22.7 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.7 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.1 dBc)
 
 ## The thd bench's transient
 
