@@ -1,22 +1,10 @@
 * rsb_input: AC coupling, bias and gate damping of the four gate paths (block a)
-*
-* Each sense line drives two paths through its own coupling capacitor:
-*   inp -> top gate of half A (gta) and bottom bus of half B (gbb)
-*   inn -> top gate of half B (gtb) and bottom bus of half A (gba)
-* Top paths are biased from vbt, bottom paths from vbb, each through an rppd (Rb).
-* Every path has Rb*Cc = 300 ns at typical: high-pass corner 0.53 MHz, 0.65 MHz with
-* resistors and capacitors both 10% low (bcs), under the 1 MHz limit at every corner.
-* cap_cmim: the bottom plate (MINUS) faces the sense line, whose 50 ohm source swamps its
-* substrate parasitic; the top plate (PLUS) faces the quiet gate side.
-*
-* Ports: inp inn  sense pair (after the bench's source impedance)
-*        vbt vbb  bias levels from the replica loop (top gates) and the bias block (buses)
-*        gta gtb  top gates of halves A and B
-*        gba gbb  bottom buses of halves A and B
-*        vss      substrate of the resistors
 .subckt rsb_input inp inn vbt vbb gta gtb gba gbb vss
+* inp drives gta and gbb, inn drives gtb and gba
+* cap_cmim's bottom plate (MINUS) faces the sense line, whose 50 ohm source swamps its substrate
+* parasitic, and the top plate (PLUS) the quiet gate side.
 
-* ---- top paths: Cc 2.0 pF, Rb 150 kohm ----
+* top paths: Cc 2.0 pF, Rb 150 kohm
 * Cc = 2 pF: the follower's gate load is about 20 fF (Cgs bootstrapped, Cgd to vdd), so the
 * capacitive divider loses 1%, alike in both halves; 36.5 um square at 1.5 fF/um2.
 XCta nta inp cap_cmim w=36.5u l=36.5u
@@ -32,7 +20,7 @@ XRbtb ntb vbt vss rppd w=0.5u l=295u
 XRgta nta gta vss rppd w=1u l=0.5u
 XRgtb ntb gtb vss rppd w=1u l=0.5u
 
-* ---- bottom paths: Cc 12.2 pF, Rb 24.7 kohm ----
+* bottom paths: Cc 12.2 pF, Rb 24.7 kohm
 * Cc = 12.2 pF: the code-3 bus load is about 0.8 pF (the 0.5 um bottom segments' gates, Cgd
 * seen times 1+A, the on switches' channels and junctions); with 0.13 um bottoms and 4.5 pF
 * the code-3 gain fell 0.9 dB at the bus alone (doc/failures.md F1), so Cc is about 15
@@ -53,7 +41,7 @@ XRbbb nbb vbb vss rppd w=0.5u l=48u
 XRgba nba gba vss rppd w=8u l=0.5u
 XRgbb nbb gbb vss rppd w=8u l=0.5u
 
-* ---- estimated wire loads (removed when drawn) ----
+* estimated wire loads (removed when drawn)
 * MIM bottom-plate parasitic to substrate, about 5% of Cc, on the sense-line side.
 Cpta inp vss 100f
 Cptb inn vss 100f

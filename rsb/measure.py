@@ -40,7 +40,6 @@ class MeasureError(ValueError):
     """A figure cannot be computed from the data given."""
 
 
-# --------------------------------------------------------------------------
 # input checks and small helpers
 
 
@@ -89,7 +88,6 @@ def _window(t, v, t0, t1):
     return tw, vw
 
 
-# --------------------------------------------------------------------------
 # frequency response
 
 
@@ -175,7 +173,6 @@ def cmrr_db(adm, acm):
     return 20.0 * math.log10(a / c)
 
 
-# --------------------------------------------------------------------------
 # worst of several
 
 
@@ -202,7 +199,6 @@ def worst(values, key="max"):
     return best, best_label
 
 
-# --------------------------------------------------------------------------
 # time-domain sine measurements
 
 
@@ -351,7 +347,6 @@ def sine_fit(t, v, f0, t0, t1):
     return SineFit(math.hypot(a, b), math.atan2(-b, a), dc, n, t0, te)
 
 
-# --------------------------------------------------------------------------
 # step response: droop fit and ringing
 
 StepResult = namedtuple(
@@ -567,7 +562,6 @@ def step_ringing(
     return StepResult(100.0 * rmax / abs(step), step, base, taus, amps, rmax, float(tw[k]), rms1, rms2)
 
 
-# --------------------------------------------------------------------------
 # noise density and settling
 
 

@@ -102,7 +102,7 @@ from . import measure as m
 from .measure import MeasureError
 from .wrdata import InputError, read_params, read_wrdata
 
-# ---- the circuit around the core (the benches' conventions, architecture.md) ----------------
+# the circuit around the core (the benches' conventions)
 RS = 50.0  # ohm, source resistance per side
 C_LOAD = 1e-12  # F, the ADC per side
 E_DC_P, E_DC_N = 0.75, 0.0  # V, the sense lines' DC
@@ -113,14 +113,14 @@ CODES = (0, 1, 2, 3)
 K_B = 1.380649e-23
 GAMMA = 2.0 / 3.0  # channel noise factor taken for the core's devices
 
-# ---- the kit's mismatch figures (sg13g2_moslv_mismatch.lib, per instance) -------------------
+# the kit's mismatch figures (sg13g2_moslv_mismatch.lib, per instance)
 MOB_PCT_UM = 0.5  # % * um / sqrt(W*L), mobility
 DL_NM = 2.0  # nm of length, per instance
 # the core's unit devices (ip/rsb_core.sp): W, L in um, units a half
 TOP_UNIT = (3.76, 0.25, 6)
 BOT_UNIT = (5.5, 0.5, 22)
 
-# ---- port runs ------------------------------------------------------------------------------
+# port runs
 # probes of the core's six ports and of rsb_input's six
 CORE_PORTS = ("gta", "gtb", "gba", "gbb", "outp", "outn")
 INPUT_PORTS = ("inp", "inn", "gtai", "gtbi", "gbai", "gbbi")
@@ -171,7 +171,6 @@ class ModelError(RuntimeError):
     """A simulation failed or a parameter could not be measured."""
 
 
-# =============================================================================================
 # measurement code: block runs to parameters (tested in tests/test_model.py)
 
 
@@ -410,7 +409,6 @@ def harmonics_of(y, f0, periods):
     return res.thd_dbc, db(res.harmonics[2]), db(res.harmonics[3])
 
 
-# =============================================================================================
 # the model
 
 
@@ -758,7 +756,6 @@ def distortion(p: Params, f0=F_REF, vout_pp=OUT_VPP, drive="bal", code=3, period
     return harmonics_of(y, f0, periods)
 
 
-# =============================================================================================
 # the bench: decks, runs, figures
 
 
@@ -1057,7 +1054,7 @@ def run_deck(d, name, text):
         raise ModelError(f"ngspice {name}.sp failed: {why} (see {log})")
 
 
-# ---- reading the block runs --------------------------------------------------------------
+# reading the block runs
 
 
 def _port_file(d, fname, ports):
@@ -1303,7 +1300,7 @@ def measure_params(d, corner, vdd, temp_c, whole=True):
     return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core, ihalf=ihalf, **more)
 
 
-# ---- figures --------------------------------------------------------------------------------
+# figures
 
 
 class Figures:

@@ -118,7 +118,7 @@ import sys
 from . import measure as m
 from .wrdata import InputError, read_params, read_wrdata
 
-# ---- names the decks follow -------------------------------------------------
+# names the decks follow
 SIGNOFF_DIR_ENV = "SIGNOFF_DIR"
 CODES = (0, 1, 2, 3)
 F_REF = 10e6  # Hz, where gains are read and band edges referred
