@@ -1,14 +1,13 @@
 Design review
 =============
 
-The plan was reviewed five times before and during the design: the plan of the whole circuit (R1 to R7 and
-the lesser points L1 to L6, with S1 from a second reading), the plan for the drawn core, the model and the
-logic (T1 to T5), the landed IP (U1 to U7), the landed IP after the mismatch repair (V1 to V3), and the plan for a second monitored rail (M1 to M5, open until it is built). P and W rows are the project's own records that later
-findings rest on. Severity is high where a binding row failed or would fail, medium where a row held with
-little margin or a check could pass falsely, and low for documentation and form. CI is `make test`
-(``.ci/run``), which runs ``signoff run`` on signoff/rsb.toml and signoff/rsb_core.toml. Figures are in the
-records that each row names (doc/datasheet.md, doc/crossings.md, doc/mismatch.md, doc/linearity.md,
-doc/failures.md).
+The design was reviewed five times: the whole circuit before it was built (R1 to R7, the lesser points
+L1 to L6, and S1), the drawn core, the model and the logic (T1 to T5), the landed IP (U1 to U7), the IP after
+the mismatch repair (V1 to V3), and the second monitored rail before it is built (M1 to M5, open). P and W
+rows are the project's own records that later rows rest on. Severity is high where a binding row failed or
+would fail, medium where a row held with little margin or a check could pass falsely, and low for
+documentation and form. CI is ``make test`` (``.ci/run``), which runs ``signoff run`` on signoff/rsb.toml
+and signoff/rsb_core.toml.
 
 .. list-table::
    :header-rows: 1

@@ -1,20 +1,9 @@
-"""The crossings review, outside CI: benches at corners the lock's five do not reach.
+"""Benches at the crossings beyond the locked corners (make crossings).
 
-    python3 review/crossings.py config                 writes review/crossings.toml
-    python3 review/crossings.py jobs BENCHES CORNERS    prints one 'BENCH CORNER' line a run
-    python3 review/crossings.py run BENCH CORNER        one signoff sim run, its output kept
-    python3 review/crossings.py report BENCHES CORNERS  writes doc/crossings.md
-
-BENCHES and CORNERS are one argument each, names with spaces between them; an empty CORNERS
-means every corner of review/crossings.toml. `make crossings` calls them in this order, with
-the runs JOBS at a time (xargs), each in its own folder on one core.
-
-The configuration is generated, so that it follows the sign-off configuration: [library],
-[[cell]], [spice] and [vars] are copied whole from signoff/rsb.toml (a layout key that it gets
-for the drawn core comes with them), the benches' entries too (same decks and post commands),
-and kind, kit, [models] and the five corners from the locked limits file. It includes no limits
-file, so that it may hold more than five corners; signoff judges no row here. This script
-compares each figure with the rows of the limits file and of signoff/rsb.toml.
+    python3 review/crossings.py config
+    python3 review/crossings.py jobs BENCHES CORNERS
+    python3 review/crossings.py run BENCH CORNER
+    python3 review/crossings.py report BENCHES CORNERS
 """
 
 import datetime

@@ -1,10 +1,6 @@
-"""Mismatch records outside CI, written to doc/mismatch.md.
+"""Mismatch records at the crossings (make mismatch).
 
     python3 review/mismatch.py [--tail-corner C] [--tail N] [--samples N] [--crossings "A B"] [--jobs N]
-
-The CMRR tail takes N fixed-seed samples at one corner; the output common mode and single-line
-THD take their samples at each crossing of review/crossings.toml in the list. A run with fewer
-samples or crossings than the record's is a trial and writes build/mismatch/mismatch.md.
 """
 
 import argparse

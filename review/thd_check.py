@@ -1,12 +1,6 @@
-"""The thd bench's transient against the one it replaced, outside CI (make thd-check).
+"""The thd decks against the long transient they replaced (make thd-check).
 
     python3 review/thd_check.py [--jobs N]
-
-Runs the thd deck of 04ec2b4 (3.2 us at 0.1 ns from a tone that starts at phase 0, the
-spectrum over 21 periods after 1.1 us) beside the present thd and thd_se benches at tt, ss_cold
-and ff_cold, each run on one core, and writes review/thd_check.toml, which review/linearity.py
-puts in doc/linearity.md. The configuration is review/crossings.toml (the same netlists as
-signoff/rsb.toml) with the old deck as one more bench.
 """
 
 import argparse

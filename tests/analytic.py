@@ -1,5 +1,3 @@
-"""Helpers of the tests: exact answers computed from closed-form responses."""
-
 import math
 
 

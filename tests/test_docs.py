@@ -1,7 +1,3 @@
-"""Tests of the datasheet generators (doc/plots.py, doc/datasheet_table.py) on a small
-synthetic run folder laid out as signoff leaves one: known values in, known table lines out;
-a missing or garbled input, or a run that contradicts its report, must fail."""
-
 import csv
 import importlib.util
 import json
