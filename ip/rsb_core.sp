@@ -1,9 +1,9 @@
 * rsb_core: complementary stacked-NMOS gain core
 .subckt rsb_core gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd vss
 
-* half A: outp, top gate gta, bottom bus gba
-* Every device is its own unit instance, because the kit draws its length mismatch once per
-* instance. The 0.25 um top and 0.5 um bottom are long for single-line linearity.
+* half A, outp
+* every unit is its own instance, because the kit draws mismatch once per instance
+* the 0.25 um tops and 0.5 um bottoms are long for single-line linearity
 * top follower
 XTA1 vdd gta outp vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTA2 vdd gta outp vss sg13_lv_nmos w=3.76u l=0.25u ng=2
@@ -11,13 +11,14 @@ XTA3 vdd gta outp vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTA4 vdd gta outp vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTA5 vdd gta outp vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTA6 vdd gta outp vss sg13_lv_nmos w=3.76u l=0.25u ng=2
+
 * base segment
 XBA1 outp gba vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA2 outp gba vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA3 outp gba vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA4 outp gba vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
-* seg1 and seg2 carry 6 and 12 units, not 5 and 10, because the bus loses more to its coupling
-* divider at the higher codes
+
+* seg1 and seg2 are 6 and 12 units, not 5 and 10, for the larger coupling loss at the higher codes
 * seg1
 XBA5 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA6 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -25,6 +26,7 @@ XBA7 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA8 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA9 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA10 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
+
 * seg2
 XBA11 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA12 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -38,8 +40,9 @@ XBA19 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA20 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA21 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA22 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
+
 * gain-code switches
-* transmission gates with the PMOS well on vbb, so the PMOS has no body bias at the vbb level
+* the pmos wells sit on vbb, so the passed vbb level sees no body effect
 XSA1N gba s1 sa1 vss sg13_lv_nmos w=24u l=0.13u ng=4
 XSA1P gba s1b sa1 vbb sg13_lv_pmos w=24u l=0.13u ng=4
 XRA1N vbb s1b sa1 vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -49,7 +52,7 @@ XSA2P gba s2b sa2 vbb sg13_lv_pmos w=48u l=0.13u ng=8
 XRA2N vbb s2b sa2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XRA2P vbb s2 sa2 vbb sg13_lv_pmos w=8u l=0.13u ng=2
 
-* half B: outn, top gate gtb, bottom bus gbb
+* half B, outn
 * top follower
 XTB1 vdd gtb outn vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTB2 vdd gtb outn vss sg13_lv_nmos w=3.76u l=0.25u ng=2
@@ -57,11 +60,13 @@ XTB3 vdd gtb outn vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTB4 vdd gtb outn vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTB5 vdd gtb outn vss sg13_lv_nmos w=3.76u l=0.25u ng=2
 XTB6 vdd gtb outn vss sg13_lv_nmos w=3.76u l=0.25u ng=2
+
 * base segment
 XBB1 outn gbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB2 outn gbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB3 outn gbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB4 outn gbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
+
 * seg1
 XBB5 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB6 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -69,6 +74,7 @@ XBB7 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB8 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB9 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB10 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
+
 * seg2
 XBB11 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB12 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -82,6 +88,7 @@ XBB19 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB20 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB21 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB22 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
+
 * gain-code switches
 XSB1N gbb s1 sb1 vss sg13_lv_nmos w=24u l=0.13u ng=4
 XSB1P gbb s1b sb1 vbb sg13_lv_pmos w=24u l=0.13u ng=4
@@ -93,8 +100,7 @@ XRB2N vbb s2b sb2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XRB2P vbb s2 sb2 vbb sg13_lv_pmos w=8u l=0.13u ng=2
 
 * replica
-* quarter of a half from the halves' own fingers (3 of 12 top, 11 of 44 bottom), each finger its
-* own instance, so its current density equals the halves' and vrep sits at their output level
+* a quarter of a half in the halves' own fingers, so vrep sits at the halves' output level
 XTR1 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
 XTR2 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
 XTR3 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1

@@ -1,18 +1,14 @@
-* rsb_ota: two-stage Miller OTA of the replica-bias loop (block c)
+* rsb_ota: two-stage Miller OTA of the replica-bias loop
 .subckt rsb_ota vinp vinn out vbp vbn pd pdb vdd vss
 
 * first stage
 XMT tail vbp vdd vdd sg13_lv_pmos w=16u l=8u ng=1
-* The pair runs in weak inversion, which keeps the tail's headroom at ss_cold, and is
-* 80 um2 a side for a sigma(Vth) of 0.25 mV.
+* the pair sits in weak inversion for the tail's headroom at ss_cold, 80 um2 a side for 0.25 mV sigma(Vth)
 XM1 d1 vinp tail tail sg13_lv_pmos w=80u l=1u ng=8
 XM2 d2 vinn tail tail sg13_lv_pmos w=80u l=1u ng=8
 
 * folding diodes and mirrors
-* Every folding device has its own 80 kohm source resistor, 0.1 V at 1.25 uA. With gm*R of
-* 1.2 to 2.0 over the corners (1.7 at tt) the drop divides the devices' threshold mismatch at
-* the input by 2.2 to 3.0, where longer devices would have lifted d1 and d2 into the pair's
-* headroom.
+* each device has its own 80 kohm source resistor (0.1 V), which divides its Vth mismatch at the input by 2.2 to 3.0
 XD1a d1 d1 s1a vss sg13_lv_nmos w=4u l=4u ng=1
 XD1b d1 d1 s1b vss sg13_lv_nmos w=4u l=4u ng=1
 XD2a d2 d2 s2a vss sg13_lv_nmos w=4u l=4u ng=1
@@ -27,20 +23,18 @@ XRS3 s3 vss vss rppd w=0.5u l=154u b=0
 XRS6 s6 vss vss rppd w=0.5u l=154u b=0
 
 * pmos mirror
-* l = 1 um puts n3 within 45 mV of the output device's gate, so XM4 and XM5 see nearly
-* equal drain voltages.
+* l 1 um puts n3 within 45 mV of n1, so both mirror drains see nearly one voltage
 XM4 n3 n3 vdd vdd sg13_lv_pmos w=80u l=1u ng=32
 XM5 n1 n3 vdd vdd sg13_lv_pmos w=80u l=1u ng=32
 
 * second stage
-* XM7 is wide and deep in weak inversion for the least Vdsat under vbt at ss_hot.
+* weak inversion for the least Vdsat: vbt is 0.17 V under vdd at ss_cold
 XM7 out n1 vdd vdd sg13_lv_pmos w=160u l=0.5u ng=64
 XM8a out vbn vss vss sg13_lv_nmos w=4u l=8u ng=1
 XM8b out vbn vss vss sg13_lv_nmos w=4u l=8u ng=1
 
 * miller compensation
-* Cc is 3.0 pF to hold the unity-gain frequency near 1 MHz, well below the pole of the
-* degenerated folding nodes.
+* 3.0 pF holds the unity-gain frequency near 1 MHz, below the pole of the degenerated folding nodes
 XCC out nz cap_cmim w=45u l=45u
 XRZ n1 nz vss rppd w=0.5u l=10u b=0
 
