@@ -1,13 +1,8 @@
-* ac: gain per code at 10 MHz, code-3 bandwidth and the high-pass corner (rowsensebuffer)
-*
-* Source: an EMF behind 50 ohm per side, 0.75 V DC on inp (rail sense), 0 V on inn (ground
-* sense), driven balanced: +-0.5 V AC per side, 1 V differential, so v(outp,outn) is the gain
-* from the EMF. Load: 1 pF per side (the ADC). 50 uA from vdd into iref. Pins static at vdd.
-* For each code: operating point (checked), then AC from 10 kHz to 10 GHz, written to
-* ac_cN.txt; `python3 -m rsb.post ac` prints gain_c0_db..gain_c3_db, bw_c3_mhz, hp_khz.
+* ac: gain per code, code-3 bandwidth and high-pass corner
 .include ip/rsb_top.sp
 .param code=3 c0={code-2*floor(code/2)} c1={floor(code/2)}
 
+* supply, source and load
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5
 Ven emfn 0 dc 0 ac 0.5 180
@@ -32,8 +27,7 @@ foreach c 0 1 2 3
   alterparam code=$c
   reset
   op
-  * the operating point must be the replica loop's: output common mode near 0.30 V,
-  * top-gate bias below the supply
+  * replica loop's operating point
   let vcm = (v(outp)+v(outn))/2
   if abs(vcm-0.3) > 0.1
     echo "ERROR: operating point at code $c: output common mode $&vcm V"
@@ -43,8 +37,8 @@ foreach c 0 1 2 3
     echo "ERROR: operating point at code $c: vbt at the supply"
     quit 1
   end
+
   ac dec 40 10k 10g
-  * written as v(outp,outn), the name rsb.post reads
   wrdata ac_c{$c}.txt v(outp,outn)
 end
 .endc

@@ -1,10 +1,4 @@
-* cmrr: common-mode rejection at 10 MHz, code 3, under mismatch (rowsensebuffer)
-*
-* One run is one mismatch sample. The same source as ac (EMF behind 50 ohm per side, 0.75 V
-* DC on inp, 0 V on inn, 1 pF per side): first driven balanced (+-0.5 V AC, differential
-* gain), then both lines from one EMF (1 V AC on each, common-mode-to-differential gain).
-* Both, from 1 to 100 MHz, go to cmrr.txt (read at 10 MHz); the untrimmed output offset v(outp)-v(outn) of the operating point to
-* cmrr_params.txt. `python3 -m rsb.post cmrr` prints cmrr_db and offset_mv.
+* cmrr: common-mode rejection at 10 MHz and output offset, code 3
 .include ip/rsb_top.sp
 .param acp=0.5 acn=-0.5
 
@@ -26,6 +20,8 @@ Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top
 .control
 set wr_singlescale
 set wr_vecnames
+
+* operating point and offset
 op
 let vcm = (v(outp)+v(outn))/2
 if abs(vcm-0.3) > 0.1
@@ -35,9 +31,13 @@ end
 let offset = v(outp) - v(outn)
 echo "vocm_v = $&vcm"
 echo "offset_v = $&offset" > cmrr_params.txt
+
+* differential drive
 ac dec 10 1meg 100meg
 let adm = v(outp,outn)
 set dmplot = $curplot
+
+* both lines from one EMF
 alterparam acp=1
 alterparam acn=1
 reset

@@ -1,31 +1,19 @@
-* core: rsb_core alone, code-3 differential bandwidth into 1 pF per side (rowsensebuffer)
-*
-* The core (its extracted netlist under signoff/rsb_core.toml) from ideal bias at the design's
-* operating point, so that the row judges the drawn core and nothing else:
-*   vbb  two of the core's bottom units as a diode, fed 37 uA with their drain 1.7 kohm below
-*        the gate, as in rsb_bias (about 18.5 uA per unit, 400 uA a half at tt)
-*   vbt  an ideal replica loop: a gain of 1000 holds vrep at vref = 0.30 V, through a 1 s
-*        filter so that it carries no AC
-*   gates  balanced AC of 1 V differential, the top gates on vbt and the buses on vbb, each
-*        behind the source's 50 ohm plus rsb_input's Rg (200 ohm top, 25 ohm bus); the
-*        coupling capacitors are shorts in band and are left out
-*   code 3: s1, s2 at vdd, s1b, s2b at 0.   Load: 1 pF per side (the ADC).
-* Checks the operating point (vrep, output common mode, vbt below the supply, the current of a
-* half) and stops with an error if it is off. Prints ihalf_ua (one half's current), vocm_v,
-* gain_c3_db (10 MHz), bw_c3_hz and bw_c3_mhz (upper -3 dB frequency against the 10 MHz gain).
+* core: code-3 bandwidth of rsb_core alone from ideal bias
+* the core is driven at its gates, so the row judges the drawn core and nothing else
 
 Vdd vdd 0 {vdd}
-* bottom bias: diode of two bottom units (w 5.5 um, l 0.5 um, 2 fingers)
+* bottom-gate diode of rsb_bias
 Ibb 0 vbb 37u
 XB1 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
 XB2 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
 RL vbb nbd 1.7k
-* replica loop: vbt = 1000 * (vref - vrep), filtered
+* ideal replica loop, filtered to carry no AC
 Vref vref 0 0.3
 Eloop nloop 0 vref vrep 1000
 Rf nloop vbt 1meg
 Cf vbt 0 1u
 * balanced gate drive
+* the coupling capacitors are shorts in band, and each gate sees the 50 ohm source plus rsb_input's Rg
 Vta nta vbt dc 0 ac 0.5
 Vtb ntb vbt dc 0 ac 0.5 180
 Vbb2 nbb vbb dc 0 ac 0.5
@@ -44,8 +32,10 @@ Cl2 outn 0 1p
 Xdut gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd 0 rsb_core
 
 .control
+* operating point checks
 op
 let vcm = (v(outp)+v(outn))/2
+* vdd feeds two halves and the quarter-scale replica
 let ihalf = -i(vdd)*4/9*1e6
 if abs(v(vrep)-0.3) > 0.005
   echo "ERROR: operating point: vrep at $&v(vrep) V, not 0.30 V (replica loop)"
@@ -65,6 +55,8 @@ if ihalf < 300 or ihalf > 550
 end
 echo "ihalf_ua = $&ihalf"
 echo "vocm_v = $&vcm"
+
+* gain and bandwidth
 ac dec 50 1meg 20g
 let gdb = db(v(outp)-v(outn))
 meas ac gain_c3_db find gdb at=10e6

@@ -1,4 +1,4 @@
-* iref: reference pin fed from a kit PMOS mirror at the corner's supply (rowsensebuffer)
+* iref: reference pin fed from a PMOS mirror at the corner's supply
 .include ip/rsb_top.sp
 
 Vdd vdd 0 {vdd}
@@ -8,7 +8,7 @@ Rsn 0 inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 
-* 1:1 pmos mirror, design's own unit
+* 1:1 pmos mirror at the design's unit
 Iref mdiode 0 50u
 XMD mdiode mdiode vdd vdd sg13_lv_pmos w=160u l=8u ng=10
 XMO mout mdiode vdd vdd sg13_lv_pmos w=160u l=8u ng=10

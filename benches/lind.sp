@@ -1,18 +1,14 @@
-* lind: gain peaking with 10 nH at each input, codes 0 to 3 (rowsensebuffer)
-*
-* As ac, with 10 nH in series with 3.14 ohm (Q of 20 at 1 GHz) after each 50 ohm: the bond
-* wire and package of the sense pair. A source follower forms a Colpitts oscillator here;
-* the stacked stage must not (peaking row, design review R7). AC from 1 MHz to 20 GHz per
-* code into lind_cN.txt; `python3 -m rsb.post lind` prints peaking_db, the highest gain
-* above 10 MHz over the 10 MHz gain, worst of the four codes.
+* lind: gain peaking with 10 nH at each input, codes 0 to 3
 .include ip/rsb_top.sp
 .param code=3 c0={code-2*floor(code/2)} c1={floor(code/2)}
 
+* supply, source and load
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5
 Ven emfn 0 dc 0 ac -0.5
 Rsp emfp lp1 50
 Rsn emfn ln1 50
+* bond wire and package, Q of 20 at 1 GHz
 Rqp lp1 lp2 3.14
 Rqn ln1 ln2 3.14
 Lp lp2 inp 10n
@@ -20,6 +16,7 @@ Ln ln2 inn 10n
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
+* static pins through 1 kohm
 Ven1 pen 0 {vdd}
 Vg01 pg0 0 {c0*vdd}
 Vg11 pg1 0 {c1*vdd}
@@ -40,8 +37,8 @@ foreach c 0 1 2 3
     echo "ERROR: operating point at code $c: output common mode $&vcm V"
     quit 1
   end
+
   ac dec 50 1meg 20g
-  * written as v(outp,outn), the name rsb.post reads
   wrdata lind_c{$c}.txt v(outp,outn)
 end
 .endc

@@ -1,27 +1,11 @@
-* loop: replica-bias loop gain, broken at the OTA output with its real load (rowsensebuffer)
-*
-* The blocks are wired as in ip/rsb_top.sp, except that the OTA's output (vbto) reaches the
-* top-gate bias net (vbt) through the injection probe: Vinj in series (+ on the load side),
-* Iinj into the OTA's side. Everything that vbt drives stays on it: the input network's two
-* 150 kohm top-path resistors with their 2 pF, the core's replica top gate, and through the
-* top paths the halves' top gates. Source and load as in the other benches: an EMF behind
-* 50 ohm per side, 0.75 V DC on inp and 0 V on inn, 1 pF per output, 50 uA from vdd into
-* iref, en g1 g0 static at vdd (code 3).
-*
-* Two AC runs (Middlebrook's double injection, as Tian's two-probe method): voltage injection
-* gives Tv = -v(vbto)/v(vbt), current injection Ti = -i_ota/i_load; the loop gain is
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), exact with loading and reverse transmission on both sides.
-* Prints pm_deg (180 + phase of T where |T| falls through 1), ugf_mhz, gm_db (-|T| in dB
-* where the phase of T falls through -180 deg), vbt_v, and vstage1_v (the OTA's first-stage
-* output, node n1). Nothing is printed as a figure unless the operating point is the loop's:
-* vrep within 5 mV of vref, vbt between 0.5 V and vdd - 50 mV, n1 off both rails, the output
-* common mode within 0.1 V of 0.30 V, and T positive at 10 Hz (negative feedback).
+* loop: replica-bias loop gain, broken at the OTA output with its real load
 .include ip/rsb_input.sp
 .include ip/rsb_core.sp
 .include ip/rsb_ota.sp
 .include ip/rsb_bias.sp
 .include ip/rsb_ctrl.sp
 
+* supply, source and load
 Vdd vdd 0 {vdd}
 Vep emfp 0 0.75
 Rsp emfp inp 50
@@ -29,23 +13,26 @@ Rsn 0 inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
-* static pins through 1 kohm (a register's output behind routing)
+* static pins through 1 kohm
 Rpen vdd en 1k
 Rpg0 vdd g0 1k
 Rpg1 vdd g1 1k
 
+* blocks as rsb_top wires them, except that the OTA output (vbto) reaches vbt through the probe
 Xin inp inn vbt vbb gta gtb gba gbb 0 rsb_input
 Xcore gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd 0 rsb_core
 Xota vref vrep vbto vbp vbn pd pdb vdd 0 rsb_ota
 Xbias iref pd pdb vbb vbn vbp vref vdd 0 rsb_bias
 Xctrl en g1 g0 s1 s1b s2 s2b pd pdb vdd 0 rsb_ctrl
-* loop-breaking probe: 0 V and 0 A at DC, so the operating point is the closed loop's
+* probe of 0 V and 0 A at DC, so the operating point is the closed loop's
 Vinj vbt vbto dc 0 ac 0
 Iinj 0 vbto dc 0 ac 0
 
 .control
 set num_threads=1
 save v(vdd) v(vbt) v(vbto) v(vrep) v(vref) v(xota.n1) v(outp) v(outn) i(vinj)
+
+* operating point checks
 op
 let vddv = v(vdd)
 let vbtv = v(vbt)
@@ -82,14 +69,16 @@ if okop < 1
 end
 set vbts = "$&vbtv"
 set vs1s = "$&vs1"
-* run 1: voltage injection
+
+* middlebrook double injection
+* voltage injection
 alter vinj ac=1
 alter iinj ac=0
 ac dec 40 10 10g
 let va1 = v(vbto)
 let vb1 = v(vbt)
 set p1 = $curplot
-* run 2: current injection (1 A into the OTA's side)
+* current injection, 1 A into the OTA's side
 alter vinj ac=0
 alter iinj ac=1
 ac dec 40 10 10g
@@ -100,6 +89,8 @@ let iload = -i(vinj)
 let iota = iload - 1
 let tv = -va1/vb1
 let ti = -iota/iload
+
+* loop gain
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -108,8 +99,8 @@ if t0 < 0
   echo "ERROR: loop gain negative at 10 Hz: positive feedback"
   quit 1
 end
-* crossings found by linear interpolation in log frequency (no meas: its result lines would read
-* as figures)
+
+* crossings by interpolation, since meas would print its results as figures
 let f = real(frequency)
 let n = length(f)
 let fu = -1
@@ -142,6 +133,8 @@ if fu < 0
   echo "ERROR: no unity-gain crossing of the loop gain"
   quit 1
 end
+
+* margins
 let pm = 180 + phu
 let ugf = fu/1e6
 echo "pm_deg = $&pm"

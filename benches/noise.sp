@@ -1,12 +1,8 @@
-* noise: input-referred differential noise at 10 MHz, code 3, typical (rowsensebuffer)
-*
-* A floating differential EMF between emfp and emfn, each leg with a noiseless DC path
-* (1 Gohm, noisy=0) to its sense level (0.75 V on inp, 0 V on inn), and the 50 ohm source
-* resistors noiseless, so en is the buffer's own. 1 pF per side. .noise from 1 MHz to
-* 100 MHz referred to the EMF; inoise_spectrum goes to noise.txt and
-* `python3 -m rsb.post noise` prints en_nv at 10 MHz. The default solver (KLU breaks .noise).
+* noise: input-referred differential noise at 10 MHz, code 3
+* the deck keeps the default solver, since KLU breaks .noise
 .include ip/rsb_top.sp
 
+* floating EMF, noiseless source resistors so that en is the buffer's own
 Vdd vdd 0 {vdd}
 Vemf emfp emfn dc 0 ac 1
 Rdp emfp dcp 1g noisy=0
@@ -17,6 +13,7 @@ Rsn emfn inn 50 noisy=0
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
+* static pins through 1 kohm
 Ven1 pen 0 {vdd}
 Rpen pen en 1k
 Rpg0 pen g0 1k

@@ -1,14 +1,9 @@
-* power: supply power, enabled and idle, typical (rowsensebuffer)
-*
-* The supply ramps from 0 to vdd in 1 us with en following it and the code at 3; 20 us of
-* transient; the idle source sits at its DC levels behind 50 ohm. The power and current
-* drawn from vdd, the 50 uA reference included (it flows from vdd), go to power.txt; the same
-* with en low to power_pd.txt. `python3 -m rsb.post power` averages over the last 1 us and
-* prints power_mw, and pd_current_ua (disabled, the reference's 50 uA taken off) for the
-* datasheet.
+* power: supply power, enabled and disabled, code 3
+* the 50 uA reference flows from vdd and is part of the power
 .include ip/rsb_top.sp
 .param enlev=1
 
+* supply ramp, idle source and load
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vep emfp 0 0.75
 Rsp emfp inp 50
@@ -16,6 +11,7 @@ Rsn 0 inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
+* en follows the supply
 Ven1 pen 0 pwl(0 0 1u {vdd*enlev})
 Rpen pen en 1k
 Rpg0 vdd g0 1k
@@ -28,10 +24,14 @@ set wr_vecnames
 echo "t0 = 19e-6" > power_params.txt
 echo "t1 = 20e-6" >> power_params.txt
 echo "iref = 50e-6" >> power_params.txt
+
+* enabled
 tran 1n 20u 0 10n
 let idd = -i(vdd)
 let p = v(vdd)*idd
 wrdata power.txt p idd
+
+* disabled
 destroy all
 alterparam enlev=0
 reset

@@ -1,8 +1,9 @@
-* thd: distortion at 10 MHz, 0.4 V peak-to-peak differential output, code 3, single-line and balanced drive (rowsensebuffer)
+* thd: distortion at 10 MHz, code 3, single-line and balanced drive
 .include thd_se.sp
 
+* runs after the single-line control block of thd_se.sp and reuses its EMF
 .control
-* balanced drive, half the EMF on each line
+* balanced drive
 destroy all
 alterparam ap=$halfv
 alterparam an=$mhalfv

@@ -1,8 +1,8 @@
-* thd_se: distortion at 10 MHz, 0.4 V peak-to-peak differential output, code 3, the whole EMF on inp (rowsensebuffer)
+* thd_se: distortion at 10 MHz, code 3, the whole EMF on inp
 .include ip/rsb_top.sp
 .param ap=0.05 an=-0.05 phase=0
 
-* source as ac: EMF behind 50 ohm per side, 0.75 V DC on inp, 0 V on inn
+* supply, source and load as ac
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} 10meg 0 0 {phase})
 Ven emfn 0 dc 0 ac -0.5 sin(0 {an} 10meg 0 0 {phase})
@@ -11,6 +11,7 @@ Rsn emfn inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
+* static pins through 1 kohm
 Ven1 pen 0 {vdd}
 Rpen pen en 1k
 Rpg0 pen g0 1k
@@ -27,12 +28,12 @@ if abs(vcm-0.3) > 0.1
   quit 1
 end
 
-* EMF peak for 0.2 V peak differential at the output
+* EMF for 0.4 Vppd out
 ac lin 1 10meg 10meg
 let a10 = abs(v(outp) - v(outn))
 let epk = 0.2/a10
-* The tone starts early by the top path's lead, about 3 degrees (Rb*Cc = 300 ns), so that the
-* operating point holds the coupling networks' steady state and the run starts without droop.
+* the tone starts early by the top path's lead, so the operating point holds the coupling
+* networks' steady state and the run starts without droop
 let lead = 180/pi*ph(v(xdut.gta)/v(inp))
 let start = -lead
 set startv = $&start
@@ -47,7 +48,7 @@ echo "t_start = 3e-7" >> thd_params.txt
 echo "lead_deg = $&lead" >> thd_params.txt
 echo "emf_pk = $&epk" >> thd_params.txt
 
-* the whole EMF on the rail-sense line, inn quiet
+* single-line drive
 alterparam ap=$epkv
 alterparam an=0
 reset
