@@ -1,12 +1,7 @@
-* seg_pole: the pole of each gain-code switch with its segment's gate, in the whole circuit
-* (review run, design review R2)
-*
-* The ac bench's source and load at code 3; the transfer from a half's bottom bus (gba) to
-* its seg2 and seg1 gates (sa2, sa1) through the on switches. Its -3 dB frequency f gives the
-* switch's Ron times the segment's gate load as tau = 1/(2 pi f); the review's target is
-* 50 ps. Prints seg2_tau_ps and seg1_tau_ps.
+* seg_pole: pole of each gain-code switch with its segment's gate, code 3
 .include ip/rsb_top.sp
 
+* supply, source and load as ac
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5
 Ven emfn 0 dc 0 ac -0.5
@@ -15,6 +10,7 @@ Rsn emfn inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
+* static pins through 1 kohm
 Ven1 pen 0 {vdd}
 Rpen pen en 1k
 Rpg0 pen g0 1k
@@ -24,10 +20,14 @@ Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top
 .control
 op
 ac dec 50 10meg 100g
+
+* bus to segment gate
 let t2 = db(v(xdut.xcore.sa2)/v(xdut.gba))
 let t1 = db(v(xdut.xcore.sa1)/v(xdut.gba))
 meas ac f2 when t2=-3 fall=1
 meas ac f1 when t1=-3 fall=1
+
+* Ron times the gate load
 let tau2 = 1e12/(2*pi*f2)
 let tau1 = 1e12/(2*pi*f1)
 echo "seg2_tau_ps = $&tau2"

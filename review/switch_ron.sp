@@ -1,13 +1,5 @@
-* switch_ron: on-resistance of the bus-side gain-code switches over the bus swing (review run)
-*
-* Design review R2: the switches pass the vbb level, where an NMOS alone has little drive at
-* ss_cold. This deck holds each bus-side transmission gate of rsb_core (seg2: 48 um N with a
-* 48 um P; seg1: 24 um N with a 24 um P; the P in an n-well at vbb) on, with its gates at vdd
-* and 0, and sweeps the passed level over vbb +-60 mV (0.4 V peak-to-peak differential output
-* at code 3 moves each bus by about +-50 mV). vbb is the bias block's at the corner: 0.429 V at
-* ss_cold (the ac bench's operating point there). The device lines are those of
-* ip/rsb_core.sp.
-* Prints ron_seg2_max_ohm, ron_seg1_max_ohm over the sweep.
+* switch_ron: on-resistance of the bus-side gain-code switches over the bus swing
+* vbb at ss_cold, from the ac bench's operating point
 .param vbbv=0.429
 
 Vdd vdd 0 {vdd}
@@ -16,7 +8,7 @@ Vs2 a2 0 {vbbv}
 Vs1 a1 0 {vbbv}
 Vm2 b2 0 {vbbv}
 Vm1 b1 0 {vbbv}
-* seg2's bus-side gate
+* seg2's bus-side gate, as in rsb_core
 XS2N a2 vdd b2 0 sg13_lv_nmos w=48u l=0.13u ng=8
 XS2P a2 0 b2 wl sg13_lv_pmos w=48u l=0.13u ng=8
 * seg1's bus-side gate
@@ -26,6 +18,8 @@ XS1P a1 0 b1 wl sg13_lv_pmos w=24u l=0.13u ng=4
 .control
 let r2max = 0
 let r1max = 0
+
+* vbb +-60 mV covers the +-50 mV bus swing at 0.4 Vppd out
 foreach dv -0.06 -0.04 -0.02 0 0.02 0.04 0.06
   let va = 0.429 + $dv
   alter vs2 dc = $&va

@@ -1,15 +1,8 @@
-* thd_hf: review run, distortion at f0 (default 100 MHz) and load cl (default 1 pF), code 3
-*
-* Source as ac (EMF behind 50 ohm per side, 0.75 V DC on inp, 0 V on inn, 1 pF per side).
-* The EMF amplitude is set from the AC gain at 10 MHz for 0.4 Vppd at the output. Two drives:
-* balanced (half the EMF on each line), and the whole EMF on inp with inn quiet (a droop of
-* the rail moves the rail-sense line, not the ground-sense line). Transients of 3.2 us from
-* the operating point; the spectrum is taken over whole periods after 1.1 us (thd.txt,
-* thd_se.txt); `python3 -m rsb.post thd` prints thd_dbc (harmonics 2 to 7, the worse of the
-* two drives) and vout_ppd.
+* thd_hf: distortion at f0 into cl, code 3, balanced and single-line drive
 .include ip/rsb_top.sp
 .param ap=0.05 an=-0.05 f0=100meg cl=1p
 
+* supply, source and load as ac
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} {f0})
 Ven emfn 0 dc 0 ac -0.5 sin(0 {an} {f0})
@@ -20,6 +13,7 @@ Cl2 outn 0 {cl}
 Iref vdd iref 50u
 * the tone's frequency as a node voltage, for the control block
 Vf0 nf0 0 {f0}
+* static pins through 1 kohm
 Ven1 pen 0 {vdd}
 Rpen pen en 1k
 Rpg0 pen g0 1k
@@ -39,7 +33,7 @@ let f0v = v(nf0)
 set f0s = $&f0v
 ac lin 1 $&f0v $&f0v
 let a10 = abs(v(outp) - v(outn))
-* EMF peak for 0.2 V peak differential at the output
+* EMF for 0.4 Vppd out
 let epk = 0.2/a10
 let half = epk/2
 let mhalf = -epk/2
@@ -49,20 +43,20 @@ set mhalfv = $&mhalf
 echo "f0 = $f0s" > thd_params.txt
 echo "t_start = 1.1e-6" >> thd_params.txt
 echo "emf_pk = $&epk" >> thd_params.txt
+
 * balanced drive
 alterparam ap=$halfv
 alterparam an=$mhalfv
 reset
 tran 0.02n 1.5u 0 0.02n
-* written as v(outp,outn), the name rsb.post reads
 wrdata thd.txt v(outp,outn)
+
+* single-line drive
 destroy all
-* the whole EMF on the rail-sense line
 alterparam ap=$epkv
 alterparam an=0
 reset
 tran 0.02n 1.5u 0 0.02n
-* written as v(outp,outn), the name rsb.post reads
 wrdata thd_se.txt v(outp,outn)
 .endc
 .end
