@@ -1,22 +1,9 @@
-// rsb_ctrl_tb: self-checking bench of the decoder, RTL and gate level side by side.
-//
-// u_rtl is rtl/rsb_ctrl.sv. u_gl is the gate-level decoder that the transistor benches
-// simulate: tb/sp2v.py writes it (module rsb_ctrl_gl) from ip/rsb_ctrl.sp's cells, and it runs
-// on the kit's Verilog cell models. Both are checked against ref_out, a truth table written here
-// from the block's specification, not from the RTL:
-//   s1 = en & g0, s1b = !s1, s2 = en & g1, s2b = !s2, pd = !en, pdb = en.
-//
-// Counts (each over both views, RTL plus gate level):
-//   failures   output bits that differ from ref_out (=== compare, so x or z counts too) over the
-//              eight input combinations, plus known-but-wrong bits in the reset test;
-//   x_outputs  output bits that are x or z in the reset test: disabled with g1, g0 unknown (x)
-//              and undriven (z), then enabled with each known code, then disabled again.
-// No line other than the two figures carries an equals sign (sign-off reads "name = number").
 `timescale 1ns / 10ps
 module rsb_ctrl_tb;
   logic en, g1, g0;
   wire [5:0] y_rtl, y_gl;  // {s1, s1b, s2, s2b, pd, pdb}
 
+  // rtl and the gate level of ip/rsb_ctrl.sp
   rsb_ctrl u_rtl (
       .en(en), .g1(g1), .g0(g0),
       .s1(y_rtl[5]), .s1b(y_rtl[4]), .s2(y_rtl[3]), .s2b(y_rtl[2]), .pd(y_rtl[1]), .pdb(y_rtl[0]));
@@ -24,16 +11,16 @@ module rsb_ctrl_tb;
       .en(en), .g1(g1), .g0(g0),
       .s1(y_gl[5]), .s1b(y_gl[4]), .s2(y_gl[3]), .s2b(y_gl[2]), .pd(y_gl[1]), .pdb(y_gl[0]));
 
-  // reference: {en, g1, g0} -> {s1, s1b, s2, s2b, pd, pdb}
+  // reference from the specification, not from the RTL: {en, g1, g0} -> {s1, s1b, s2, s2b, pd, pdb}
   function automatic logic [5:0] ref_out(input logic [2:0] in);
     case (in)
       3'b000, 3'b001, 3'b010, 3'b011:
-              ref_out = 6'b01_01_10;  // disabled: segments on vbb, powered down, any code
-      3'b100: ref_out = 6'b01_01_01;  // code 0: base only (0 dB)
-      3'b101: ref_out = 6'b10_01_01;  // code 1: seg1 on the bus (2.5 dB)
-      3'b110: ref_out = 6'b01_10_01;  // code 2: seg2 on the bus (4.4 dB)
-      3'b111: ref_out = 6'b10_10_01;  // code 3: both (6.0 dB)
-      default: ref_out = 6'bxxxxxx;   // not reached: the bench drives known codes only here
+              ref_out = 6'b01_01_10;  // disabled, any code
+      3'b100: ref_out = 6'b01_01_01;  // code 0, base only
+      3'b101: ref_out = 6'b10_01_01;  // code 1, seg1
+      3'b110: ref_out = 6'b01_10_01;  // code 2, seg2
+      3'b111: ref_out = 6'b10_10_01;  // code 3, both
+      default: ref_out = 6'bxxxxxx;   // not reached
     endcase
   endfunction
 
@@ -51,7 +38,7 @@ module rsb_ctrl_tb;
   int fail_rtl = 0, fail_gl = 0, x_rtl = 0, x_gl = 0;
   int vec_rtl = 0, vec_gl = 0, reset_checks = 0, v;
 
-  // compare one view's outputs with the expected word; reset = 1 counts unknown bits apart
+  // compare one view, counting unknown bits apart in the reset test
   task automatic check(input string view, input logic [5:0] y, input logic [5:0] exp,
                        input bit reset, inout int fails, inout int xs);
     for (int i = 0; i < 6; i++) begin
@@ -78,13 +65,13 @@ module rsb_ctrl_tb;
   endtask
 
   initial begin
-    // reset test: the accelerator's register is not loaded yet, the enable is held low
+    // reset test: register not loaded, en held low
     apply_and_check(1'b0, 1'bx, 1'bx, ref_out(3'b000), 1);
     apply_and_check(1'b0, 1'bz, 1'bz, ref_out(3'b000), 1);
     apply_and_check(1'b0, 1'bx, 1'b1, ref_out(3'b000), 1);
     apply_and_check(1'b0, 1'b1, 1'bx, ref_out(3'b000), 1);
     reset_checks += 4;
-    // then enabled with each known code, and disabled again with the code lost
+    // each known code, then disabled with the code lost
     for (int c = 0; c < 4; c++) begin
       apply_and_check(1'b1, c[1], c[0], ref_out(3'(4 + c)), 1);
       reset_checks++;
@@ -92,7 +79,7 @@ module rsb_ctrl_tb;
     apply_and_check(1'b0, 1'bx, 1'bx, ref_out(3'b000), 1);
     reset_checks++;
 
-    // every input combination, ascending then descending (each output sees both edges)
+    // every input, ascending then descending, so each output sees both edges
     for (int k = 0; k < 16; k++) begin
       v = (k < 8) ? k : 15 - k;
       apply_and_check(v[2], v[1], v[0], ref_out(3'(v)), 0);
@@ -100,6 +87,7 @@ module rsb_ctrl_tb;
       vec_gl++;
     end
 
+    // only the two figures may carry an equals sign, since sign-off reads "name = number"
     $display("rtl: %0d vectors, %0d failing bits, %0d unknown bits in the reset test",
              vec_rtl, fail_rtl, x_rtl);
     $display("gates: %0d vectors, %0d failing bits, %0d unknown bits in the reset test",

@@ -1,19 +1,4 @@
-"""Structural Verilog of a standard-cell SPICE subcircuit, for the logic bench.
-
-    python3 tb/sp2v.py ip/rsb_ctrl.sp rsb_ctrl OUT.v [MODULE]
-
-Reads the subcircuit NAME from the SPICE file and writes module MODULE (default NAME_gl) with
-the same ports less the supplies, one instance of the kit's Verilog cell model for each X line,
-followed by the kit's models of the cells it uses, copied verbatim from the kit's
-sg13g2_stdcell.v. (The kit's whole file does not compile in Icarus Verilog 13: the specify
-blocks of its scan flip-flops use ifnone with edge-sensitive paths. Its UDPs, sg13g2_udp.v,
-are compiled beside this file.)
-The cells' pin order is read from the kit's own SPICE library, so the view connects each net to
-the pin that the transistor benches connect it to. Each cell's last two pins must be the
-subcircuit's vdd and vss. Anything else (a device that is not a kit cell, an unknown cell, a
-supply used as a signal) stops the script with an error: the bench would otherwise simulate
-logic other than the transistor benches'.
-"""
+"""python3 tb/sp2v.py ip/rsb_ctrl.sp rsb_ctrl OUT.v [MODULE]"""
 import os
 import re
 import sys
@@ -74,6 +59,7 @@ def kit_outputs():
     return outs
 
 
+# only the models in use are copied, because the kit's whole sg13g2_stdcell.v does not compile in Icarus
 def kit_model(cell):
     """The kit's Verilog model of one cell, from its `timescale line to its `endcelldefine."""
     with open(KIT_VERILOG) as f:
@@ -140,7 +126,7 @@ def main():
     lines = [f"// {module}: structural view of subcircuit {name} in {src}, written by tb/sp2v.py.",
              "// One kit cell model for each instance; supplies dropped (the kit's models have none).",
              f"module {module} ({', '.join(sig)});"]
-    # the direction of each port: driven by a cell's output pin (the kit's Verilog), else an input
+    # port directions from the cells' output pins
     driven = {n for _, cell, conn in insts for p, n in conn if p in outs[cell]}
     for p in sig:
         lines.append(f"  {'output' if p in driven else 'input '} wire {p};")
