@@ -1,3 +1,4 @@
+# settings
 PYTHON ?= python3
 B ?= ac
 C ?= tt
@@ -67,7 +68,7 @@ mismatch: setup gds
 linearity: setup gds
 	$(PYTHON) review/linearity.py
 
-# the thd bench against the transient it replaced; doc/linearity.md shows the record
+# thd bench against the transient it replaced
 thd-check: setup gds
 	$(PYTHON) review/crossings.py config
 	$(PYTHON) review/thd_check.py --jobs $(JOBS)

@@ -1,15 +1,15 @@
-# Antenna check and cell list of the routed decoder, in OpenROAD, run by flow/flow.sh:
-#     openroad -no_init -threads 2 -exit flow/check.tcl      (RSB_ODB: 6_final.odb)
-# Prints "antenna violations: N nets, M pins" and "cell INSTANCE MASTER" for each cell that is
-# not a filler (the logic and buffer cells), then "cells = N".
 if {![info exists ::env(RSB_ODB)] || ![file readable $::env(RSB_ODB)]} {
   puts "check: RSB_ODB is unset or unreadable"
   exit 1
 }
 read_db $::env(RSB_ODB)
+
+# antennas
 check_antennas
 set nets [ant::antenna_violation_count]
 puts "antenna violations: $nets nets"
+
+# logic and buffer cells, no fillers
 set n 0
 foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [[ord::get_db_block] getInsts]] {
   set m [$inst getMaster]

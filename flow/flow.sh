@@ -1,19 +1,9 @@
 #!/bin/sh
-# The decoder through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2), then
-# its sign-off figures. Run from the project's root:
-#     sh flow/flow.sh        (make flow; sign-off's command bench "flow")
-# Works in $SIGNOFF_DIR/orfs, or in build/flow when SIGNOFF_DIR is unset; OpenROAD on 2 threads.
-#   flow/config.mk    the design's ORFS variables (corners slow and fast, areas, tracks, fillers)
-#   flow/rsb_ctrl.sdc the constraints: 2.0 ns from every pin to every output, loads, 5% derate
-#   flow/sta.tcl      OpenSTA on 6_final.v with 6_final.spef and the SDC, both corners, derated
-#   flow/check.tcl    OpenROAD's antenna check on 6_final.odb, and the cell list
-# Prints setup_slack_ns, hold_slack_ns (worst of both corners), violations (detailed-route DRC
-# count plus nets with antenna violations) and cells (logic and buffer cells, no fillers);
-# exits non-zero if a step fails, a file or a line is missing, an endpoint is unconstrained, or
-# ip/rsb_ctrl.sp is not what flow/rsb_ctrl_sp.py writes from the routed netlist.
 set -u
 ROOT=$(pwd)
 fail() { echo "flow: $*" >&2; exit 1; }
+
+# tools and work folder
 [ -f "$ROOT/flow/config.mk" ] || fail "run from the project's root (no flow/config.mk here)"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME is not the ORFS flow folder"
 for t in make yosys openroad sta; do
@@ -27,6 +17,7 @@ R="$W/results/ihp-sg13g2/rsb_ctrl/base"
 LOGS="$W/logs/ihp-sg13g2/rsb_ctrl/base"
 REP="$W/reports/ihp-sg13g2/rsb_ctrl/base"
 
+# ORFS
 t0=$(date +%s)
 timeout 540 make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$W" \
     NUM_CORES=2 >"$W/make.log" 2>&1
@@ -41,7 +32,7 @@ for f in "$R/6_final.odb" "$R/6_final.v" "$R/6_final.spef" "$REP/5_route_drc.rpt
     [ -s "$f" ] || [ "$f" = "$REP/5_route_drc.rpt" -a -f "$f" ] || fail "missing $f"
 done
 
-# timing: OpenSTA on the routed netlist and its extracted parasitics, the project's SDC
+# timing
 RSB_NETLIST="$R/6_final.v" RSB_SPEF="$R/6_final.spef" RSB_SDC="$ROOT/flow/rsb_ctrl.sdc" \
 RSB_SLOW_LIB="$PLAT/lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
 RSB_FAST_LIB="$PLAT/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
@@ -54,7 +45,7 @@ hold=$(sed -n 's/^hold_slack_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$W/sta.log")
 [ -n "$setup" ] && [ "$(echo "$setup" | wc -l)" -eq 1 ] || fail "no setup slack in $W/sta.log"
 [ -n "$hold" ] && [ "$(echo "$hold" | wc -l)" -eq 1 ] || fail "no hold slack in $W/sta.log"
 
-# routing: the detailed router's DRC count (its metric and its report) and the antenna check
+# routing DRC and antennas
 drc=$(sed -n 's/^[[:space:]]*"detailedroute__route__drc_errors": *\([0-9][0-9]*\),\{0,1\}$/\1/p' "$LOGS/5_2_route.json")
 [ -n "$drc" ] && [ "$(echo "$drc" | wc -l)" -eq 1 ] || fail "no DRC count in $LOGS/5_2_route.json"
 drc_rpt=$(grep -c 'violation type' "$REP/5_route_drc.rpt")
@@ -69,8 +60,7 @@ cells=$(sed -n 's/^cells = \([0-9][0-9]*\)$/\1/p' "$W/check.log")
 grep '^cell ' "$W/check.log"
 echo "flow: detailed-route DRC $drc, antenna nets $ant"
 
-# the transistor benches' decoder must be these routed cells: ip/rsb_ctrl.sp as written from
-# this netlist by flow/rsb_ctrl_sp.py, byte for byte
+# the transistor benches' decoder must be these routed cells, byte for byte
 python3 "$ROOT/flow/rsb_ctrl_sp.py" "$W/rsb_ctrl.sp" --netlist "$R/6_final.v" \
     || fail "flow/rsb_ctrl_sp.py could not read $R/6_final.v"
 if ! cmp -s "$W/rsb_ctrl.sp" "$ROOT/ip/rsb_ctrl.sp"; then
@@ -79,6 +69,7 @@ if ! cmp -s "$W/rsb_ctrl.sp" "$ROOT/ip/rsb_ctrl.sp"; then
 fi
 echo "flow: ip/rsb_ctrl.sp is the routed netlist's cells (flow/rsb_ctrl_sp.py, byte-equal)"
 
+# figures
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $((drc + ant))"

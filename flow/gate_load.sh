@@ -1,12 +1,9 @@
 #!/bin/sh
-# The decoder's output loads for flow/rsb_ctrl.sdc: the gate charge that each output moves from
-# 0 to 1.2 V (or back), over 1.2 V, in ngspice at tt, 27 C. The devices are those that each output
-# drives in ip/rsb_core.sp (both halves' gain-code switches), ip/rsb_bias.sp and ip/rsb_ota.sp,
-# with their sources and drains at 0.35 V (about vbb) or at their supply. Wiring is not included.
-# Run from the project's root, outside CI:  sh flow/gate_load.sh
 set -u
 M="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/ngspice"
 W="build/gate_load"; rm -rf "$W" && mkdir -p "$W" || exit 1
+
+# deck
 cat >"$W/.spiceinit" <<EOI
 set num_threads=1
 set ng_nomodcheck
@@ -65,6 +62,8 @@ echo "load s2 \$&q_s2 s2b \$&q_s2b s1 \$&q_s1 s1b \$&q_s1b pd \$&q_pd pdb \$&q_p
 .endc
 .end
 EOD
+
+# charge over 1.2 V of each output
 (cd "$W" && ngspice -b gate_load.sp >ngspice.log 2>&1) || { cat "$W/ngspice.log" >&2; exit 1; }
 line=$(grep '^load ' "$W/ngspice.log") || { echo "gate_load: no result in $W/ngspice.log" >&2; exit 1; }
 # a rising output's source delivers negative current into the gates (ngspice's sign), a falling one positive

@@ -1,18 +1,11 @@
-# Sign-off timing of the routed decoder in OpenSTA (sta), run by flow/flow.sh:
-#     sta -no_init -exit flow/sta.tcl
-# from the environment: RSB_NETLIST (6_final.v), RSB_SPEF (6_final.spef, OpenRCX after routing),
-# RSB_SDC (flow/rsb_ctrl.sdc, with its 5% derate), RSB_SLOW_LIB, RSB_FAST_LIB.
-# The pins have no input delay (no clock): the budget is set_max_delay from the ports.
-# Each output must have a max and a min path at each corner with a finite slack, each input must
-# start a path, and check_setup must find no unconstrained endpoint; otherwise it exits 1.
-# Prints "corner slow|fast setup|hold SLACK ns at OUTPUT from INPUT", then the worst of both:
-# setup_slack_ns and hold_slack_ns.
 foreach v {RSB_NETLIST RSB_SPEF RSB_SDC RSB_SLOW_LIB RSB_FAST_LIB} {
   if {![info exists ::env($v)] || ![file readable $::env($v)]} {
     puts "sta: $v is unset or unreadable"
     exit 1
   }
 }
+
+# design and corners
 define_corners slow fast
 read_liberty -corner slow $::env(RSB_SLOW_LIB)
 read_liberty -corner fast $::env(RSB_FAST_LIB)
@@ -21,6 +14,7 @@ link_design rsb_ctrl
 read_spef $::env(RSB_SPEF)
 read_sdc $::env(RSB_SDC)
 
+# unconstrained endpoints
 set bad 0
 with_output_to_variable cs { check_setup -verbose -unconstrained_endpoints -loops -generated_clocks }
 if {[string trim $cs] ne ""} {
@@ -28,6 +22,7 @@ if {[string trim $cs] ne ""} {
   set bad 1
 }
 
+# every input starts a path
 set outs {}
 foreach p [all_outputs] { lappend outs [get_full_name $p] }
 set outs [lsort $outs]
@@ -44,6 +39,7 @@ foreach in $ins {
     set bad 1
   }
 }
+# worst slack of each output, corner and delay
 set worst(max) ""
 set worst(min) ""
 foreach c {slow fast} {
@@ -75,6 +71,7 @@ foreach c {slow fast} {
     if {$worst($d) eq "" || $cw < $worst($d)} { set worst($d) $cw }
   }
 }
+# reports and figures
 foreach c {slow fast} {
   report_checks -path_delay max -corner $c -fields {slew cap} -digits 3
   report_checks -path_delay min -corner $c -fields {slew cap} -digits 3
