@@ -19,7 +19,7 @@ XBA3 outp gba vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA4 outp gba vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 
 * seg1 and seg2 are 6 and 12 units, not 5 and 10, for the larger coupling loss at the higher codes
-* seg1
+* seg1 units
 XBA5 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA6 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA7 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -27,7 +27,7 @@ XBA8 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA9 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA10 outp sa1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 
-* seg2
+* seg2 units
 XBA11 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA12 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBA13 outp sa2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -67,7 +67,7 @@ XBB2 outn gbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB3 outn gbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB4 outn gbb vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 
-* seg1
+* seg1 units
 XBB5 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB6 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB7 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -75,7 +75,7 @@ XBB8 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB9 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB10 outn sb1 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 
-* seg2
+* seg2 units
 XBB11 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB12 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
 XBB13 outn sb2 vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2
@@ -99,8 +99,8 @@ XSB2P gbb s2b sb2 vbb sg13_lv_pmos w=48u l=0.13u ng=8
 XRB2N vbb s2b sb2 vss sg13_lv_nmos w=8u l=0.13u ng=2
 XRB2P vbb s2 sb2 vbb sg13_lv_pmos w=8u l=0.13u ng=2
 
-* replica
-* a quarter of a half in the halves' own fingers, so vrep sits at the halves' output level
+* quarter-scale replica
+* the halves' own fingers, so the replica's current density is theirs
 XTR1 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
 XTR2 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1
 XTR3 vdd vbt vrep vss sg13_lv_nmos w=1.88u l=0.25u ng=1

@@ -23,7 +23,6 @@ XRS3 s3 vss vss rppd w=0.5u l=154u b=0
 XRS6 s6 vss vss rppd w=0.5u l=154u b=0
 
 * pmos mirror
-* l 1 um puts n3 within 45 mV of n1, so both mirror drains see nearly one voltage
 XM4 n3 n3 vdd vdd sg13_lv_pmos w=80u l=1u ng=32
 XM5 n1 n3 vdd vdd sg13_lv_pmos w=80u l=1u ng=32
 
@@ -38,7 +37,7 @@ XM8b out vbn vss vss sg13_lv_nmos w=4u l=8u ng=1
 XCC out nz cap_cmim w=45u l=45u
 XRZ n1 nz vss rppd w=0.5u l=10u b=0
 
-* power-down
+* power-down clamps
 XPU n1 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XPD out pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends rsb_ota
