@@ -11,7 +11,7 @@ Rsn emfn inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
-* static pins through 1 kohm (a register's output behind routing)
+* static pins through 1 kohm
 Ven1 pen 0 {vdd}
 Vg01 pg0 0 {c0*vdd}
 Vg11 pg1 0 {c1*vdd}

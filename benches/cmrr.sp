@@ -10,7 +10,7 @@ Rsn emfn inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
-* static pins through 1 kohm; code 3
+* static pins, code 3
 Ven1 pen 0 {vdd}
 Rpen pen en 1k
 Rpg0 pen g0 1k

@@ -1,5 +1,4 @@
 * core: code-3 bandwidth of rsb_core alone from ideal bias
-* the core is driven at its gates, so the row judges the drawn core and nothing else
 
 Vdd vdd 0 {vdd}
 * bottom-gate diode of rsb_bias
@@ -7,7 +6,7 @@ Ibb 0 vbb 37u
 XB1 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
 XB2 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
 RL vbb nbd 1.7k
-* ideal replica loop, filtered to carry no AC
+* ideal replica loop, no AC
 Vref vref 0 0.3
 Eloop nloop 0 vref vrep 1000
 Rf nloop vbt 1meg

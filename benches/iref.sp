@@ -8,7 +8,7 @@ Rsn 0 inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 
-* 1:1 pmos mirror at the design's unit
+* 1:1 pmos mirror
 Iref mdiode 0 50u
 XMD mdiode mdiode vdd vdd sg13_lv_pmos w=160u l=8u ng=10
 XMO mout mdiode vdd vdd sg13_lv_pmos w=160u l=8u ng=10

@@ -8,7 +8,7 @@ Vep emfp 0 dc 0.75 ac 0.5
 Ven emfn 0 dc 0 ac -0.5
 Rsp emfp lp1 50
 Rsn emfn ln1 50
-* bond wire and package, Q of 20 at 1 GHz
+* bond wire, Q of 20
 Rqp lp1 lp2 3.14
 Rqn ln1 ln2 3.14
 Lp lp2 inp 10n

@@ -24,7 +24,7 @@ Xcore gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd 0 rsb_core
 Xota vref vrep vbto vbp vbn pd pdb vdd 0 rsb_ota
 Xbias iref pd pdb vbb vbn vbp vref vdd 0 rsb_bias
 Xctrl en g1 g0 s1 s1b s2 s2b pd pdb vdd 0 rsb_ctrl
-* probe of 0 V and 0 A at DC, so the operating point is the closed loop's
+* loop-breaking probe, zero at DC
 Vinj vbt vbto dc 0 ac 0
 Iinj 0 vbto dc 0 ac 0
 
@@ -78,7 +78,7 @@ ac dec 40 10 10g
 let va1 = v(vbto)
 let vb1 = v(vbt)
 set p1 = $curplot
-* current injection, 1 A into the OTA's side
+* current injection, 1 A
 alter vinj ac=0
 alter iinj ac=1
 ac dec 40 10 10g
@@ -134,7 +134,7 @@ if fu < 0
   quit 1
 end
 
-* margins
+* phase and gain margins
 let pm = 180 + phu
 let ugf = fu/1e6
 echo "pm_deg = $&pm"

@@ -3,7 +3,7 @@
 .param code=3 c0={code-2*floor(code/2)} c1={floor(code/2)}
 .param tstep=30n
 
-* supply, source and load as lind
+* source and load as lind
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5 pwl(0 0.75 {tstep} 0.75 {tstep+100p} 0.76)
 Ven emfn 0 dc 0 ac -0.5 pwl(0 0 {tstep} 0 {tstep+100p} -0.01)
@@ -43,7 +43,7 @@ foreach c 0 1 2 3
     quit 1
   end
 
-  * gain at 10 MHz, the expected step
+  * expected step size
   ac lin 1 10meg 10meg
   let a10 = abs(v(outp) - v(outn))
   echo "a10_c$c = $&a10" >> lstep_params.txt

@@ -10,7 +10,7 @@ Rsn emfn inn 50
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
-* enable at 2 us, then codes 0 to 3 for 2 us each from 10 us
+* enable and code sequence
 Ven1 pen 0 pwl(0 0 2u 0 2.001u {vdd})
 Vg01 pg0 0 pwl(0 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 16u 0 16.001u {vdd})
 Vg11 pg1 0 pwl(0 0 14u 0 14.001u {vdd})
@@ -23,7 +23,7 @@ Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top
 set wr_singlescale
 set wr_vecnames
 
-* fit windows, the last 1 us of each code
+* fit window of each code
 echo "f0 = 1e7" > main_params.txt
 echo "t0_c0 = 11e-6" >> main_params.txt
 echo "t1_c0 = 12e-6" >> main_params.txt

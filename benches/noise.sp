@@ -2,7 +2,7 @@
 * the deck keeps the default solver, since KLU breaks .noise
 .include ip/rsb_top.sp
 
-* floating EMF, noiseless source resistors so that en is the buffer's own
+* floating EMF, noiseless source
 Vdd vdd 0 {vdd}
 Vemf emfp emfn dc 0 ac 1
 Rdp emfp dcp 1g noisy=0

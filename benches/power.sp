@@ -3,7 +3,7 @@
 .include ip/rsb_top.sp
 .param enlev=1
 
-* supply ramp, idle source and load
+* supply ramp, source and load
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vep emfp 0 0.75
 Rsp emfp inp 50
@@ -25,13 +25,13 @@ echo "t0 = 19e-6" > power_params.txt
 echo "t1 = 20e-6" >> power_params.txt
 echo "iref = 50e-6" >> power_params.txt
 
-* enabled
+* enabled run
 tran 1n 20u 0 10n
 let idd = -i(vdd)
 let p = v(vdd)*idd
 wrdata power.txt p idd
 
-* disabled
+* disabled run
 destroy all
 alterparam enlev=0
 reset

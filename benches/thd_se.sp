@@ -2,7 +2,7 @@
 .include ip/rsb_top.sp
 .param ap=0.05 an=-0.05 phase=0
 
-* supply, source and load as ac
+* source and load as ac
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} 10meg 0 0 {phase})
 Ven emfn 0 dc 0 ac -0.5 sin(0 {an} 10meg 0 0 {phase})
@@ -32,8 +32,7 @@ end
 ac lin 1 10meg 10meg
 let a10 = abs(v(outp) - v(outn))
 let epk = 0.2/a10
-* the tone starts early by the top path's lead, so the operating point holds the coupling
-* networks' steady state and the run starts without droop
+* the tone starts early by the top path's lead, so the coupling networks start in steady state
 let lead = 180/pi*ph(v(xdut.gta)/v(inp))
 let start = -lead
 set startv = $&start

@@ -1,7 +1,7 @@
 * seg_pole: pole of each gain-code switch with its segment's gate, code 3
 .include ip/rsb_top.sp
 
-* supply, source and load as ac
+* source and load as ac
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5
 Ven emfn 0 dc 0 ac -0.5

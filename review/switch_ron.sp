@@ -8,7 +8,7 @@ Vs2 a2 0 {vbbv}
 Vs1 a1 0 {vbbv}
 Vm2 b2 0 {vbbv}
 Vm1 b1 0 {vbbv}
-* seg2's bus-side gate, as in rsb_core
+* seg2's bus-side gate
 XS2N a2 vdd b2 0 sg13_lv_nmos w=48u l=0.13u ng=8
 XS2P a2 0 b2 wl sg13_lv_pmos w=48u l=0.13u ng=8
 * seg1's bus-side gate

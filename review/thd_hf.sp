@@ -2,7 +2,7 @@
 .include ip/rsb_top.sp
 .param ap=0.05 an=-0.05 f0=100meg cl=1p
 
-* supply, source and load as ac
+* source and load as ac
 Vdd vdd 0 {vdd}
 Vep emfp 0 dc 0.75 ac 0.5 sin(0.75 {ap} {f0})
 Ven emfn 0 dc 0 ac -0.5 sin(0 {an} {f0})
