@@ -1,4 +1,4 @@
-# settings
+# make variables
 PYTHON ?= python3
 B ?= ac
 C ?= tt
@@ -44,7 +44,7 @@ pending:
 bench: setup gds
 	signoff sim signoff/rsb.toml $(B) --corner $(C)
 
-# layout
+# core layout
 gds:
 	$(KLAYOUT_ENV) klayout -zz -r layout/rsb_core.py
 	$(PYTHON) layout/rules.py $(GDS)
@@ -68,12 +68,12 @@ mismatch: setup gds
 linearity: setup gds
 	$(PYTHON) review/linearity.py
 
-# thd bench against the transient it replaced
+# thd bench against its predecessor
 thd-check: setup gds
 	$(PYTHON) review/crossings.py config
 	$(PYTHON) review/thd_check.py --jobs $(JOBS)
 
-# logic
+# decoder logic
 ctrl:
 	sh tb/ctrl.sh
 
@@ -83,7 +83,7 @@ flow:
 ctrl-sp:
 	$(PYTHON) flow/rsb_ctrl_sp.py build/ctrl/rsb_ctrl.sp
 
-# datasheet
+# datasheet plots and table
 plots: setup
 	$(PYTHON) doc/plots.py $(RUN) --label "$(RUN_LABEL)" $(if $(wildcard $(RUN)/spec/model),--model)
 	$(PYTHON) doc/datasheet_table.py $(RUN) --label "$(RUN_LABEL)"

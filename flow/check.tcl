@@ -4,12 +4,12 @@ if {![info exists ::env(RSB_ODB)] || ![file readable $::env(RSB_ODB)]} {
 }
 read_db $::env(RSB_ODB)
 
-# antennas
+# antenna check
 check_antennas
 set nets [ant::antenna_violation_count]
 puts "antenna violations: $nets nets"
 
-# logic and buffer cells, no fillers
+# cells other than fillers
 set n 0
 foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [[ord::get_db_block] getInsts]] {
   set m [$inst getMaster]

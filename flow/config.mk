@@ -5,12 +5,12 @@ export DESIGN_NAME     = rsb_ctrl
 export DESIGN_NICKNAME = rsb_ctrl
 export PLATFORM        = ihp-sg13g2
 
-# sources
+# design sources
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(RSB_FLOW)/../rtl/rsb_ctrl.sv
 export SDC_FILE           = $(RSB_FLOW)/rsb_ctrl.sdc
 
-# corners
+# timing corners
 # both ends of the supply and temperature range, since the stock flow repairs one corner alone
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -18,14 +18,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# floorplan
-# a few cells in a core sized for the stock power grid, whose ring takes 16.5 um around the core
-# and whose straps start 13.6 um into it
+# die and core area
+# the core is sized for the stock power grid's ring and straps, not for the few cells
 export DIE_AREA  = 0 0 96.48 98.28
 export CORE_AREA = 18.24 18.9 78.24 79.38
 export PLACE_DENSITY = 0.60
 
-# routing
+# routing tracks
 export MAKE_TRACKS   = $(RSB_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(RSB_FLOW)/fastroute.tcl
 

@@ -17,7 +17,7 @@ R="$W/results/ihp-sg13g2/rsb_ctrl/base"
 LOGS="$W/logs/ihp-sg13g2/rsb_ctrl/base"
 REP="$W/reports/ihp-sg13g2/rsb_ctrl/base"
 
-# ORFS
+# ORFS run
 t0=$(date +%s)
 timeout 540 make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$W" \
     NUM_CORES=2 >"$W/make.log" 2>&1
@@ -32,7 +32,7 @@ for f in "$R/6_final.odb" "$R/6_final.v" "$R/6_final.spef" "$REP/5_route_drc.rpt
     [ -s "$f" ] || [ "$f" = "$REP/5_route_drc.rpt" -a -f "$f" ] || fail "missing $f"
 done
 
-# timing
+# static timing
 RSB_NETLIST="$R/6_final.v" RSB_SPEF="$R/6_final.spef" RSB_SDC="$ROOT/flow/rsb_ctrl.sdc" \
 RSB_SLOW_LIB="$PLAT/lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
 RSB_FAST_LIB="$PLAT/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
@@ -60,7 +60,7 @@ cells=$(sed -n 's/^cells = \([0-9][0-9]*\)$/\1/p' "$W/check.log")
 grep '^cell ' "$W/check.log"
 echo "flow: detailed-route DRC $drc, antenna nets $ant"
 
-# the transistor benches' decoder must be these routed cells, byte for byte
+# committed decoder netlist check
 python3 "$ROOT/flow/rsb_ctrl_sp.py" "$W/rsb_ctrl.sp" --netlist "$R/6_final.v" \
     || fail "flow/rsb_ctrl_sp.py could not read $R/6_final.v"
 if ! cmp -s "$W/rsb_ctrl.sp" "$ROOT/ip/rsb_ctrl.sp"; then
@@ -69,7 +69,7 @@ if ! cmp -s "$W/rsb_ctrl.sp" "$ROOT/ip/rsb_ctrl.sp"; then
 fi
 echo "flow: ip/rsb_ctrl.sp is the routed netlist's cells (flow/rsb_ctrl_sp.py, byte-equal)"
 
-# figures
+# sign-off figures
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $((drc + ant))"

@@ -3,7 +3,7 @@ set -u
 M="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/ngspice"
 W="build/gate_load"; rm -rf "$W" && mkdir -p "$W" || exit 1
 
-# deck
+# gate charge deck
 cat >"$W/.spiceinit" <<EOI
 set num_threads=1
 set ng_nomodcheck
@@ -63,7 +63,7 @@ echo "load s2 \$&q_s2 s2b \$&q_s2b s1 \$&q_s1 s1b \$&q_s1b pd \$&q_pd pdb \$&q_p
 .end
 EOD
 
-# charge over 1.2 V of each output
+# charge of each output
 (cd "$W" && ngspice -b gate_load.sp >ngspice.log 2>&1) || { cat "$W/ngspice.log" >&2; exit 1; }
 line=$(grep '^load ' "$W/ngspice.log") || { echo "gate_load: no result in $W/ngspice.log" >&2; exit 1; }
 # a rising output's source delivers negative current into the gates (ngspice's sign), a falling one positive

@@ -11,7 +11,7 @@ if not os.environ.get("PDK_ROOT"):
 KIT_SPICE = os.path.join(os.environ["PDK_ROOT"],
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 PHYSICAL = re.compile(r"^sg13g2_(fill|decap|tap|filler)")
-# group labels, from the instance names that yosys and OpenROAD give
+# group labels from instance names
 ORIGIN = [(re.compile(r"^_\d+_$"), "synthesised logic"),
           (re.compile(r"^input\d+$"), "input buffers"),
           (re.compile(r"^output\d+$"), "output buffers"),
@@ -54,7 +54,7 @@ def read_netlist(path):
     for cell, inst, conns in re.findall(r"\b(sg13g2_\w+)\s+(\\?\S+)\s*\(((?:[^;])*?)\)\s*;", body):
         pins = dict(re.findall(r"\.(\w+)\s*\(\s*([^()\s]*)\s*\)", conns))
         insts.append((inst.lstrip("\\"), cell, pins))
-    # every statement must have been read: module header, declarations, instances
+    # every statement must be read
     stmts = [s.strip() for s in body.split(";") if s.strip()]
     n_decl = sum(1 for s in stmts if re.match(r"(module|input|output|inout|wire)\b", s))
     if n_decl + len(insts) != len(stmts):
@@ -95,7 +95,7 @@ def main():
         logic.append((inst, cell, nets))
     if not logic:
         fail("no logic cell in the netlist")
-    # every output must be driven by a cell
+    # every output driven
     driven = {nets[0] for _, _, nets in logic}
     for p in PORTS[3:9]:
         if p not in driven:

@@ -39,7 +39,7 @@ foreach in $ins {
     set bad 1
   }
 }
-# worst slack of each output, corner and delay
+# worst slack per corner
 set worst(max) ""
 set worst(min) ""
 foreach c {slow fast} {

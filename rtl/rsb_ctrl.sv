@@ -1,24 +1,23 @@
 module rsb_ctrl (
-    input  logic en,   // high to enable, low powers down and parks every segment
+    input  logic en,   // enable, active high
     input  logic g1,   // code bit 1, seg2
     input  logic g0,   // code bit 0, seg1
-    output logic s1,   // seg1 gate to its half's bus
+    output logic s1,   // seg1 gate to the bus
     output logic s1b,  // seg1 gate to vbb
-    output logic s2,   // seg2 gate to its half's bus
+    output logic s2,   // seg2 gate to the bus
     output logic s2b,  // seg2 gate to vbb
-    output logic pd,   // power-down
+    output logic pd,   // power-down, active high
     output logic pdb
 );
   // segment selects
-  // en gates both selects, so a disabled decoder parks every segment on vbb even with g1 and g0
-  // undriven or unknown (0 & x = 0)
+  // en gates both selects, so a disabled decoder parks every segment even with g1 and g0 unknown
   assign s1  = en & g0;
   assign s2  = en & g1;
   // the complements are decoded here, so the two switches of a pair never both conduct
   assign s1b = ~s1;
   assign s2b = ~s2;
 
-  // power-down
+  // power-down outputs
   assign pd  = ~en;
   assign pdb = en;
 endmodule

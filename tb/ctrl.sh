@@ -14,7 +14,7 @@ for t in python3 iverilog vvp; do
 done
 [ -f "$KIT_V/sg13g2_udp.v" ] || fail "no $KIT_V/sg13g2_udp.v"
 
-# gate-level view of ip/rsb_ctrl.sp, then both views against the truth table
+# gate level, compile and run
 python3 tb/sp2v.py ip/rsb_ctrl.sp rsb_ctrl "$W/rsb_ctrl_gl.v" || fail "tb/sp2v.py could not read ip/rsb_ctrl.sp"
 iverilog -g2012 -Wall -Wno-timescale -o "$W/rsb_ctrl_tb.vvp" -s rsb_ctrl_tb \
     rtl/rsb_ctrl.sv "$W/rsb_ctrl_gl.v" tb/rsb_ctrl_tb.sv "$KIT_V/sg13g2_udp.v" \
@@ -24,7 +24,7 @@ cat "$W/iverilog.log" >&2
 [ $rc -eq 0 ] || fail "iverilog failed ($rc), log in $W/iverilog.log"
 vvp -n "$W/rsb_ctrl_tb.vvp" >"$W/vvp.log" 2>&1 || fail "vvp failed, log in $W/vvp.log"
 
-# detail lines, then each figure exactly once
+# details, then each figure once
 grep -E '^(rtl|gates|reset test|MISMATCH|UNKNOWN)' "$W/vvp.log"
 grep -qx 'rsb_ctrl_tb done' "$W/vvp.log" || fail "the bench did not finish (log in $W/vvp.log)"
 grep -q '^rtl: 16 vectors' "$W/vvp.log" || fail "the RTL was not checked on 16 vectors"

@@ -3,7 +3,7 @@ module rsb_ctrl_tb;
   logic en, g1, g0;
   wire [5:0] y_rtl, y_gl;  // {s1, s1b, s2, s2b, pd, pdb}
 
-  // rtl and the gate level of ip/rsb_ctrl.sp
+  // rtl and gate-level views
   rsb_ctrl u_rtl (
       .en(en), .g1(g1), .g0(g0),
       .s1(y_rtl[5]), .s1b(y_rtl[4]), .s2(y_rtl[3]), .s2b(y_rtl[2]), .pd(y_rtl[1]), .pdb(y_rtl[0]));
@@ -38,7 +38,7 @@ module rsb_ctrl_tb;
   int fail_rtl = 0, fail_gl = 0, x_rtl = 0, x_gl = 0;
   int vec_rtl = 0, vec_gl = 0, reset_checks = 0, v;
 
-  // compare one view, counting unknown bits apart in the reset test
+  // compare one view
   task automatic check(input string view, input logic [5:0] y, input logic [5:0] exp,
                        input bit reset, inout int fails, inout int xs);
     for (int i = 0; i < 6; i++) begin
@@ -65,13 +65,13 @@ module rsb_ctrl_tb;
   endtask
 
   initial begin
-    // reset test: register not loaded, en held low
+    // reset test, en held low
     apply_and_check(1'b0, 1'bx, 1'bx, ref_out(3'b000), 1);
     apply_and_check(1'b0, 1'bz, 1'bz, ref_out(3'b000), 1);
     apply_and_check(1'b0, 1'bx, 1'b1, ref_out(3'b000), 1);
     apply_and_check(1'b0, 1'b1, 1'bx, ref_out(3'b000), 1);
     reset_checks += 4;
-    // each known code, then disabled with the code lost
+    // known codes, then disabled again
     for (int c = 0; c < 4; c++) begin
       apply_and_check(1'b1, c[1], c[0], ref_out(3'(4 + c)), 1);
       reset_checks++;
@@ -79,7 +79,7 @@ module rsb_ctrl_tb;
     apply_and_check(1'b0, 1'bx, 1'bx, ref_out(3'b000), 1);
     reset_checks++;
 
-    // every input, ascending then descending, so each output sees both edges
+    // every input, both directions
     for (int k = 0; k < 16; k++) begin
       v = (k < 8) ? k : 15 - k;
       apply_and_check(v[2], v[1], v[0], ref_out(3'(v)), 0);

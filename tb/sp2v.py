@@ -126,7 +126,7 @@ def main():
     lines = [f"// {module}: structural view of subcircuit {name} in {src}, written by tb/sp2v.py.",
              "// One kit cell model for each instance; supplies dropped (the kit's models have none).",
              f"module {module} ({', '.join(sig)});"]
-    # port directions from the cells' output pins
+    # port directions from output pins
     driven = {n for _, cell, conn in insts for p, n in conn if p in outs[cell]}
     for p in sig:
         lines.append(f"  {'output' if p in driven else 'input '} wire {p};")
