@@ -1,3 +1,4 @@
+# make variables
 PYTHON ?= python3
 B ?= ac
 C ?= tt
@@ -43,7 +44,7 @@ pending:
 bench: setup gds
 	signoff sim signoff/rsb.toml $(B) --corner $(C)
 
-# layout
+# core layout
 gds:
 	$(KLAYOUT_ENV) klayout -zz -r layout/rsb_core.py
 	$(PYTHON) layout/rules.py $(GDS)
@@ -67,12 +68,12 @@ mismatch: setup gds
 linearity: setup gds
 	$(PYTHON) review/linearity.py
 
-# the thd bench against the transient it replaced; doc/linearity.md shows the record
+# thd bench against its predecessor
 thd-check: setup gds
 	$(PYTHON) review/crossings.py config
 	$(PYTHON) review/thd_check.py --jobs $(JOBS)
 
-# logic
+# decoder logic
 ctrl:
 	sh tb/ctrl.sh
 
@@ -82,7 +83,7 @@ flow:
 ctrl-sp:
 	$(PYTHON) flow/rsb_ctrl_sp.py build/ctrl/rsb_ctrl.sp
 
-# datasheet
+# datasheet plots and table
 plots: setup
 	$(PYTHON) doc/plots.py $(RUN) --label "$(RUN_LABEL)" $(if $(wildcard $(RUN)/spec/model),--model)
 	$(PYTHON) doc/datasheet_table.py $(RUN) --label "$(RUN_LABEL)"
