@@ -1,8 +1,8 @@
 * core: code-3 bandwidth of rsb_core alone from ideal bias
 
 Vdd vdd 0 {vdd}
-* bottom-gate diode of rsb_bias
-Ibb 0 vbb 37u
+* bottom-gate diode of rsb_bias at its 44 uA
+Ibb 0 vbb 44u
 XB1 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
 XB2 nbd vbb 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2
 RL vbb nbd 1.7k

@@ -40,13 +40,14 @@ XA1P vbb s1b vbb vbb sg13_lv_pmos w=24u l=0.13u ng=4
 XB1P vbb s1b vbb vbb sg13_lv_pmos w=24u l=0.13u ng=4
 XA1Q vbb s1b vbb 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XB1Q vbb s1b vbb 0 sg13_lv_nmos w=4u l=0.13u ng=1
-* pd: rsb_bias XPT, XSW, XCLN, XCLB, XCLR and rsb_ota XPD; pdb: rsb_bias XCLP and rsb_ota XPU
-XPT vbb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* pd: rsb_bias XPH, XSW, XCLN, XCLB, XCLR and rsb_ota XPD; pdb: rsb_bias XCLS, XCLP and rsb_ota XPU
+XPH vdd pd vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 XSW vbb pd 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XCLN vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XCLB vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XCLR vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XPD vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XCLS vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCLP vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XPU vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .tran 5p 5n

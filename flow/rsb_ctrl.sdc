@@ -12,7 +12,7 @@ set_input_transition 1.0 [all_inputs]
 # gate charge over 1.2 V from flow/gate_load.sh, the larger of each pair, plus at least 25 fF of wiring
 set_load 0.150 [get_ports {s2 s2b}]
 set_load 0.090 [get_ports {s1 s1b}]
-set_load 0.040 [get_ports pd]
+set_load 0.230 [get_ports pd]
 set_load 0.030 [get_ports pdb]
 
 # on-chip variation

@@ -13,11 +13,11 @@ Xinput1 net1 en vdd vss sg13g2_buf_1
 Xinput2 net2 g0 vdd vss sg13g2_buf_1
 Xinput3 net3 g1 vdd vss sg13g2_buf_1
 * output buffers
-Xoutput4 pd net4 vdd vss sg13g2_buf_1
 Xoutput5 pdb net1 vdd vss sg13g2_buf_1
 Xoutput6 s1 net5 vdd vss sg13g2_buf_1
 Xoutput7 s1b net6 vdd vss sg13g2_buf_1
 * placement buffers
 Xplace10 s2b net8 vdd vss sg13g2_buf_2
 Xplace11 s2 net7 vdd vss sg13g2_buf_2
+Xplace12 pd net4 vdd vss sg13g2_buf_4
 .ends rsb_ctrl

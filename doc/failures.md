@@ -131,7 +131,7 @@ side at 100 MHz into 1 pF draws about 60 uA through a half's 490 uA stack, and w
 one line the halves' second harmonics do not cancel. The review run thd_hf (`signoff sim
 review/review.toml thd_hf --corner tt`, schematic core) gave -27.5 dBc with 1 pF a side and
 -39.5 dBc with 0.1 pF. The locked THD row is at 10 MHz and is met, and a class-A stage at this
-current cannot drive 1 pF at 100 MHz with less modulation. F29 covers the model.
+current cannot drive 1 pF at 100 MHz with less modulation. F30 covers the model.
 
 ## F20. The model could not read rsb_input's paths with the bus Rb a decade short
 On a copy with tests/faults/input_bus_rb_decade_low.patch the model bench exited 1 at tt, because
@@ -210,3 +210,12 @@ from the quarter-scale replica's three top fingers. A replica of half a half bro
 376 um2. It was not kept, because the specification asks for a quarter-scale replica half and the
 quarter already holds every row with the F26 reference and the F27 current (30 samples of thd_se
 and cmrr at every cold crossing: -42.91 dBc at worst, 0.2837 to 0.3318 V).
+
+## F29. Two copies of the bias kept the circuit of before F26 and F27
+flow/gate_load.sh still loaded pd with a 2 um PMOS that the F26 reference no longer has, so the
+SDC took 40 fF for pd where its gates (XPH's 20/1 um header above all) hold 198 fF (`sh
+flow/gate_load.sh`, tt). The deck now lists the devices of rsb_bias and rsb_ota as drawn, the SDC
+takes 230 fF on pd, and the flow gives pd a buf_4 driver. benches/core_bw.sp fed the core's vbb
+diode 37 uA, the current before F27, so the core ran at 5/6 of its current in signoff/rsb_core.toml.
+It now feeds 44 uA, as XP1 does, and the core alone gives 551.4 MHz at ss_hot where it gave
+505.0 MHz (`signoff sim signoff/rsb_core.toml core --corner ss_hot`).
