@@ -30,6 +30,10 @@ __all__ = [
     "density_at",
     "window_mean",
     "settle_time",
+    "input_levels",
+    "value_at",
+    "harmonic_fit",
+    "code_settle",
     "ThdResult",
     "SineFit",
     "StepResult",
@@ -635,3 +639,117 @@ def window_mean(t, v, t0, t1):
     tt = np.concatenate(([t0], t[inside], [t1]))
     vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
     return float(_trapezoid(vv, tt) / (t1 - t0))
+
+
+# digital input levels
+
+InputLevels = namedtuple("InputLevels", "vil vih")
+
+
+def input_levels(x, y):
+    """VIL and VIH of an inverting stage's DC transfer y(x): the lowest and the
+    highest input where the slope dy/dx is -1 (each crossing interpolated
+    between sweep points). The sweep must start with y high and end with y low,
+    and the slope must pass below -1 somewhere."""
+    x, y = _xy(x, y, "sweep", complex_ok=False)
+    if len(x) < 5:
+        raise MeasureError("fewer than five sweep points")
+    if not y[0] > y[-1]:
+        raise MeasureError("the transfer does not fall: not an inverting stage")
+    slope = np.diff(y) / np.diff(x)
+    xm = (x[:-1] + x[1:]) / 2
+    steep = np.nonzero(slope < -1)[0]
+    if len(steep) == 0:
+        raise MeasureError("the slope never reaches -1")
+    lo, hi = steep[0], steep[-1]
+    if lo == 0 or hi == len(slope) - 1:
+        raise MeasureError("the slope is below -1 at an end of the sweep: widen it")
+
+    def cross(k0, k1):
+        s0, s1 = slope[k0] + 1, slope[k1] + 1
+        return float(xm[k0] + (xm[k1] - xm[k0]) * s0 / (s0 - s1))
+
+    return InputLevels(cross(lo - 1, lo), cross(hi, hi + 1))
+
+
+def value_at(x, y, x0):
+    """y at x0 by linear interpolation; x0 must lie inside the sweep."""
+    x, y = _xy(x, y, "sweep", complex_ok=False)
+    if not (x[0] <= x0 <= x[-1]):
+        raise MeasureError(f"{x0:g} is outside the sweep {x[0]:g} .. {x[-1]:g}")
+    return float(np.interp(x0, x, y))
+
+
+# settling after a gain-code change
+
+HarmonicFit = namedtuple("HarmonicFit", "coef f0 harmonics")
+CodeSettle = namedtuple("CodeSettle", "settle_time step peak_error floor")
+CodeSettle.__doc__ = """settle_time: from the edge, s; step: the peak of the final code's fitted
+waveform less the previous code's, V; peak_error: the largest deviation from the final fit
+after the edge, V; floor: the largest deviation inside the final window itself, V."""
+
+
+def harmonic_fit(t, v, f0, t0, t1, harmonics=3):
+    """Least-squares fit of dc + the first `harmonics` harmonics of f0 to v over
+    the whole periods in [t0, t1] (at the simulator's points, no resampling)."""
+    t, v = _xy(t, v, "time", complex_ok=False)
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasureError(f"window {t0:g} .. {t1:g} s is not inside the trace {t[0]:g} .. {t[-1]:g} s")
+    n = int(math.floor((t1 - t0) * f0 * (1 + 1e-12)))
+    if n < 1:
+        raise MeasureError(f"window {t0:g} .. {t1:g} s holds no whole period of {f0:g} Hz")
+    te = t0 + n / f0
+    _check_step(t, t0, te, 1.0 / f0 / _FIT_PTS_PER_PERIOD, "the harmonic fit")
+    w = (t >= t0) & (t <= te)
+    fit = HarmonicFit(None, f0, harmonics)
+    coef, *_ = np.linalg.lstsq(_harmonic_basis(t[w], fit), v[w], rcond=None)
+    return fit._replace(coef=coef)
+
+
+def _harmonic_basis(t, fit):
+    w = 2 * math.pi * fit.f0
+    cols = [np.ones_like(t)]
+    for k in range(1, fit.harmonics + 1):
+        cols += [np.cos(k * w * t), np.sin(k * w * t)]
+    return np.column_stack(cols)
+
+
+def _evaluate(fit, t):
+    return _harmonic_basis(t, fit) @ fit.coef
+
+
+def code_settle(t, v, f0, edge, before, after, tol=0.01, harmonics=3):
+    """Settling of a tone's output after a gain-code change at `edge`.
+
+    Definition: `before` and `after` are (t0, t1) windows in which the old and
+    the new code are settled; each is fitted by :func:`harmonic_fit`. The step
+    is the peak over one period of |new fit - old fit|. The settle time is
+    counted from the edge to the last simulator point before the new window
+    where |v - new fit| exceeds tol * step. Errors: the windows do not bracket
+    the edge, no step, the new window's own residue (the floor) above tol *
+    step / 2, or v still off the new fit at the new window's start.
+    """
+    t, v = _xy(t, v, "time", complex_ok=False)
+    (b0, b1), (a0, a1) = before, after
+    if not (b1 <= edge < a0):
+        raise MeasureError(f"the windows {b0:g}..{b1:g} and {a0:g}..{a1:g} s do not bracket the edge {edge:g} s")
+    old = harmonic_fit(t, v, f0, b0, b1, harmonics)
+    new = harmonic_fit(t, v, f0, a0, a1, harmonics)
+    tp = edge + np.arange(512) / (512 * f0)
+    step = float(np.max(np.abs(_evaluate(new, tp) - _evaluate(old, tp))))
+    if step <= 0:
+        raise MeasureError("no step between the two codes")
+    bound = tol * step
+    win = (t >= a0) & (t <= a1)
+    floor = float(np.max(np.abs(v[win] - _evaluate(new, t[win]))))
+    if floor > bound / 2:
+        raise MeasureError(f"the new code's own residue {floor:g} V is above half the bound {bound:g} V")
+    span = (t >= edge) & (t < a0)
+    if np.count_nonzero(span) < 2:
+        raise MeasureError("fewer than two points between the edge and the new window")
+    err = np.abs(v[span] - _evaluate(new, t[span]))
+    bad = np.nonzero(err > bound)[0]
+    if len(bad) and bad[-1] == len(err) - 1:
+        raise MeasureError("still off the new code's waveform at the start of its window")
+    settle = float(t[span][bad[-1] + 1] - edge) if len(bad) else 0.0
+    return CodeSettle(settle, step, float(np.max(err)), floor)

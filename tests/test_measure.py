@@ -438,3 +438,80 @@ def test_step_nan_and_coarse():
     tc = np.linspace(0, 2.4e-6, 241)  # 10 ns steps
     with pytest.raises(MeasureError, match="time step"):
         m.step_ringing(tc, droop(tc, [(1.0, 300e-9)]), T_STEP, STEP)
+
+
+# ---------------------------------------------------------------------------
+# input levels of an inverting stage: y = vdd/2 * (1 - tanh(k (x - vm)))
+
+
+def tanh_stage(x, vdd=1.2, k=12.0, vm=0.55):
+    return vdd / 2 * (1 - np.tanh(k * (np.asarray(x) - vm)))
+
+
+def tanh_levels(vdd=1.2, k=12.0, vm=0.55):
+    d = math.acosh(math.sqrt(vdd * k / 2)) / k
+    return vm - d, vm + d
+
+
+@pytest.mark.parametrize("vm", [0.45, 0.7])
+def test_input_levels_known_answer(vm):
+    x = np.linspace(0, 1.2, 2401)
+    res = m.input_levels(x, tanh_stage(x, vm=vm))
+    vil, vih = tanh_levels(vm=vm)
+    assert res.vil == pytest.approx(vil, abs=1e-3)
+    assert res.vih == pytest.approx(vih, abs=1e-3)
+    assert res.vil < vm < res.vih
+
+
+def test_input_levels_refuses_a_rising_or_flat_transfer():
+    x = np.linspace(0, 1.2, 241)
+    with pytest.raises(MeasureError):
+        m.input_levels(x, 1.2 - tanh_stage(x))
+    with pytest.raises(MeasureError):
+        m.input_levels(x, 1.2 - 0.5 * x)
+    with pytest.raises(MeasureError):
+        m.input_levels(x[:100], tanh_stage(x[:100], vm=0.0))
+
+
+def test_value_at_inside_only():
+    x = np.array([0.0, 1.0, 2.0])
+    assert m.value_at(x, np.array([0.0, 10.0, 30.0]), 1.5) == pytest.approx(20.0)
+    with pytest.raises(MeasureError):
+        m.value_at(x, x, 2.5)
+
+
+# ---------------------------------------------------------------------------
+# settling after a code change: a 10 MHz tone whose amplitude moves from a0 to a1
+# with time constant tau at the edge
+
+
+F_TONE = 10e6
+
+
+def tone_step(tau, a0=0.08, a1=0.1, edge=2e-6, t_end=4e-6, dt=0.5e-9, phase=0.3):
+    t = np.arange(0, t_end + dt / 2, dt)
+    amp = np.where(t < edge, a0, a1 + (a0 - a1) * np.exp(-(t - edge) / tau))
+    return t, 0.3 + amp * np.sin(2 * np.pi * F_TONE * t + phase)
+
+
+@pytest.mark.parametrize("tau", [60e-9, 120e-9])
+def test_code_settle_known_answer(tau):
+    t, v = tone_step(tau)
+    res = m.code_settle(t, v, F_TONE, 2e-6, (1e-6, 2e-6), (3e-6, 4e-6))
+    assert res.step == pytest.approx(0.02, rel=1e-3)
+    # the last peak of |sin| above 1% falls within half a period before tau*ln(100)
+    assert tau * math.log(100) - 0.5 / F_TONE <= res.settle_time <= tau * math.log(100) + 1e-9
+    # the error decays from the step itself: no more than it, and its first peak not far under
+    assert 0.02 * math.exp(-0.25 / F_TONE / tau) * 0.99 <= res.peak_error <= 0.02
+
+
+def test_code_settle_errors():
+    t, v = tone_step(60e-9)
+    with pytest.raises(MeasureError):  # windows swapped: they do not bracket the edge
+        m.code_settle(t, v, F_TONE, 2e-6, (3e-6, 4e-6), (1e-6, 2e-6))
+    flat = 0.3 + 0.1 * np.sin(2 * np.pi * F_TONE * t)
+    with pytest.raises(MeasureError):  # no step
+        m.code_settle(t, flat, F_TONE, 2e-6, (1e-6, 2e-6), (3e-6, 4e-6))
+    slow_t, slow_v = tone_step(600e-9)
+    with pytest.raises(MeasureError):  # still moving in the new window
+        m.code_settle(slow_t, slow_v, F_TONE, 2e-6, (1e-6, 2e-6), (3e-6, 4e-6))
