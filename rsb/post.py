@@ -107,6 +107,47 @@ differential output v(outp,outn) over the source's EMF; f_ref = 10 MHz):
              let adm = {$dmplot}.adm
              wrdata cmrr.txt adm acm
     out: cmrr_db (20*log10(|adm|/|acm|) at 10 MHz), offset_mv (offset_v * 1000).
+``pins``
+    in:  pins.txt: v-sweep (the swept pin), en_stage, g1_stage, g0_stage (the
+         first inverter inside each pin's input buffer), en_pdb, g1_s2, g0_s1
+         (a decoder output that follows the pin); pins_params.txt: vdd.
+    out: vil_P_v, vih_P_v for P = en, g1, g0 (slope -1 of the first inverter,
+         :func:`rsb.measure.input_levels`); vil_v (lowest VIL of the three),
+         vih_v (highest VIH); pdb_at_0p65_v (pdb with en at 0.65 V).
+``iref_iv``
+    in:  iref_iv.txt: i-sweep (the current fed into iref), vpin, vocm;
+         iref_iv_params.txt: vdd, iref (the nominal current).
+    out: viref_v (pin voltage at iref), headroom_v (vdd - viref_v, what is
+         left across the feeding source), rpin_kohm (dV/dI at iref),
+         viref_40_v, viref_60_v (at 40 and 60 uA), vocm_40_mv, vocm_60_mv (the
+         output common mode's shift at 40 and 60 uA from its value at iref).
+``thd_range``
+    in:  thd_range.txt: time, real v(outp,outn); thd_range_params.txt: f0,
+         t_start, vppd_asked.
+    out: thd_dbc (as thd), vout_ppd, vppd_asked.
+``psrr``
+    in:  psrr.txt: frequency, complex sdm (v(outp,outn) per volt on vdd), scm
+         (the output common mode per volt on vdd), adm (v(outp,outn) per volt
+         of balanced EMF).
+    out: at F = 1, 10, 100 MHz: psrr_dm_Fmhz_db (-20*log10|sdm|),
+         psrr_in_Fmhz_db (20*log10(|adm|/|sdm|), the input-referred figure),
+         psrr_cm_Fmhz_db (-20*log10|scm|).
+``disabled``
+    in:  disabled.txt: time, idd, v(outp), v(outn) with en low;
+         disabled_params.txt: t0, t1 (the averaging window), iref, op_outp,
+         op_outn (the operating point of the small-signal runs);
+         disabled_zout.txt: frequency, complex zout (outp per ampere, no load);
+         disabled_zin.txt: frequency, complex zin (at inp).
+    out: idd_ua (mean supply current over [t0, t1], the reference included),
+         idd_net_ua (less iref), outp_v, outn_v (means over [t0, t1]),
+         op_shift_mv (the larger distance of the operating point from them),
+         zout_dc_kohm (at 1 kHz), zout_10mhz_kohm, zin_10mhz_ohm, zin_1mhz_ohm.
+
+``main`` also prints, for each code change into code c = 1, 2, 3 (the edge
+is t1 of code c-1): settle_cC_ns (:func:`rsb.measure.code_settle`, within 1%
+of the step), step_cC_mv (the step's peak) and dev_cC_mv (the largest
+deviation from the new code's waveform after the edge); settle_ns, the
+longest of the three.
 """
 
 from __future__ import annotations
@@ -169,6 +210,21 @@ P_IREF = "iref"
 VOCM_VEC = "vocm"
 SETTLE_TOL = 4e-3  # V, startup: output common mode within 4 mV of its final value
 SETTLE_FINAL = 1e-6  # s, startup: the final value is the mean of the last 1 us
+CODE_SETTLE_TOL = 0.01  # main: within 1% of the step after a code change
+PINS_FILE = "pins.txt"
+PINS_PARAMS = "pins_params.txt"
+PINS = {"en": "en_stage", "g1": "g1_stage", "g0": "g0_stage"}
+EN_LOW_DOMAIN = 0.65  # V, a low-voltage domain's high level on en
+IREF_IV_FILE = "iref_iv.txt"
+IREF_IV_PARAMS = "iref_iv_params.txt"
+THD_RANGE_FILE = "thd_range.txt"
+THD_RANGE_PARAMS = "thd_range_params.txt"
+PSRR_FILE = "psrr.txt"
+PSRR_FREQS = (1e6, 10e6, 100e6)
+DISABLED_FILE = "disabled.txt"
+DISABLED_PARAMS = "disabled_params.txt"
+DISABLED_ZOUT = "disabled_zout.txt"
+DISABLED_ZIN = "disabled_zin.txt"
 
 
 def nominal_gain_db(code: int) -> float:
@@ -378,6 +434,26 @@ def bench_main(d):
         g = figs.add(f"gain_c{c}_db", gain)
         err[c] = None if g is None else abs(g - nominal_gain_db(c))
     figs.add_worst("gain_err_db", "gain_err_code", err, "max")
+
+    settle = {}
+    for c in CODES[1:]:
+        before = (par[P_T0.format(code=c - 1)], par[P_T1.format(code=c - 1)])
+        after = (par[P_T0.format(code=c)], par[P_T1.format(code=c)])
+        res = {}
+
+        def run(before=before, after=after, res=res):
+            res["r"] = m.code_settle(t, vo, f0, before[1], before, after, CODE_SETTLE_TOL)
+            return res["r"].settle_time * 1e9
+
+        settle[c] = figs.add(f"settle_c{c}_ns", run)
+        if "r" in res:
+            figs.add(f"step_c{c}_mv", lambda res=res: res["r"].step * 1e3)
+            figs.add(f"dev_c{c}_mv", lambda res=res: res["r"].peak_error * 1e3)
+    missing = [c for c, v in settle.items() if v is None]
+    if missing:
+        figs.errors.append(f"settle_ns: not computed for code {', '.join(map(str, missing))}")
+    else:
+        figs.add("settle_ns", lambda: max(settle.values()))
     return figs
 
 
@@ -394,6 +470,106 @@ def bench_cmrr(d):
     return figs
 
 
+def bench_pins(d):
+    vdd = read_params(_path(d, PINS_PARAMS), ["vdd"])["vdd"]
+    data = read_wrdata(_path(d, PINS_FILE), "v-sweep", [*PINS.values(), "en_pdb", "g1_s2", "g0_s1"])
+    x = data.scale
+    figs = Figures()
+    vil, vih = {}, {}
+    for pin, vec in PINS.items():
+        res = {}
+
+        def run(vec=vec, res=res):
+            if x[-1] < vdd * 0.999:
+                raise m.MeasureError(f"the sweep ends at {x[-1]:g} V, short of vdd {vdd:g} V")
+            res["r"] = m.input_levels(x, data[vec])
+            return res["r"].vil
+
+        vil[pin] = figs.add(f"vil_{pin}_v", run)
+        vih[pin] = figs.add(f"vih_{pin}_v", lambda res=res: res["r"].vih) if "r" in res else None
+    figs.add_worst_of_runs("vil_v", vil, "min")
+    figs.add_worst_of_runs("vih_v", vih, "max")
+    figs.add("pdb_at_0p65_v", lambda: m.value_at(x, data["en_pdb"], EN_LOW_DOMAIN))
+    return figs
+
+
+def bench_iref_iv(d):
+    par = read_params(_path(d, IREF_IV_PARAMS), ["vdd", P_IREF])
+    data = read_wrdata(_path(d, IREF_IV_FILE), "i-sweep", ["vpin", "vocm"])
+    i, vp, vc = data.scale, data["vpin"], data["vocm"]
+    i0 = par[P_IREF]
+    figs = Figures()
+    v0 = figs.add("viref_v", lambda: m.value_at(i, vp, i0))
+    if v0 is not None:
+        figs.add("headroom_v", lambda: par["vdd"] - v0)
+    figs.add("rpin_kohm", lambda: (m.value_at(i, vp, i0 * 1.02) - m.value_at(i, vp, i0 * 0.98)) / (0.04 * i0) / 1e3)
+    for ua in (40, 60):
+        figs.add(f"viref_{ua}_v", lambda ua=ua: m.value_at(i, vp, ua * 1e-6))
+        figs.add(f"vocm_{ua}_mv", lambda ua=ua: (m.value_at(i, vc, ua * 1e-6) - m.value_at(i, vc, i0)) * 1e3)
+    return figs
+
+
+def bench_thd_range(d):
+    par = read_params(_path(d, THD_RANGE_PARAMS), [P_F0, P_T_START, "vppd_asked"])
+    data = read_wrdata(_path(d, THD_RANGE_FILE), "time", [OUT_VEC])
+    figs = Figures()
+    res = {}
+
+    def run():
+        res["r"] = m.thd_dbc(data.scale, data[OUT_VEC], par[P_F0], par[P_T_START])
+        return res["r"].thd_dbc
+
+    figs.add("thd_dbc", run)
+    if "r" in res:
+        figs.add("vout_ppd", lambda: res["r"].vpp)
+    figs.add("vppd_asked", lambda: par["vppd_asked"])
+    return figs
+
+
+def bench_psrr(d):
+    data = read_wrdata(_path(d, PSRR_FILE), "frequency", ["sdm", "scm", "adm"], complex_values=True)
+    f = data.scale
+    figs = Figures()
+
+    def db(h):
+        if h <= 0:
+            raise m.MeasureError("zero transfer")
+        return 20.0 * math.log10(h)
+
+    for fr in PSRR_FREQS:
+        tag = f"{fr / 1e6:g}mhz"
+        sdm = lambda fr=fr: abs(m.gain_at(f, data["sdm"], fr)[0])  # noqa: E731
+        figs.add(f"psrr_dm_{tag}_db", lambda sdm=sdm: -db(sdm()))
+        figs.add(
+            f"psrr_in_{tag}_db",
+            lambda fr=fr, sdm=sdm: db(abs(m.gain_at(f, data["adm"], fr)[0])) - db(sdm()),
+        )
+        figs.add(f"psrr_cm_{tag}_db", lambda fr=fr: -db(abs(m.gain_at(f, data["scm"], fr)[0])))
+    return figs
+
+
+def bench_disabled(d):
+    par = read_params(_path(d, DISABLED_PARAMS), [P_W0, P_W1, P_IREF, "op_outp", "op_outn"])
+    tr = read_wrdata(_path(d, DISABLED_FILE), "time", [IDD_VEC, "v(outp)", "v(outn)"])
+    zo = read_wrdata(_path(d, DISABLED_ZOUT), "frequency", ["zout"], complex_values=True)
+    zi = read_wrdata(_path(d, DISABLED_ZIN), "frequency", ["zin"], complex_values=True)
+    t0, t1 = par[P_W0], par[P_W1]
+    figs = Figures()
+    idd = figs.add("idd_ua", lambda: m.window_mean(tr.scale, tr[IDD_VEC], t0, t1) * 1e6)
+    if idd is not None:
+        figs.add("idd_net_ua", lambda: idd - par[P_IREF] * 1e6)
+    outs = {}
+    for node in ("outp", "outn"):
+        outs[node] = figs.add(f"{node}_v", lambda node=node: m.window_mean(tr.scale, tr[f"v({node})"], t0, t1))
+    if None not in outs.values():
+        figs.add("op_shift_mv", lambda: max(abs(par[f"op_{n}"] - v) for n, v in outs.items()) * 1e3)
+    figs.add("zout_dc_kohm", lambda: abs(m.gain_at(zo.scale, zo["zout"], 1e3)[0]) / 1e3)
+    figs.add("zout_10mhz_kohm", lambda: abs(m.gain_at(zo.scale, zo["zout"], 10e6)[0]) / 1e3)
+    figs.add("zin_10mhz_ohm", lambda: abs(m.gain_at(zi.scale, zi["zin"], 10e6)[0]))
+    figs.add("zin_1mhz_ohm", lambda: abs(m.gain_at(zi.scale, zi["zin"], 1e6)[0]))
+    return figs
+
+
 BENCHES = {
     "ac": bench_ac,
     "lind": bench_lind,
@@ -405,6 +581,11 @@ BENCHES = {
     "noise": bench_noise,
     "power": bench_power,
     "startup": bench_startup,
+    "pins": bench_pins,
+    "iref_iv": bench_iref_iv,
+    "thd_range": bench_thd_range,
+    "psrr": bench_psrr,
+    "disabled": bench_disabled,
 }
 
 

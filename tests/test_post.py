@@ -546,3 +546,114 @@ def test_cases_deck_regenerates_the_fixtures(tmp_path):
         b = np.array([[float(x) for x in ln.split()] for ln in old.splitlines()[1:]])
         assert a.shape == b.shape, name
         assert np.allclose(a, b, rtol=1e-6, atol=1e-12), name
+
+
+# ---------------------------------------------------------------------------
+# the datasheet's benches, on synthetic files with known answers
+
+
+def _tanh(x, vm, k=12.0, vdd=1.2):
+    return vdd / 2 * (1 - np.tanh(k * (x - vm)))
+
+
+def test_pins_known_answers(tmp_path):
+    x = np.linspace(0, 1.2, 2401)
+    vms = {"en_stage": 0.5, "g1_stage": 0.6, "g0_stage": 0.55}
+    vecs = {n: _tanh(x, vm) for n, vm in vms.items()}
+    vecs |= {"en_pdb": 1.2 - _tanh(x, 0.5), "g1_s2": 1.2 - _tanh(x, 0.6), "g0_s1": 1.2 - _tanh(x, 0.55)}
+    write_wrdata(tmp_path / "pins.txt", "v-sweep", x, vecs)
+    (tmp_path / "pins_params.txt").write_text("vdd = 1.2\n")
+    r = run_post("pins", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    d = math.acosh(math.sqrt(1.2 * 12.0 / 2)) / 12.0
+    assert fig["vil_en_v"] == pytest.approx(0.5 - d, abs=1e-3)
+    assert fig["vih_g1_v"] == pytest.approx(0.6 + d, abs=1e-3)
+    assert fig["vil_v"] == pytest.approx(0.5 - d, abs=1e-3)  # the lowest of the three
+    assert fig["vih_v"] == pytest.approx(0.6 + d, abs=1e-3)  # the highest
+    assert fig["pdb_at_0p65_v"] == pytest.approx(1.2 - _tanh(0.65, 0.5), abs=1e-3)
+
+
+def test_pins_sweep_short_of_vdd_fails(tmp_path):
+    x = np.linspace(0, 1.0, 2001)
+    vecs = {n: _tanh(x, 0.5) for n in ("en_stage", "g1_stage", "g0_stage", "en_pdb", "g1_s2", "g0_s1")}
+    write_wrdata(tmp_path / "pins.txt", "v-sweep", x, vecs)
+    (tmp_path / "pins_params.txt").write_text("vdd = 1.2\n")
+    r = run_post("pins", tmp_path)
+    assert r.returncode == 1
+    assert "vil_en_v" not in r.stdout
+
+
+def test_iref_iv_known_answers(tmp_path):
+    i = np.linspace(30e-6, 70e-6, 81)
+    vpin = 0.3 + 2.5e3 * i  # 2.5 kohm, 0.425 V at 50 uA
+    vocm = 0.3 + 100 * (i - 50e-6)  # 1 mV a 10 uA
+    write_wrdata(tmp_path / "iref_iv.txt", "i-sweep", i, {"vpin": vpin, "vocm": vocm})
+    (tmp_path / "iref_iv_params.txt").write_text("vdd = 1.08\niref = 5e-05\n")
+    r = run_post("iref_iv", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["viref_v"] == pytest.approx(0.425, abs=1e-6)
+    assert fig["headroom_v"] == pytest.approx(1.08 - 0.425, abs=1e-6)
+    assert fig["rpin_kohm"] == pytest.approx(2.5, rel=1e-4)
+    assert fig["viref_40_v"] == pytest.approx(0.4, abs=1e-6)
+    assert fig["vocm_60_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert fig["vocm_40_mv"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_psrr_known_answers(tmp_path):
+    f = np.logspace(6, 8, 21)
+    sdm = 1e-3 * (1 + 1j * f / 10e6)  # -60 dB at 1 MHz, rising
+    scm = np.full_like(f, 0.1, dtype=complex)  # -20 dB
+    adm = np.full_like(f, 2.0, dtype=complex)  # 6.02 dB
+    write_wrdata(tmp_path / "psrr.txt", "frequency", f, {"sdm": sdm, "scm": scm, "adm": adm})
+    r = run_post("psrr", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["psrr_dm_1mhz_db"] == pytest.approx(60 - 20 * math.log10(abs(1 + 0.1j)), abs=0.01)
+    assert fig["psrr_dm_10mhz_db"] == pytest.approx(60 - 20 * math.log10(math.sqrt(2)), abs=0.01)
+    assert fig["psrr_in_10mhz_db"] == pytest.approx(fig["psrr_dm_10mhz_db"] + 20 * math.log10(2), abs=0.01)
+    assert fig["psrr_cm_100mhz_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_psrr_missing_vector_fails(tmp_path):
+    f = np.logspace(6, 8, 21)
+    write_wrdata(tmp_path / "psrr.txt", "frequency", f, {"sdm": f * 1e-12 + 0j, "adm": f * 0 + 2 + 0j})
+    r = run_post("psrr", tmp_path)
+    assert r.returncode == 2
+    assert r.stdout == ""
+
+
+def test_disabled_known_answers(tmp_path):
+    t = np.linspace(0, 20e-6, 2001)
+    idd = np.where(t > 1e-6, 50.2e-6, 0.0)
+    write_wrdata(tmp_path / "disabled.txt", "time", t, {"idd": idd, "v(outp)": np.full_like(t, 0.004), "v(outn)": np.full_like(t, 0.002)})
+    (tmp_path / "disabled_params.txt").write_text("t0 = 1.9e-05\nt1 = 2e-05\niref = 5e-05\nop_outp = 0\nop_outn = 0.001\n")
+    f = np.logspace(3, 8, 51)
+    z = 1e6 / (1 + 1j * f / 1e5)  # 1 Mohm, a pole at 100 kHz
+    write_wrdata(tmp_path / "disabled_zout.txt", "frequency", f, {"zout": z})
+    write_wrdata(tmp_path / "disabled_zin.txt", "frequency", f, {"zin": 1 / (2j * np.pi * f * 10e-12)})
+    r = run_post("disabled", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["idd_ua"] == pytest.approx(50.2, abs=1e-4)
+    assert fig["idd_net_ua"] == pytest.approx(0.2, abs=1e-4)
+    assert fig["outp_v"] == pytest.approx(0.004)
+    assert fig["op_shift_mv"] == pytest.approx(4.0, abs=1e-6)  # outp's, the larger of the two
+    assert fig["zout_dc_kohm"] == pytest.approx(1000, rel=1e-3)
+    assert fig["zout_10mhz_kohm"] == pytest.approx(10.0, rel=1e-3)
+    assert fig["zin_10mhz_ohm"] == pytest.approx(1 / (2 * math.pi * 10e6 * 10e-12), rel=1e-3)
+    assert fig["zin_1mhz_ohm"] == pytest.approx(10 * fig["zin_10mhz_ohm"], rel=1e-3)
+
+
+def test_thd_range_known_answer(case_dir):
+    shutil.copy(case_dir / "thd_se.txt", case_dir / "thd_range.txt")
+    par = (case_dir / "thd_params.txt").read_text()
+    (case_dir / "thd_range_params.txt").write_text(par + "vppd_asked = 0.4\n")
+    both = figures(run_post("thd", case_dir).stdout)
+    r = run_post("thd_range", case_dir)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["thd_dbc"] == both["thd_se_dbc"]
+    assert fig["vout_ppd"] == both["vout_se_ppd"]
+    assert fig["vppd_asked"] == 0.4
