@@ -86,3 +86,12 @@ ctrl-sp:
 plots: setup
 	$(PYTHON) doc/plots.py $(RUN) --label "$(RUN_LABEL)" $(if $(wildcard $(RUN)/spec/model),--model)
 	$(PYTHON) doc/datasheet_table.py $(RUN) --label "$(RUN_LABEL)"
+
+# datasheet runs
+# the benches that no row names, at every corner, psrr and cmrr with their 30 samples, and the input
+# range's bisection; doc/integrator.toml is written from them and `make plots RUN=build/datasheet` reads them
+DATASHEET_RUN ?= build/datasheet
+
+datasheet: setup gds
+	rm -rf $(DATASHEET_RUN)
+	$(PYTHON) doc/integrator.py run --out $(DATASHEET_RUN) --jobs $(JOBS)
