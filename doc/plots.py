@@ -16,8 +16,13 @@ Written (each under 120 kB, matplotlib's Agg backend):
                            the single-line THD row is worst; window and DFT as rsb.measure.thd_dbc
     step_10nh.png          lstep: the step with 10 nH at the corner where the ringing row is worst,
                            and its residue after the fitted droop (rsb.measure.step_ringing)
+    cmrr_frequency.png     cmrr: CMRR over frequency per corner, median and worst of the samples
+    noise_density.png      noise: input-referred noise density over frequency at tt
     model_transistors.png  only with --model: the model against the transistors, from each corner's
                            spec/model/<corner>/model_ac.txt (columns f_hz, transistor dB, model dB)
+
+A folder without report.json (one that `make datasheet` fills with `signoff sim` runs) gets
+cmrr_frequency.png and noise_density.png alone, and the script says so.
 
 The layout picture, doc/rsb_core_layout.png, is drawn by layout/plot_png.py (`make
 layout-png`); this script only checks that it is there.
@@ -571,6 +576,73 @@ def plot_model(run: Path, ctx, out: Path):
     return _save(fig, out)
 
 
+def plot_cmrr_frequency(run: Path, ctx, out: Path):
+    """CMRR against frequency at each corner: the worst and the median of the mismatch samples."""
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    kinds = set()
+    counts = set()
+    for corner in ctx["corners"]:
+        s = cmrr_samples(run, corner)
+        curves = []
+        for n, _, _ in s:
+            folder = run / "spec" / "cmrr" / f"{corner}_sample_{n}"
+            kinds.add(netlist_kind(folder, ctx["cells"]))
+            d = read_wrdata(str(folder / "cmrr.txt"), "frequency", ["adm", "acm"], complex_values=True)
+            acm = np.abs(d["acm"])
+            if np.any(acm <= 0):
+                raise PlotError(f"{folder}/cmrr.txt: the common-mode gain is zero somewhere")
+            curves.append(20 * np.log10(np.abs(d["adm"]) / acm))
+            f = d.scale
+        counts.add(len(curves))
+        y = np.array(curves)
+        ls, lw = CORNER_STYLE.get(corner, ("-", 1.0))
+        line = ax.semilogx(f, np.median(y, axis=0), ls=ls, lw=lw, label=f"{corner}, median")[0]
+        ax.semilogx(f, y.min(axis=0), ls=ls, lw=lw * 0.7, color=line.get_color(), alpha=0.55)
+    lim = ctx["rows"]["cmrr_10mhz"]["min"]
+    ax.plot([10e6], [lim], marker="v", color="tab:red", ls="none", label=f"{lim:g} dB row at 10 MHz")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("CMRR, code 3 (dB)")
+    ax.grid(True, which="both", lw=0.3, alpha=0.6)
+    ax.legend(ncol=2, loc="lower left")
+    n = "/".join(str(c) for c in sorted(counts))
+    ax.set_title(f"CMRR over frequency: median (thick) and worst (thin) of {n} mismatch samples a corner")
+    bottom = _footnote(fig, f"{ctx['label']}; bench cmrr; {' / '.join(sorted(kinds))}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
+    return _save(fig, out)
+
+
+def plot_noise(run: Path, ctx, out: Path):
+    """Input-referred noise density over frequency at tt."""
+    folder = bench_folder(run, "noise", "tt")
+    d = read_wrdata(str(folder / "noise.txt"), "frequency", ["inoise_spectrum"])
+    en = np.asarray(d["inoise_spectrum"]) * 1e9
+    if np.any(en <= 0):
+        raise PlotError(f"{folder}/noise.txt: a noise density is not positive")
+    at10 = m.density_at(d.scale, d["inoise_spectrum"], 10e6) * 1e9
+    lim = ctx["rows"]["noise_10mhz"]["max"]
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    ax.loglog(d.scale, en, color="tab:blue", lw=1.6, label="referred to the differential EMF")
+    ax.plot([10e6], [at10], marker="o", color="tab:blue", ls="none")
+    ax.text(10e6 * 1.1, at10 * 1.08, f"{at10:.2f} nV/rtHz at 10 MHz", fontsize=7.5)
+    ax.plot([10e6], [lim], marker="v", color="tab:red", ls="none", label=f"{lim:g} nV/rtHz row at 10 MHz")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred noise (nV/rtHz)")
+    ax.grid(True, which="both", lw=0.3, alpha=0.6)
+    ax.legend(loc="upper right")
+    ax.set_title("Input-referred noise density, code 3, tt, 1 pF per side (.noise)")
+    bottom = _footnote(fig, f"{ctx['label']}; bench noise; {netlist_kind(folder, ctx['cells'])}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
+    return _save(fig, out)
+
+
+# drawn from a whole CI run and from a folder of `make datasheet` alike
+CURVES = [
+    ("cmrr_frequency.png", plot_cmrr_frequency),
+    ("noise_density.png", plot_noise),
+]
+
 PLOTS = [
     ("gain_frequency.png", plot_gain),
     ("bandwidth_code3.png", plot_bandwidth),
@@ -590,6 +662,11 @@ def check_layout_png(out_dir: Path):
             raise PlotError(f"{path}: not a PNG")
 
 
+def whole_run(run: Path) -> bool:
+    """A folder of `signoff run` holds report.json; one of `make datasheet` does not."""
+    return (run / "report.json").is_file()
+
+
 def context(run: Path, label: str) -> dict:
     limits, config = load_toml(LIMITS_TOML), load_toml(CONFIG_TOML)
     return {
@@ -598,7 +675,7 @@ def context(run: Path, label: str) -> dict:
         "ticks": corner_ticks(limits),
         "cells": library_cells(config),
         "rows": {r["name"]: r for r in rows_of(limits, config)},
-        "values": read_values(run),
+        "values": read_values(run) if whole_run(run) else {},
     }
 
 
@@ -618,7 +695,8 @@ def main(argv=None) -> int:
     if not args.label.strip():
         print("plots: --label is empty", file=sys.stderr)
         return 2
-    plots = PLOTS + ([MODEL_PLOT] if args.model else [])
+    whole = whole_run(run)
+    plots = (PLOTS + ([MODEL_PLOT] if args.model else []) if whole else []) + CURVES
     tmp, sizes = [], {}
     try:
         if not run.is_dir():
@@ -641,6 +719,8 @@ def main(argv=None) -> int:
         os.replace(path, final)
         print(f"{final}: {sizes[final.name]} bytes")
     print(f"plots: {len(tmp)} PNGs written to {out_dir}; layout: doc/{LAYOUT_PNG} (not redrawn)")
+    if not whole:
+        print(f"plots: {run} holds no report.json, so it is no whole CI run: only {', '.join(n for n, _ in CURVES)} were drawn")
     return 0
 
 
