@@ -601,7 +601,7 @@ def integrator_blocks(run: Path, label: str, cells, doc_text: str) -> dict[str, 
         *_corner_table(corners, [
             ("VIL", {c: fmt(_need(pins, c, "vil_v")) for c in corners}, "V"),
             ("VIH", {c: fmt(_need(pins, c, "vih_v")) for c in corners}, "V"),
-            ("pdb with en at 0.65 V", {c: fmt(_need(pins, c, "pdb_at_0p65_v")) for c in corners}, "V"),
+            ("pdb with en at 0.65 V", {c: f"{_need(pins, c, 'pdb_at_0p65_v'):.3f}" for c in corners}, "V"),
         ]),
     ]
     blocks["digital levels"] = lines
@@ -618,7 +618,7 @@ def integrator_blocks(run: Path, label: str, cells, doc_text: str) -> dict[str, 
             ("pin voltage at 40 and 60 uA", {c: f"{fmt(_need(iv, c, 'viref_40_v'))} / {fmt(_need(iv, c, 'viref_60_v'))}" for c in corners}, "V"),
             ("pin resistance dV/dI at 50 uA", {c: fmt(_need(iv, c, "rpin_kohm")) for c in corners}, "kohm"),
             ("headroom left to the feeding source (vdd less the pin)", {c: fmt(_need(iv, c, "headroom_v")) for c in corners}, "V"),
-            ("output common-mode shift at 40 and 60 uA", {c: f"{fmt(_need(iv, c, 'vocm_40_mv'))} / {fmt(_need(iv, c, 'vocm_60_mv'))}" for c in corners}, "mV"),
+            ("output common-mode shift at 40 and 60 uA", {c: f"{_need(iv, c, 'vocm_40_mv'):.3f} / {_need(iv, c, 'vocm_60_mv'):.3f}" for c in corners}, "mV"),
             ("current the mirror delivers", {c: fmt(mirror[c]["iref_ua"]) for c in corners}, "uA"),
             ("pin voltage, mirror-fed", {c: fmt(mirror[c]["viref_v"]) for c in corners}, "V"),
         ]),
