@@ -19,7 +19,7 @@ KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # the core's configuration first; each runs whatever the verdict of the one before
 CONFIGS = signoff/rsb_core.toml $(filter-out signoff/rsb_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test setup pytest signoff pending bench gds layout-png crossings mismatch linearity thd-check ctrl flow ctrl-sp plots
+.PHONY: sim test setup pytest signoff pending bench gds layout-png crossings mismatch linearity thd-check ctrl flow ctrl-sp plots datasheet
 
 # main job
 sim: setup gds

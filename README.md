@@ -164,6 +164,7 @@ supply and temperature, and the blocks' netlists (the drawn core's from its extr
 | `make linearity` | the model's THD over amplitude and frequency against transistor runs, written to doc/linearity.md |
 | `make thd-check JOBS=2` | the thd decks against their earlier long transient, written to review/thd_check.toml |
 | `make ctrl`, `make flow`, `make ctrl-sp` | the decoder's Icarus bench, its flow, and ip/rsb_ctrl.sp from the routed netlist |
+| `make datasheet JOBS=3` | the datasheet's benches that no row names (pin levels, iref sweep, input range, supply rejection with 30 samples, disabled state) at the five corners, written to doc/integrator.toml |
 | `make plots RUN=build/signoff/rsb RUN_LABEL="CI run of <commit>"` | the datasheet's plots and tables from one run folder |
 | `signoff sim review/review.toml switch_ron --corner ss_cold` | a review run (also seg_pole, rppd_noise, thd_hf) |
 
