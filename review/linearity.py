@@ -32,7 +32,9 @@ sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
+from rsb import bench as B  # noqa: E402
 from rsb import model as M  # noqa: E402
+from rsb.measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold")  # typical, and the corner of the worst single-line THD in the last whole run
 AMPLITUDES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)  # V, differential peak-to-peak output
@@ -88,7 +90,7 @@ def run_checks(base):
             if not os.path.isfile(path):
                 raise LinearityError(f"{path} is missing (run the model bench first)")
         name = check_name(CHECK_F)
-        deck = M.tr_thd_deck(os.path.join(d, "header.spice"), os.path.join(d, "cells.spice"),
+        deck = B.tr_thd_deck(os.path.join(d, "header.spice"), os.path.join(d, "cells.spice"),
                              os.path.join(ROOT, "ip", "rsb_top.sp"), f0=CHECK_F, drives=("se",), name=name)
         with open(os.path.join(d, name + ".sp"), "w") as fh:
             fh.write(deck)
@@ -109,7 +111,7 @@ def run_checks(base):
 
 def check_figures(d):
     """THD, HD2, HD3 (dBc) of the transistor check in d."""
-    r = M.tr_thd_figures(d, name=check_name(CHECK_F), drives=("se",))["se"]
+    r = B.tr_thd_figures(d, name=check_name(CHECK_F), drives=("se",))["se"]
     return r.thd_dbc, 20 * math.log10(r.harmonics[2] / r.fundamental), 20 * math.log10(r.harmonics[3] / r.fundamental)
 
 
@@ -245,8 +247,8 @@ def write_md(results, base, when, cmdline, check):
     lines += [
         "",
         f"And at {CHECK_F / 1e6:g} MHz, single-line, 0.4 Vppd (a transistor run of the whole circuit made by this",
-        f"script in the bench run's folder, the EMF from the AC gain there, {M.THD_PERIODS} periods after"
-        f" {M.THD_START * 1e6:g} us):",
+        f"script in the bench run's folder, the EMF from the AC gain there, {B.THD_PERIODS} periods after"
+        f" {B.THD_START * 1e6:g} us):",
         "",
         "| corner | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |",
         "|---|---|---|---|---|",
@@ -313,15 +315,15 @@ def thd_check_section():
         cpu = {bench: [runs[(bench, c)]["cpu_s"] for c in corners] for bench in (old, "thd", "thd_se")}
     except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as exc:
         raise LinearityError(f"{THD_CHECK}: {exc} (make thd-check writes it)") from exc
-    step_ns = M.THD_STEP / M.F_REF * 1e9
-    stop_us = (M.THD_START + M.THD_PERIODS / M.F_REF) * 1e6
+    step_ns = B.THD_STEP / M.F_REF * 1e9
+    stop_us = (B.THD_START + B.THD_PERIODS / M.F_REF) * 1e6
     lines = [
         "## The thd bench's transient",
         "",
         "The thd and thd_se benches start the tone early by the top coupling path's lead at 10 MHz",
         "(about 3 degrees, read from each run's AC), so that the operating point already holds the",
         f"coupling paths' steady state. They run {stop_us:g} us at steps of {step_ns:g} ns and take the",
-        f"spectrum over the {M.THD_PERIODS} periods after {M.THD_START * 1e6:g} us. The thd deck of {before} started",
+        f"spectrum over the {B.THD_PERIODS} periods after {B.THD_START * 1e6:g} us. The thd deck of {before} started",
         "the tone at phase 0, which leaves a droop of about 5% of the amplitude that decays with",
         "Rb*Cc = 300 ns, and ran 3.2 us at 0.1 ns with the spectrum over 21 periods after 1.1 us.",
         f"Both on the same circuit, by `make thd-check` at {record['commit']} on {record['date']}, each",
@@ -366,7 +368,7 @@ def main(argv=None):
         plot(results)
         when = dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         write_md(results, base, when, cmdline, check)
-    except (LinearityError, M.ModelError, M.MeasureError, OSError, ValueError) as exc:
+    except (LinearityError, M.ModelError, MeasureError, OSError, ValueError) as exc:
         print(f"linearity: {exc}", file=sys.stderr)
         return 1
     print(f"linearity: wrote {os.path.relpath(OUT_MD, ROOT)} and {os.path.relpath(OUT_PNG, ROOT)}")

@@ -1,6 +1,5 @@
-"""Known-answer tests of the model's measurement code (rsb.model): the code that turns the
-block runs into parameters, and the equations that turn parameters into figures. Synthetic
-data only, no ngspice."""
+"""Known-answer tests of the model (rsb.model), its port runs' reading (rsb.ports) and its
+bench (rsb.bench), on synthetic data."""
 
 import math
 import os
@@ -8,25 +7,26 @@ import os
 import numpy as np
 import pytest
 
+from rsb import bench as B
 from rsb import model as M
+from rsb import ports as P
 from rsb.measure import MeasureError
 from rsb.wrdata import InputError
 
 W = lambda f: 2 * math.pi * np.asarray(f, dtype=float)  # noqa: E731
 
 
-# ---------------------------------------------------------------------------
 # port admittances
 
 
 def test_fit_g_c_recovers_conductance_and_capacitance():
     f = np.logspace(6, 9, 61)
     y = 4.7e-3 + 1j * W(f) * 180e-15
-    g, c = M.fit_g_c(f, y)
+    g, c = P.fit_g_c(f, y)
     assert g == pytest.approx(4.7e-3, rel=1e-9)
     assert c == pytest.approx(180e-15, rel=1e-9)
     # a negative transconductance with its feed-forward capacitance keeps its signs
-    g, c = M.fit_g_c(f, -(3.8e-3 + 1j * W(f) * 27e-15))
+    g, c = P.fit_g_c(f, -(3.8e-3 + 1j * W(f) * 27e-15))
     assert g == pytest.approx(-3.8e-3, rel=1e-9)
     assert c == pytest.approx(-27e-15, rel=1e-9)
 
@@ -37,11 +37,11 @@ def test_fit_g_c_rejects_a_single_pole_rc_beyond_its_corner():
     f = np.logspace(6, 9, 61)
     y = 1j * W(f) * c / (1 + 1j * W(f) * r * c)
     with pytest.raises(MeasureError):
-        M.fit_g_c(f, y)
+        P.fit_g_c(f, y)
     # far below its corner (1.59 GHz) it is a capacitance, and the fit says so
     r = 10.0
     y = 1j * W(f) * c / (1 + 1j * W(f) * r * c)
-    _, cfit = M.fit_g_c(f, y)
+    _, cfit = P.fit_g_c(f, y)
     assert cfit == pytest.approx(c, rel=0.01)
 
 
@@ -50,11 +50,11 @@ def test_fit_g_c_bad_input():
     y = 1e-3 + 1j * W(f) * 1e-13
     y[5] = np.nan
     with pytest.raises(MeasureError):
-        M.fit_g_c(f, y)
+        P.fit_g_c(f, y)
     with pytest.raises(MeasureError):
-        M.fit_g_c(np.logspace(9, 10, 5), np.ones(5))  # nothing in the band
+        P.fit_g_c(np.logspace(9, 10, 5), np.ones(5))  # nothing in the band
     with pytest.raises(MeasureError):
-        M.fit_g_c(f, np.zeros(61, dtype=complex))
+        P.fit_g_c(f, np.zeros(61, dtype=complex))
 
 
 def test_switch_pole_of_a_series_rc():
@@ -62,15 +62,15 @@ def test_switch_pole_of_a_series_rc():
     c, r = 560e-15, 90.0
     f = np.logspace(6, 9, 61)
     s = 1j * W(f)
-    tau = M.switch_pole(f, s * c / (1 + s * r * c), c)
+    tau = P.switch_pole(f, s * c / (1 + s * r * c), c)
     assert tau == pytest.approx(r * c, rel=1e-9)
     # a plain capacitance has no loss: no pole to find
     with pytest.raises(MeasureError):
-        M.switch_pole(f, s * c, c)
+        P.switch_pole(f, s * c, c)
     # a loss that grows faster than one pole allows (two poles far apart) is refused
     y2 = s * c / 2 / (1 + s * 5e-12) + s * c / 2 / (1 + s * 400e-12)
     with pytest.raises(MeasureError):
-        M.switch_pole(f, y2, c)
+        P.switch_pole(f, y2, c)
 
 
 def test_bus_admittances_reduce_to_the_plain_ones_below_the_pole():
@@ -99,7 +99,6 @@ def test_value_at_interpolates_and_checks():
         M.value_at(f[::-1], y, 1e7)
 
 
-# ---------------------------------------------------------------------------
 # rsb_input's T network
 
 
@@ -132,7 +131,6 @@ def test_t_network_bus_path_and_bad_input():
         M.t_network(1e7, -1 / (1j * 2 * math.pi * 1e7 * 1e-6), 1e-3)
 
 
-# ---------------------------------------------------------------------------
 # the bias nodes: rsb_input's paths return to vbt and vbb, which are not AC ground
 
 
@@ -214,10 +212,10 @@ def test_bias_node_garbled_input_fails():
 def write_bias_runs(d, top, bus, z_vbt, z_vbb, f):
     for node, path, z in (("vbt", top, z_vbt), ("vbb", bus, z_vbb)):
         v, i_node, far = bias_run(path, z, f)
-        ports = (node,) + M.BIAS_PATH_PORTS[node]
+        ports = (node,) + P.BIAS_PATH_PORTS[node]
         # the lines take the line share, the gates the gate share (split between the two each)
         cur = {node: i_node}
-        for q in M.BIAS_PATH_PORTS[node]:
+        for q in P.BIAS_PATH_PORTS[node]:
             cur[q] = (far["line"] if q in ("inp", "inn") else far["gate"]) / 2
         write_port_run(os.path.join(d, f"model_bias_{node}.txt"), f, 1.0 + 0j, cur, ports)
 
@@ -227,22 +225,22 @@ def test_read_bias_on_synthetic_runs_and_a_missing_or_garbled_file(tmp_path):
     top = M.Path(cc=2.0e-12, rb=150e3, rg=200.0, cw=25e-15)
     vbt = lambda f: 120.0 + 1j * W(f) * 60e-6 / (1 + 1j * W(f) * 15e-9)  # noqa: E731
     write_bias_runs(tmp_path, top, BUS_FAULT, vbt, VBB, f)
-    got = M.read_bias(str(tmp_path), top, BUS_FAULT)
+    got = P.read_bias(str(tmp_path), top, BUS_FAULT)
     assert np.allclose(M.z_at(got["vbb"], f), VBB(f), rtol=1e-6)
     assert np.allclose(M.z_at(got["vbt"], f), vbt(f), rtol=1e-6)
     with pytest.raises(MeasureError):
         M.z_at(got["vbb"], [1e3])  # below the run
     # the T read elsewhere does not match the bias run's paths
     with pytest.raises(MeasureError):
-        M.read_bias(str(tmp_path), top, M.Path(cc=12.2e-12, rb=24.7e3, rg=25.0, cw=20e-15))
+        P.read_bias(str(tmp_path), top, M.Path(cc=12.2e-12, rb=24.7e3, rg=25.0, cw=20e-15))
     p = tmp_path / "model_bias_vbb.txt"
     text = p.read_text()
     p.write_text(text[: len(text) // 2])
     with pytest.raises(InputError):
-        M.read_bias(str(tmp_path), top, BUS_FAULT)
+        P.read_bias(str(tmp_path), top, BUS_FAULT)
     os.remove(p)
     with pytest.raises(InputError):
-        M.read_bias(str(tmp_path), top, BUS_FAULT)
+        P.read_bias(str(tmp_path), top, BUS_FAULT)
 
 
 def test_bias_node_enters_common_mode_only():
@@ -284,7 +282,6 @@ def test_bias_node_enters_common_mode_only():
         M.path_transfers(p, 3, f, "cm")
 
 
-# ---------------------------------------------------------------------------
 # a synthetic half whose equations reduce to known poles
 
 
@@ -327,16 +324,16 @@ def test_highpass_figures_take_the_highest_code_and_need_no_bias_node():
     # Rb*Cc = 300 ns at every code: 530.5 kHz, without the bias nodes' impedance
     p = single_pole_params(cc=2e-12, rb=150e3, rg=1e-3)
     p.bias = {}
-    figs = M.Figures()
-    M.highpass_figures(p, figs)
+    figs = B.Figures()
+    B.highpass_figures(p, figs)
     assert figs.errors == []
     assert figs.values["model_hp_khz"] == max(figs.values[f"model_hp_c{c}_khz"] for c in M.CODES)
     assert figs.values["model_hp_khz"] == pytest.approx(530.5, rel=0.01)
 
 
 def test_the_highpass_runs_leave_out_the_cv_and_bias_node_runs():
-    whole = M.ports_deck("h", "c") + M.input_deck("h", "c")
-    part = M.ports_deck("h", "c", cv=False) + M.input_deck("h", "c", bias=False)
+    whole = P.ports_deck("h", "c") + P.input_deck("h", "c")
+    part = P.ports_deck("h", "c", cv=False) + P.input_deck("h", "c", bias=False)
     assert "model_cv_" in whole and "model_bias_" in whole
     assert "model_cv_" not in part and "model_bias_" not in part
     assert all(f"model_core_c{c}_gta.txt" in part for c in M.CODES) and "model_input_gbbi.txt" in part
@@ -356,7 +353,6 @@ def test_gain_and_coupling_divider():
     assert h == pytest.approx((4e-3 + 6e-3 * 0.9) / g, rel=1e-3)
 
 
-# ---------------------------------------------------------------------------
 # distortion: harmonics of a known sine, a polynomial with known HD2 and HD3
 
 
@@ -381,7 +377,7 @@ def f_known(t, b):
     return G1 * t - G2 * b + A2 * t**2 + C2 * b**2 + A3 * t**3 + C3 * b**3
 
 
-def known_grid(span=M.DC_SPAN, step=M.DC_STEP):
+def known_grid(span=M.DC_SPAN, step=P.DC_STEP):
     """The DC sweep's square grid (the top gate inside, the bus outside)."""
     x = np.arange(-span, span + step / 2, step)
     b, t = np.meshgrid(x, x, indexing="ij")
@@ -456,15 +452,15 @@ def test_distortion_out_of_the_swept_region_fails():
 def test_fit_cv_and_charge():
     v = np.array([0.17, 0.27, 0.32, 0.37, 0.42, 0.47, 0.57])
     c = 700e-15 + 1.3e-12 * (v - 0.37)
-    cv = M.fit_cv(v, c)
+    cv = P.fit_cv(v, c)
     assert cv["v0"] == pytest.approx(0.37)
     # the charge of C(v) - C(0) is 1.3 pF/V * x^2 / 2
     assert M.charge_nl(cv, 0.1) == pytest.approx(1.3e-12 * 0.01 / 2, rel=1e-6)
     assert M.charge_nl(cv, -0.1) == pytest.approx(1.3e-12 * 0.01 / 2, rel=1e-6)
     with pytest.raises(MeasureError):
-        M.fit_cv(v[:3], c[:3])
+        P.fit_cv(v[:3], c[:3])
     with pytest.raises(MeasureError):
-        M.fit_cv(v, -c)
+        P.fit_cv(v, -c)
 
 
 def test_gate_charge_balance_known_second_harmonic():
@@ -509,7 +505,6 @@ def test_loop_integral():
     assert np.allclose(q, 0.1 * np.sin(2 * ph) / 4, atol=1e-12)
 
 
-# ---------------------------------------------------------------------------
 # CMRR and noise
 
 
@@ -543,7 +538,6 @@ def test_noise_of_the_devices_and_resistors():
     assert M.noise_nv(p, f0=1e3, sources=True) == pytest.approx(with_src, rel=1e-3)
 
 
-# ---------------------------------------------------------------------------
 # the block runs' files: a missing or garbled one fails
 
 
@@ -571,19 +565,19 @@ def synthetic_core_runs(d, code=3):
         ("outp", "outp"): 5e-3 + s * 200e-15,
     }
     mirror = {"gta": "gtb", "gba": "gbb", "outp": "outn"}
-    for drv in M.CORE_PORTS:
+    for drv in P.CORE_PORTS:
         cur = {}
-        for q in M.CORE_PORTS:
+        for q in P.CORE_PORTS:
             a_drv = {v: k for k, v in mirror.items()}.get(drv, drv)
             a_q = {v: k for k, v in mirror.items()}.get(q, q)
             same_half = (drv in mirror) == (q in mirror)
             cur[q] = y.get((a_q, a_drv), np.zeros_like(s)) if same_half else np.zeros_like(s)
-        write_port_run(os.path.join(d, f"model_core_c{code}_{drv}.txt"), f, 1.0 + 0j, cur, M.CORE_PORTS)
+        write_port_run(os.path.join(d, f"model_core_c{code}_{drv}.txt"), f, 1.0 + 0j, cur, P.CORE_PORTS)
 
 
 def test_read_core_on_synthetic_runs(tmp_path):
     synthetic_core_runs(tmp_path)
-    k = M.read_core(str(tmp_path), 3)
+    k = P.read_core(str(tmp_path), 3)
     assert k.gm1 == pytest.approx(4e-3, rel=1e-6)
     assert k.kgm2 == pytest.approx(6e-3, rel=1e-6)
     assert k.g == pytest.approx(5e-3, rel=1e-6)
@@ -597,17 +591,17 @@ def test_read_core_missing_or_garbled_file_fails(tmp_path):
     synthetic_core_runs(tmp_path)
     os.remove(tmp_path / "model_core_c3_gbb.txt")
     with pytest.raises(InputError):
-        M.read_core(str(tmp_path), 3)
+        P.read_core(str(tmp_path), 3)
     synthetic_core_runs(tmp_path)
     p = tmp_path / "model_core_c3_outp.txt"
     text = p.read_text()
     p.write_text(text[: len(text) // 2])  # cut in the middle of a line
     with pytest.raises(InputError):
-        M.read_core(str(tmp_path), 3)
+        P.read_core(str(tmp_path), 3)
     synthetic_core_runs(tmp_path)
     p.write_text(p.read_text().replace("e-03", "e-0x", 1))
     with pytest.raises(InputError):
-        M.read_core(str(tmp_path), 3)
+        P.read_core(str(tmp_path), 3)
 
 
 def test_read_core_sign_of_the_bus_is_checked(tmp_path):
@@ -626,12 +620,12 @@ def test_read_core_sign_of_the_bus_is_checked(tmp_path):
         out.append(" ".join(fl) + " ")
     p.write_text("\n".join(out))
     with pytest.raises(MeasureError):
-        M.read_core(str(tmp_path), 3)
+        P.read_core(str(tmp_path), 3)
 
 
 def test_bench_without_signoff_fails(monkeypatch, capsys):
     for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(k, raising=False)
-    assert M.main(["bench"]) == 1
+    assert B.main(["bench"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
-    assert M.main(["nonsense"]) == 2
+    assert B.main(["nonsense"]) == 2
