@@ -3,10 +3,10 @@
 For each corner in CORNERS the model bench runs under signoff (`signoff sim signoff/rsb.toml
 model --corner C --out build/linearity/C`): its block runs give the model's parameters at that
 corner (rsb_core extracted, the other blocks schematic) and its own transistor runs give THD at
-10 MHz, 0.4 Vppd. One more transistor run at each corner (single-line, 100 MHz, 0.4 Vppd)
-checks the model's frequency trend. The model then sweeps THD over the differential output
-amplitude and the tone's frequency for the balanced and the single-line drive, and this
-script writes doc/linearity.md (tables, the points above -40 dBc) and doc/linearity.png.
+10 MHz, 0.4 Vppd. Transistor runs of the thd deck at CHECK_F (both drives, 0.4 Vppd) check the
+model's frequency trend. The model then sweeps THD over the differential output amplitude and
+the tone's frequency for the balanced and the single-line drive, and this script writes
+doc/linearity.md and doc/linearity.png.
 
     python3 review/linearity.py [--runs DIR]
 
@@ -40,7 +40,9 @@ CORNERS = ("tt", "ss_cold")  # typical, and the corner of the worst single-line 
 AMPLITUDES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)  # V, differential peak-to-peak output
 FREQS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6, 200e6)  # Hz
 LIMIT = -40.0  # dBc, the locked THD row (10 MHz, 0.4 Vppd)
-CHECK_F = 100e6  # Hz, a transistor run of the single-line drive, 0.4 Vppd, beside the model's
+F_CHECK_10 = M.F_REF  # Hz, the bench's own transistor THD
+CHECK_F = (30e6, 100e6)  # Hz, transistor runs of both drives, 0.4 Vppd, beside the model's
+HOLD_DB = 3.0  # the single-line THD's largest difference from the transistors' for the model to hold
 DRIVES = {"bal": "balanced", "se": "single-line (whole EMF on inp)"}
 OUT_MD = os.path.join(ROOT, "doc", "linearity.md")
 OUT_PNG = os.path.join(ROOT, "doc", "linearity.png")
@@ -78,41 +80,49 @@ def check_name(f0):
     return f"lin_tr_{f0 / 1e6:g}mhz"
 
 
-def run_checks(base):
-    """The whole circuit (transistors) with the whole EMF on inp at CHECK_F, 0.4 Vppd, at each
-    corner, in the bench run's folder with its header, cells and ngspice start-up file; the two
-    corners at once (one ngspice run each)."""
-    procs = {}
+def run_checks(base, jobs=3):
+    """The whole circuit (transistors) at each of CHECK_F, 0.4 Vppd, both drives, at each
+    corner, in the bench run's folder with its header, cells and ngspice start-up file; jobs
+    runs at a time (one ngspice run each)."""
+    todo = []
     for c in CORNERS:
         d = run_dir(base, c)
         init = os.path.join(base, c, "spice")
         for path in (os.path.join(d, "header.spice"), os.path.join(d, "cells.spice"), os.path.join(init, ".spiceinit")):
             if not os.path.isfile(path):
                 raise LinearityError(f"{path} is missing (run the model bench first)")
-        name = check_name(CHECK_F)
-        deck = B.tr_thd_deck(os.path.join(d, "header.spice"), os.path.join(d, "cells.spice"),
-                             os.path.join(ROOT, "ip", "rsb_top.sp"), f0=CHECK_F, drives=("se",), name=name)
-        with open(os.path.join(d, name + ".sp"), "w") as fh:
-            fh.write(deck)
-        log = open(os.path.join(d, name + ".log"), "w")
-        env = dict(os.environ, SPICE_USERINIT_DIR=init)
-        procs[c] = (subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, stdout=log,
-                                     stderr=subprocess.STDOUT, env=env), log)
+        for f0 in CHECK_F:
+            name = check_name(f0)
+            deck = B.tr_thd_deck(os.path.join(d, "header.spice"), os.path.join(d, "cells.spice"),
+                                 os.path.join(ROOT, "ip", "rsb_top.sp"), f0=f0, name=name)
+            with open(os.path.join(d, name + ".sp"), "w") as fh:
+                fh.write(deck)
+            todo.append((c, d, init, name))
     bad = []
-    for c, (p, log) in procs.items():
-        rc = p.wait()
-        log.close()
-        done = os.path.join(run_dir(base, c), check_name(CHECK_F) + ".done")
-        if rc != 0 or not os.path.isfile(done):
-            bad.append(f"{c} (exit {rc}, see {log.name})")
+    while todo:
+        procs = []
+        for c, d, init, name in todo[:jobs]:
+            log = open(os.path.join(d, name + ".log"), "w")
+            env = dict(os.environ, SPICE_USERINIT_DIR=init)
+            procs.append((c, d, name, log, subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, stdout=log,
+                                                            stderr=subprocess.STDOUT, env=env)))
+        todo = todo[jobs:]
+        for c, d, name, log, proc in procs:
+            rc = proc.wait()
+            log.close()
+            if rc != 0 or not os.path.isfile(os.path.join(d, name + ".done")):
+                bad.append(f"{c} {name} (exit {rc}, see {log.name})")
     if bad:
         raise LinearityError("the transistor check failed at " + ", ".join(bad))
 
 
-def check_figures(d):
-    """THD, HD2, HD3 (dBc) of the transistor check in d."""
-    r = B.tr_thd_figures(d, name=check_name(CHECK_F), drives=("se",))["se"]
-    return r.thd_dbc, 20 * math.log10(r.harmonics[2] / r.fundamental), 20 * math.log10(r.harmonics[3] / r.fundamental)
+def check_figures(d, f0):
+    """{drive: (THD, HD2, HD3)} in dBc of the transistor check at f0 in d."""
+    out = {}
+    for drive, r in B.tr_thd_figures(d, name=check_name(f0)).items():
+        out[drive] = (r.thd_dbc, 20 * math.log10(r.harmonics[2] / r.fundamental),
+                      20 * math.log10(r.harmonics[3] / r.fundamental))
+    return out
 
 
 def bench_figures(d):
@@ -125,7 +135,9 @@ def bench_figures(d):
         mm = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
         if mm:
             out[mm.group(1)] = float(mm.group(2))
-    for need in ("bw_err_pct", "tr_thd_bal_dbc", "tr_thd_se_dbc", "model_thd_bal_dbc", "model_thd_se_dbc"):
+    need_all = ["bw_err_pct", "model_thd_bal_dbc", "model_thd_se_dbc"]
+    need_all += [f"tr_{x}_{drive}_dbc" for x in ("thd", "hd2", "hd3") for drive in DRIVES]
+    for need in need_all:
         if need not in out:
             raise LinearityError(f"{path}: no {need}")
     return out
@@ -140,18 +152,25 @@ def load(d):
 
 
 def sweep(p):
-    """THD (dBc) over AMPLITUDES x FREQS for each drive: {drive: array[amp, freq]}."""
-    out = {}
+    """THD (dBc) over AMPLITUDES x FREQS for each drive: {drive: array[amp, freq]}, NaN where
+    the drive leaves what the model's port runs hold (the DC sweeps, the C-V offsets or the
+    output current's levels), and {drive: {(i, j): reason}} for those points."""
+    out, why = {}, {}
     for drive in DRIVES:
-        a = np.empty((len(AMPLITUDES), len(FREQS)))
+        a = np.full((len(AMPLITUDES), len(FREQS)), np.nan)
+        why[drive] = {}
         for i, vpp in enumerate(AMPLITUDES):
             for j, f0 in enumerate(FREQS):
-                thd = M.distortion(p, f0, vpp, drive)[0]
+                try:
+                    thd = M.distortion(p, f0, vpp, drive)[0]
+                except M.ModelError as exc:
+                    why[drive][(i, j)] = str(exc)
+                    continue
                 if not math.isfinite(thd):
                     raise LinearityError(f"THD not finite at {vpp} Vppd, {f0:g} Hz, {drive}")
                 a[i, j] = thd
         out[drive] = a
-    return out
+    return out, why
 
 
 def fmt_f(f):
@@ -166,7 +185,7 @@ def table(a):
         cells = []
         for j in range(len(FREQS)):
             x = a[i, j]
-            cells.append(f"**{x:.1f}**" if x > LIMIT else f"{x:.1f}")
+            cells.append("-" if not math.isfinite(x) else f"**{x:.1f}**" if x > LIMIT else f"{x:.1f}")
         rows.append(f"| {vpp:.1f} | " + " | ".join(cells) + " |")
     return "\n".join(rows)
 
@@ -177,25 +196,34 @@ def plot(results):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=80)
-    styles = {("tt", "bal"): "b-", ("tt", "se"): "b--", ("ss_cold", "bal"): "r-", ("ss_cold", "se"): "r--"}
-    j10 = FREQS.index(10e6)
-    i04 = AMPLITUDES.index(0.4)
-    for (corner, drive), st in styles.items():
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=80)
+    colours = {"tt": "b", "ss_cold": "r"}
+    lines = {"bal": "-", "se": "--"}
+    marks = {"bal": "s", "se": "o"}
+    j10 = FREQS.index(F_CHECK_10)
+    i04 = AMPLITUDES.index(M.OUT_VPP)
+    for corner in CORNERS:
         if corner not in results:
             continue
-        a = results[corner]["thd"][drive]
-        lab = f"{corner}, {'balanced' if drive == 'bal' else 'single-line'}"
-        ax1.plot(AMPLITUDES, a[:, j10], st, label=lab)
-        ax2.semilogx(np.array(FREQS) / 1e6, a[i04, :], st, label=lab)
+        res = results[corner]
+        for drive in DRIVES:
+            a = res["thd"][drive]
+            lab = f"{corner}, {'balanced' if drive == 'bal' else 'single-line'}"
+            ax1.plot(AMPLITUDES, a[:, j10], colours[corner] + lines[drive], label=f"model, {lab}")
+            ax2.semilogx(np.array(FREQS) / 1e6, a[i04, :], colours[corner] + lines[drive])
+            fs = sorted(res["checks"])
+            pts = [res["checks"][f][drive][0] for f in fs]
+            ax1.plot([M.OUT_VPP], [res["checks"][F_CHECK_10][drive][0]], colours[corner] + marks[drive],
+                     mfc="none", label=f"transistors, {lab}")
+            ax2.plot(np.array(fs) / 1e6, pts, colours[corner] + marks[drive], mfc="none")
     for ax in (ax1, ax2):
         ax.axhline(LIMIT, color="k", lw=0.8)
         ax.grid(True, lw=0.3)
-        ax.set_ylabel("THD (dBc), model")
+        ax.set_ylabel("THD (dBc)")
     ax1.set_xlabel("output (V peak-to-peak differential), 10 MHz")
     ax2.set_xlabel("frequency (MHz), 0.4 Vppd")
-    ax1.legend(fontsize=7)
-    fig.suptitle("rowsensebuffer, code 3: model THD (DC-transfer polynomial, linear poles, gate and output charge)", fontsize=9)
+    ax1.legend(fontsize=6)
+    fig.suptitle("rowsensebuffer, code 3: THD, model (lines) and whole-circuit transistor runs (points)", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT_PNG, dpi=80)
     plt.close(fig)
@@ -204,7 +232,22 @@ def plot(results):
         raise LinearityError(f"{OUT_PNG} is {size} bytes, over 100 kB")
 
 
+def agreement(results):
+    """Rows (corner, drive, f0, model, transistors) of (THD, HD2, HD3) at every checked point."""
+    rows = []
+    for corner in CORNERS:
+        res = results[corner]
+        for drive in DRIVES:
+            for f0 in sorted(res["checks"]):
+                rows.append((corner, drive, f0, res["models"][f0][drive], res["checks"][f0][drive]))
+    return rows
+
+
 def write_md(results, base, when, cmdline, check):
+    rows = agreement(results)
+    se = [r for r in rows if r[1] == "se"]
+    held = {(c, f0): abs(m[0] - t[0]) <= HOLD_DB for c, _, f0, m, t in se}
+    checked = ", ".join(f"{f / 1e6:g}" for f in sorted({r[2] for r in rows}))
     lines = [
         "# Linearity (model)",
         "",
@@ -215,62 +258,52 @@ def write_md(results, base, when, cmdline, check):
         "linear gain at each frequency for the stated output (as the thd bench sets it from the AC",
         f"gain). Bold: above {LIMIT:g} dBc (before rounding).",
         "",
-        "The model: a polynomial (degree 9, 2-D in the two gate voltages) fitted to one half's DC",
-        "transfer over the region the drive reaches, driven by the gate voltages of the linear input",
-        "network (coupling capacitors, bias resistors, gate damping, the gates' Miller capacitance at",
-        "the half's gain), with two charge terms from port runs at DC offsets of each gate: the",
-        "gates' capacitance against their level in the coupling dividers, and outp's capacitance",
-        "against the gates' levels, whose current is taken through the output conductance; each",
-        "harmonic then passes the linear output pole. It leaves out: whatever charge-storage",
-        "distortion those small-signal capacitances do not give (at 10 MHz the transistors'",
-        "single-line HD2 is larger than the model's, table below), the mismatch of the two halves",
-        "(so balanced drive has no even harmonics), the replica loop's and the bias nodes' response",
-        "to the signal, and the bias resistors' share of the dividers in the nonlinear charge below",
-        "a few MHz (the linear network keeps them). Above 10 MHz one transistor run (below) checks",
-        "the frequency columns.",
+        "The model drives one half's DC transfer with the gate voltages of the linear input network",
+        "(coupling capacitors, bias resistors, gate damping, the gates' Miller capacitance at the",
+        "half's gain), corrected by the gates' capacitance against their level. Each half's output is",
+        "then solved over one period with the current into outp: the load's C_L*dv/dt, outp's own",
+        "capacitance and its change with the gates' levels, and the gates' feed-forward, whose bus",
+        "part is mostly the switched segments' transconductance delayed by their switches. That",
+        "current flows through the half's stack, whose output resistance grows several times as the",
+        "bottom's current falls in the single-line drive's trough, so it makes second harmonic at any",
+        "frequency: the half's transfer is swept with a current into outp as well. All of these come",
+        "from port runs of the circuit at the corner, fitted over the region the drive reaches. The",
+        "model leaves out the mismatch of the two halves (so balanced drive has no even harmonics) and",
+        "the bias nodes' response to the signal.",
         "",
-        "Model against transistors at 10 MHz, 0.4 Vppd (the same bench run's thd deck, whole circuit):",
+        f"Model against transistors at 0.4 Vppd, single-line (whole EMF on inp), at {checked} MHz. The",
+        "10 MHz runs are the bench's thd deck; the others are that deck at the tone's frequency, run by",
+        f"this script in the bench run's folder ({B.THD_PERIODS} periods after {B.THD_START * 1e6:g} us). The model holds where",
+        f"its THD is within {HOLD_DB:g} dB of the transistors':",
         "",
-        "| corner | drive | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |",
-        "|---|---|---|---|---|---|",
+        "| corner | f | model THD | transistors THD | model less transistors | model HD2 / HD3 | transistors HD2 / HD3 | holds |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        fg = results[corner]["figs"]
-        for drive in DRIVES:
-            mh2 = fg.get(f"model_hd2_{drive}_dbc")
-            mh2 = "cancels" if mh2 is None else f"{mh2:.1f}"
-            lines.append(
-                f"| {corner} | {DRIVES[drive]} | {fg[f'model_thd_{drive}_dbc']:.1f} dBc |"
-                f" {fg[f'tr_thd_{drive}_dbc']:.1f} dBc | {mh2} / {fg.get(f'model_hd3_{drive}_dbc', float('nan')):.1f} |"
-                f" {fg.get(f'tr_hd2_{drive}_dbc', float('nan')):.1f} / {fg.get(f'tr_hd3_{drive}_dbc', float('nan')):.1f} |"
-            )
+    for c, _, f0, mo, tr in se:
+        lines.append(f"| {c} | {fmt_f(f0)} | {mo[0]:.1f} dBc | {tr[0]:.1f} dBc | {mo[0] - tr[0]:+.1f} dB |"
+                     f" {mo[1]:.1f} / {mo[2]:.1f} | {tr[1]:.1f} / {tr[2]:.1f} | {'yes' if held[(c, f0)] else 'no'} |")
     lines += [
         "",
-        f"And at {CHECK_F / 1e6:g} MHz, single-line, 0.4 Vppd (a transistor run of the whole circuit made by this",
-        f"script in the bench run's folder, the EMF from the AC gain there, {B.THD_PERIODS} periods after"
-        f" {B.THD_START * 1e6:g} us):",
+        "Balanced drive at the same points:",
         "",
-        "| corner | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |",
-        "|---|---|---|---|---|",
+        "| corner | f | model THD | transistors THD | model less transistors | model HD3 | transistors HD2 / HD3 |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        thd, h2, h3 = results[corner]["check"]
-        mthd, mh2, mh3 = results[corner]["check_model"]
-        lines.append(f"| {corner} | {mthd:.1f} dBc | {thd:.1f} dBc | {mh2:.1f} / {mh3:.1f} | {h2:.1f} / {h3:.1f} |")
-    gap10 = [results[c]["figs"]["tr_thd_se_dbc"] - results[c]["figs"]["model_thd_se_dbc"] for c in CORNERS]
-    gap_hf = [results[c]["check"][0] - results[c]["check_model"][0] for c in CORNERS]
+    for c, drive, f0, mo, tr in rows:
+        if drive == "bal":
+            lines.append(f"| {c} | {fmt_f(f0)} | {mo[0]:.1f} dBc | {tr[0]:.1f} dBc | {mo[0] - tr[0]:+.1f} dB |"
+                         f" {mo[2]:.1f} | {tr[1]:.1f} / {tr[2]:.1f} |")
+    miss = [f"{c} at {fmt_f(f0)}" for (c, f0), ok in held.items() if not ok]
+    lines += [""]
+    if miss:
+        lines += [f"The model does not hold at {', '.join(miss)}; the tables below are no prediction there."]
+    else:
+        lines += [f"The model holds at every checked point. Frequencies other than {checked} MHz were not checked"
+                  " against a transistor run."]
     lines += [
-        "",
-        f"With the whole EMF on one line the model's THD is {min(gap10):.1f} to {max(gap10):.1f} dB lower (better)",
-        f"than the transistors' at 10 MHz and {min(gap_hf):.1f} to {max(gap_hf):.1f} dB lower at {CHECK_F / 1e6:g} MHz: the",
-        "transistors' distortion grows with frequency with the load's current, C_L*dv/dt, which flows",
-        "through the half's stack and modulates its current (about 60 uA peak at 100 MHz into 1 pF for",
-        "0.1 V a side, against about 490 uA a half); the model's transfer is taken at no output current",
-        "and does not hold it. A review run (`signoff sim review/review.toml thd_hf --corner tt`,",
-        "schematic core, 100 MHz, 0.4 Vppd, 2026-12-25) gave -27.5 dBc single-line and -45.0 dBc",
-        "balanced with 1 pF a side, -39.5 and -54.5 dBc with 0.1 pF (`--at cl=0.1p`). So the model's",
-        "columns above 10 MHz, both drives, are no prediction of the circuit (they were lower than the",
-        "transistors' wherever a run checked them). The thd bench is the record for the locked row (10 MHz).",
+        "A dash in the tables marks a drive beyond what the port runs hold (the output current beyond",
+        f"{M.I_REACH:g} times the largest level of the DC sweeps with current, or the gates beyond their",
+        "square): the model gives no figure there.",
         "",
         "![THD against output and frequency](linearity.png)",
         "",
@@ -356,15 +389,25 @@ def main(argv=None):
             os.makedirs(base, exist_ok=True)
             run_corners(base)
         if not args.runs or not all(
-            os.path.isfile(os.path.join(run_dir(base, c), check_name(CHECK_F) + ".done")) for c in CORNERS
+            os.path.isfile(os.path.join(run_dir(base, c), check_name(f0) + ".done")) for c in CORNERS for f0 in CHECK_F
         ):
             run_checks(base)
         results = {}
         for c in CORNERS:
             d = run_dir(base, c)
             p = load(d)
-            results[c] = {"params": p, "figs": bench_figures(d), "thd": sweep(p), "check": check_figures(d),
-                          "check_model": M.distortion(p, CHECK_F, M.OUT_VPP, "se")}
+            figs = bench_figures(d)
+            checks = {f0: check_figures(d, f0) for f0 in CHECK_F}
+            checks[F_CHECK_10] = {drive: (figs[f"tr_thd_{drive}_dbc"], figs[f"tr_hd2_{drive}_dbc"],
+                                          figs[f"tr_hd3_{drive}_dbc"]) for drive in DRIVES}
+            models = {}
+            for f0 in checks:
+                models[f0] = {}
+                for drive in DRIVES:
+                    thd, hd2, hd3 = M.distortion(p, f0, M.OUT_VPP, drive)
+                    models[f0][drive] = (thd, float("nan") if hd2 is None else hd2, hd3)
+            thd, why = sweep(p)
+            results[c] = {"params": p, "thd": thd, "why": why, "checks": checks, "models": models}
         plot(results)
         when = dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         write_md(results, base, when, cmdline, check)

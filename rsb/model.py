@@ -113,6 +113,20 @@ DC_MARGIN = 1.2  # the region: this times the drive's largest |t| + |b| ...
 DC_MIN_MARGIN = 1.1  # ... and never less than this where the sweep's edge cuts it
 NL_ITER = 8  # fixed-point steps of the gates' charge balance
 
+# the gates' C-V polynomials, fitted over the offsets the drive reaches
+CV_DEGREE = 4
+CV_MIN_SPAN = 0.1  # V
+
+# the output's solve
+SOLVE_SPP = 64  # samples a period: harmonics to the 31st, and small dense Newton steps
+NEWTON_STEPS = 30
+NEWTON_TOL = 1e-9  # V, the last step
+I_FIT_TOL = 0.01  # RMS misfit of the quadratic in the output current, relative to its largest change
+# The output current may reach 4 times the largest level of the sweeps: above about +50 uA
+# into outp the half cannot sink it at the grid's low-current corners, and the quadratic
+# read at +-40 uA moved THD by less than 0.2 dB against one read at +-100 uA.
+I_REACH = 4.0
+
 
 class ModelError(RuntimeError):
     """A simulation failed or a parameter could not be measured."""
@@ -621,31 +635,65 @@ def loop_integral(c, v):
     return np.fft.irfft(spec, n=n)
 
 
+def fit_cv(x, c, degree=CV_DEGREE):
+    """C(x) of a gate against its offset x from the bias (V) as a polynomial, numpy.polyfit
+    order. Error: fewer points than degree + 1, offsets that repeat, or NaN."""
+    x = np.asarray(x, dtype=float)
+    c = np.asarray(c, dtype=float)
+    if len(x) != len(c) or len(x) < degree + 1:
+        raise MeasureError(f"{len(x)} capacitance points for degree {degree}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(c))):
+        raise MeasureError("a capacitance is not finite")
+    if len(np.unique(np.round(x, 9))) != len(x):
+        raise MeasureError("the offsets repeat")
+    return np.polyfit(x, c, degree).tolist()
+
+
+def charge_polys(p: Params, reach):
+    """Each gate's C_gg, C_go, C_og and C_oo against its offset, fitted (degree CV_DEGREE)
+    over the C-V runs' offsets within span = DC_MARGIN * reach (at least CV_MIN_SPAN): the
+    region the drive reaches. At ss_cold the bus's C_og (the switched segments' delayed
+    transconductance) grows from -0.23 to -1.9 pF between offsets of -0.05 and +0.1 V, which a
+    cubic over the whole +-0.2 V misses by 0.5 pF at -0.1 V. Returns {gate: {key: coef}}."""
+    if not p.cv:
+        raise ModelError("no gate capacitance against offset in the parameters")
+    span = max(DC_MARGIN * reach, CV_MIN_SPAN)
+    out = {}
+    for name, table in p.cv.items():
+        x = np.asarray(table["x"], dtype=float)
+        if span > np.max(np.abs(x)) * DC_MARGIN + 1e-9:
+            raise ModelError(f"the drive reaches {reach:.3g} V, beyond the C-V runs' {np.max(np.abs(x)):.3g} V")
+        sel = np.abs(x) <= span + 1e-9
+        out[name] = {key: fit_cv(x[sel], np.asarray(table[key])[sel]) for key in ("gg", "go", "og", "oo")}
+    return out
+
+
+def _change(coef, x):
+    """A fitted capacitance's change from the bias along x."""
+    return np.polyval(coef, x) - np.polyval(coef, 0.0)
+
+
 def charge_nl(cv, x, v_o=None):
     """The nonlinear part of a gate's charge along a waveform (samples of whole periods):
     the integral of C_gg(u) - C_gg(0) from 0 to x, plus, with v_o, the integral of
-    (C_go(x) - C_go(0)) dv_o along the samples."""
-    coef = np.asarray(cv["coef"], dtype=float)
+    (C_go(x) - C_go(0)) dv_o along the samples. cv: the gate's fitted polynomials."""
+    coef = np.asarray(cv["gg"], dtype=float)
     q = np.polyval(np.polyint(coef), x) - np.polyval(coef, 0.0) * x
     if v_o is not None:
-        co = np.asarray(cv["coef_o"], dtype=float)
-        q = q + loop_integral(np.polyval(co, x) - np.polyval(co, 0.0), v_o)
+        q = q + loop_integral(_change(cv["go"], x), v_o)
     return q
 
 
-def output_charge_nl(p: Params, t, b, v_o):
-    """The nonlinear part of outp's charge along a waveform: C_oo taken as C_oo(0) plus its
-    change with each gate's offset, and each gate's C_og against its own offset:
-    integral of (C_oo(t, b) - C_oo(0)) dv_o + (C_og(b) - C_og(0)) db + (C_og(t) - C_og(0)) dt."""
-    q = np.zeros_like(v_o)
-    c_oo = np.zeros_like(v_o)
+def output_charge(cv, t, b):
+    """outp's nonlinear charge along a waveform: C_oo's change with the gates' offsets (F at
+    each sample) and the charge of each gate's C_og against its own offset, the integral of
+    (C_og(x) - C_og(0)) dx. Returns (dC_oo, Q_og)."""
+    c_oo = np.zeros_like(t)
+    q_og = np.zeros_like(t)
     for name, x in (("t", t), ("b", b)):
-        cv = p.cv[name]
-        coo = np.asarray(cv["coef_oo"], dtype=float)
-        c_oo += np.polyval(coo, x) - np.polyval(coo, 0.0)
-        cog = np.asarray(cv["coef_og"], dtype=float)
-        q += loop_integral(np.polyval(cog, x) - np.polyval(cog, 0.0), x)
-    return q + loop_integral(c_oo, v_o)
+        c_oo += _change(cv[name]["oo"], x)
+        q_og += loop_integral(_change(cv[name]["og"], x), x)
+    return c_oo, q_og
 
 
 def _slopes(poly):
@@ -656,7 +704,7 @@ def _slopes(poly):
     return float(gt), float(gb)
 
 
-def gate_charge_balance(p: Params, code, poly, t_lin, b_lin, n_iter=NL_ITER):
+def gate_charge_balance(p: Params, poly, cv, t_lin, b_lin, n_iter=NL_ITER):
     """The gates' waves with their nonlinear charge: on each path's series node, in band,
 
         Cc*(v_line - x) = Q(x, v_o) + Cw*x,   dQ = C_gg(x)*dx + C_go(x)*dv_o
@@ -668,54 +716,157 @@ def gate_charge_balance(p: Params, code, poly, t_lin, b_lin, n_iter=NL_ITER):
         d = -[Q_nl + C_go(0)*(v_o - v_o_lin)] / (Cc + C_gg(0) + Cw),
         Q_nl = integral of (C_gg(x) - C_gg(0)) dx + integral of (C_go(x) - C_go(0)) dv_o
 
-    along the waveform, v_o = poly(t, b), v_o_lin its linear part at the bias; d loses its
-    mean (Cc carries no DC; Rb holds the gate's mean at its bias). Fixed-point steps.
-    Returns (t, b)."""
+    along the waveform, v_o = poly(t, b) (the output at no output current), v_o_lin its
+    linear part at the bias; d loses its mean (Cc carries no DC; Rb holds the gate's mean at
+    its bias). Fixed-point steps. Returns (t, b)."""
     gt, gb = _slopes(poly)
     v_lin = gt * t_lin + gb * b_lin
-    cvt, cvb = p.cv["t"], p.cv["b"]
     t, b = t_lin.copy(), b_lin.copy()
     for _ in range(n_iter):
         v_o = poly(t, b)
         dv = v_o - v_lin
-        dt = -(charge_nl(cvt, t, v_o) + np.polyval(cvt["coef_o"], 0.0) * dv) / (
-            p.top.cc + np.polyval(cvt["coef"], 0.0) + p.top.cw)
-        db = -(charge_nl(cvb, b, v_o) + np.polyval(cvb["coef_o"], 0.0) * dv) / (
-            p.bus.cc + np.polyval(cvb["coef"], 0.0) + p.bus.cw)
+        dt = -(charge_nl(cv["t"], t, v_o) + np.polyval(cv["t"]["go"], 0.0) * dv) / (
+            p.top.cc + np.polyval(cv["t"]["gg"], 0.0) + p.top.cw)
+        db = -(charge_nl(cv["b"], b, v_o) + np.polyval(cv["b"]["go"], 0.0) * dv) / (
+            p.bus.cc + np.polyval(cv["b"]["gg"], 0.0) + p.bus.cw)
         t = t_lin + dt - np.mean(dt)
         b = b_lin + db - np.mean(db)
     return t, b
 
 
-def distortion(p: Params, f0=F_REF, vout_pp=OUT_VPP, drive="bal", code=3, periods=8, spp=256, charge=True):
+class OutputTransfer:
+    """The half's DC transfer with a current i into outp, quadratic in i:
+    v(t, b, i) = f(t, b) + r1(t, b)*i + r2(t, b)*i^2."""
+
+    def __init__(self, f, r1, r2):
+        self.f, self.r1, self.r2 = f, r1, r2
+
+    def __call__(self, t, b, i):
+        return self.f(t, b) + (self.r1(t, b) + self.r2(t, b) * i) * i
+
+    def slope(self, t, b, i):
+        """dv/di."""
+        return self.r1(t, b) + 2 * self.r2(t, b) * i
+
+
+def output_transfer(p: Params, poly, span):
+    """The half's transfer with output current from the DC sweeps at the current levels
+    (Params.transfer["current"]: each level's grid, a centred part of the grid at no current
+    with its step): at each grid point with |t| + |b| <= span, the changes from no current
+    are fitted as r1*i + r2*i^2 over the levels (least squares, RMS misfit at most I_FIT_TOL
+    of the largest change), then r1 and r2 as polynomials like the transfer itself. Error: no
+    such sweeps, a drive beyond their square, a misfit."""
+    levels = p.transfer.get("current") if p.transfer else None
+    if not levels:
+        raise ModelError("no DC transfer with output current in the parameters")
+    v0 = np.asarray(p.transfer["v"], dtype=float)
+    n = int(round(math.sqrt(len(v0))))
+    rows = []
+    for level in levels:
+        t, b, v = (np.asarray(level[k], dtype=float) for k in ("t", "b", "v"))
+        m_side = int(round(math.sqrt(len(v))))
+        if m_side**2 != len(v) or n**2 != len(v0) or m_side > n or (n - m_side) % 2:
+            raise ModelError("the output-current grid is not a centred part of the DC grid")
+        rows.append((float(level["i"]), t, b, v))
+    cut = (n - m_side) // 2
+    v_base = v0.reshape(n, n)[cut:n - cut, cut:n - cut].ravel()
+    t, b = rows[0][1], rows[0][2]
+    if span > float(np.max(np.abs(t))) / DC_MIN_MARGIN + 1e-9:
+        raise ModelError(f"the drive's region {span:.3g} V is beyond the output-current sweep's"
+                         f" {float(np.max(np.abs(t))) / DC_MIN_MARGIN:.3g} V")
+    sel = np.abs(t) + np.abs(b) <= span + 1e-9
+    i = np.array([r[0] for r in rows])
+    dv = np.array([r[3][sel] - v_base[sel] for r in rows])  # level x point
+    a = np.stack([i, i**2], axis=1)
+    coef, *_ = np.linalg.lstsq(a, dv, rcond=None)
+    misfit = float(np.sqrt(np.mean((a @ coef - dv) ** 2))) / float(np.max(np.abs(dv)))
+    if misfit > I_FIT_TOL:
+        raise ModelError(f"the output current's effect is not quadratic over the levels (misfit {misfit:.3g})")
+    # each coefficient's RMS misfit within I_FIT_TOL of the largest change at the largest level
+    i_level = float(np.max(np.abs(i)))
+    largest = float(np.max(np.abs(dv)))
+    fits = [fit_transfer(t[sel], b[sel], c, DC_DEGREE, I_FIT_TOL * largest / i_level**power)[0]
+            for power, c in ((1, coef[0]), (2, coef[1]))]
+    return OutputTransfer(poly, *fits), i_level
+
+
+def derivative_matrix(n, f0):
+    """d/dt of n samples of one period of f0, spectrally, as an n x n matrix."""
+    s = 2j * np.pi * np.fft.rfftfreq(n, 1.0 / (n * f0))
+    if n % 2 == 0:
+        s[-1] = 0.0  # the Nyquist bin has no real derivative
+    return np.fft.irfft(np.fft.rfft(np.eye(n), axis=0) * s[:, None], n=n, axis=0)
+
+
+def solve_output(k: Core, out, t, b, f0, cv=None, c_load=C_LOAD, i_max=None):
+    """One half's output v over one period of f0 (n samples of t and b) with the current into
+    outp that its capacitances and the gates' feed-forward make:
+
+        v = out(t, b, i),   i = -(C_out + C_L + dC_oo(t, b))*dv/dt + C_ft*dt/dt + C_fb*db/dt - dQ_og/dt
+
+    (dC_oo and Q_og, outp's nonlinear charge, from cv; none without it). i is linear in v, so
+    Newton steps on v - out(t, b, i(v)) solve it; with out linear in i at slope 1/G this is
+    the output pole G/(G + s*(C_out + C_L)) exactly. Error: no convergence within
+    NEWTON_STEPS, or an |i| above i_max."""
+    n = len(t)
+    d = derivative_matrix(n, f0)
+    drive = k.c_ft * (d @ t) + k.c_fb * (d @ b)
+    c_oo = np.zeros(n)
+    if cv is not None:
+        c_oo, q_og = output_charge(cv, t, b)
+        drive = drive - d @ q_og
+    # the current's part in v; the nonlinear charge's mean is dropped, as loop_integral drops it
+    centre = np.eye(n) - 1.0 / n
+    lin = -(k.c_out + c_load) * d - centre @ (c_oo[:, None] * d)
+    v = out(t, b, np.zeros(n))
+    for _ in range(NEWTON_STEPS):
+        i = lin @ v + drive
+        resid = v - out(t, b, i)
+        jac = np.eye(n) - out.slope(t, b, i)[:, None] * lin
+        step = np.linalg.solve(jac, -resid)
+        if not np.all(np.isfinite(step)):
+            raise ModelError("the output's solve is not finite")
+        v = v + step
+        if float(np.max(np.abs(step))) < NEWTON_TOL:
+            break
+    else:
+        raise ModelError(f"the output's solve did not converge in {NEWTON_STEPS} steps")
+    i = lin @ v + drive
+    if i_max is not None and float(np.max(np.abs(i))) > i_max:
+        raise ModelError(f"the output current reaches {float(np.max(np.abs(i))) * 1e6:.3g} uA,"
+                         f" beyond the {i_max * 1e6:.3g} uA the sweeps hold")
+    return v
+
+
+def distortion(p: Params, f0=F_REF, vout_pp=OUT_VPP, drive="bal", code=3, spp=SOLVE_SPP, charge=True):
     """(THD, HD2, HD3) in dBc of v(outp,outn) for a tone at f0 whose EMF is set from the
     linear gain for vout_pp differential peak-to-peak (as the thd bench sets it): the gate
-    waves of the linear network, corrected by the gates' nonlinear charge (charge=True), through
-    the polynomial of the DC transfer (fitted over the region they reach), each harmonic then
-    through the output pole."""
+    waves of the linear network over one period, corrected by the gates' nonlinear charge
+    (charge=True), then each half's output solved with its output current (solve_output)
+    through the DC transfer with output current, fitted over the region the gates reach."""
     k = p.core[code]
     e_pk = vout_pp / 2 / abs(response(p, code, np.array([f0]))[0])
-    (ta, ba), (tb, bb) = gate_waves(p, code, f0, e_pk, drive, periods, spp)
+    (ta, ba), (tb, bb) = gate_waves(p, code, f0, e_pk, drive, 1, spp)
     reach = float(max(np.max(np.abs(ta) + np.abs(ba)), np.max(np.abs(tb) + np.abs(bb))))
-    poly, _ = transfer_poly(p, reach)
-    fbin = np.fft.rfftfreq(len(ta), 1.0 / (spp * f0))
-
-    def half(t, b):
-        """A half's output: the DC transfer, less the current of outp's nonlinear charge
-        through the output's conductance, v = f(t, b) - (1/G)*dQ_nl/dt."""
-        v = poly(t, b)
-        if charge:
-            q = output_charge_nl(p, t, b, v)
-            v = v - np.fft.irfft(np.fft.rfft(q) * 2j * np.pi * fbin, n=len(q)) / k.g
-        return v
-
+    poly, span = transfer_poly(p, reach)
+    out, i_level = output_transfer(p, poly, span)
+    cv = None
     if charge:
-        if not p.cv:
-            raise ModelError("no gate capacitance against offset in the parameters")
-        ta, ba = gate_charge_balance(p, code, poly, ta, ba)
-        tb, bb = gate_charge_balance(p, code, poly, tb, bb)
-    y = half(ta, ba) - half(tb, bb)
-    spec = np.fft.rfft(y)
-    spec *= output_pole(k, fbin)
-    y = np.fft.irfft(spec, n=len(y))
-    return harmonics_of(y, f0, periods)
+        cv = charge_polys(p, reach)
+        ta, ba = gate_charge_balance(p, poly, cv, ta, ba)
+        tb, bb = gate_charge_balance(p, poly, cv, tb, bb)
+    i_max = I_REACH * i_level
+    y = solve_output(k, out, ta, ba, f0, cv, i_max=i_max) - solve_output(k, out, tb, bb, f0, cv, i_max=i_max)
+    return period_harmonics(y, f0)
+
+
+def period_harmonics(y, f0):
+    """harmonics_of for one period of samples (an even number, at most 256), brought
+    spectrally to the 256 points a period that rsb.measure.thd_dbc reads exactly."""
+    n = len(y)
+    if n % 2 or n > 256:
+        raise ValueError(f"{n} samples a period")
+    spec = np.fft.rfft(np.asarray(y, dtype=float))
+    fine = np.zeros(129, dtype=complex)
+    fine[:n // 2] = spec[:n // 2]
+    return harmonics_of(np.fft.irfft(fine, n=256) * (256 / n), f0, 1)

@@ -27,13 +27,17 @@ FIT_TOL = 0.1  # largest misfit of a port admittance, relative to its largest va
 FIT_FLOOR = 0.01  # ... or to this share of the largest admittance of its run, if larger
 
 DC_STEP = 0.0125  # V, the DC transfer's grid
+# the DC transfer again with a current into outp at each of these levels, over a square of
+# +-DCI_SPAN: a positive current is sunk by the half's bottom, and at +50 uA the grid's
+# corners of low bottom current cannot sink it
+I_LEVELS = (-40e-6, -20e-6, 20e-6, 40e-6)  # A
+DCI_SPAN = 0.15  # V
 
 # gate capacitance against the gate's offset (code 3): offsets of the DC source in series
 # with gta or gba (the gate moves by minus the source's value), and the AC of those runs
 CV_OFFSETS = (-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2)
 CV_SWEEP = "dec 10 1meg 100meg"
-CV_DEGREE = 3
-CV_GATES = {"b": ("ob", "gba"), "t": ("ot", "gta")}
+CV_GATES = {"b": ("voba", "gba"), "t": ("vota", "gta")}  # gate: its offset source and port
 
 SW_BAND = (100e6, 1e9)  # Hz, where the switched segments' loss gives their switches' pole
 SW_TOL = 0.25  # that pole's spread over the band, relative
@@ -102,22 +106,6 @@ def switch_pole(f, y_seg, c_seg, band=SW_BAND):
             f"Ron*Cseg varies from {taus.min():.3g} to {taus.max():.3g} s over the band: not one pole"
         )
     return tau
-
-
-def fit_cv(v, c, degree=CV_DEGREE):
-    """C(v) of a gate from its values at DC levels v (V): the polynomial in the offset from
-    the level nearest the middle of the list (the bias), numpy.polyfit order. Error: fewer
-    points than degree + 2, levels that repeat, or a capacitance that is not positive."""
-    v = np.asarray(v, dtype=float)
-    c = np.asarray(c, dtype=float)
-    if len(v) != len(c) or len(v) < degree + 2:
-        raise MeasureError(f"{len(v)} capacitance points for degree {degree}")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(c))) or np.any(c <= 0):
-        raise MeasureError("a gate capacitance is not finite and positive")
-    if len(np.unique(np.round(v, 9))) != len(v):
-        raise MeasureError("the offsets repeat")
-    v0 = v[len(v) // 2]
-    return {"v0": float(v0), "coef": np.polyfit(v - v0, c, degree).tolist()}
 
 
 # decks
@@ -207,6 +195,9 @@ def _currents(ports):
 
 
 def ports_deck(header, cells, cv=True):
+    """The core's port runs at each code, then the C-V runs at code 3. A probe is switched on
+    and off with alter, and the offsets are altered in place: a reset re-reads the netlist,
+    which costs more than the analysis."""
     ctl = []
     for c in CODES:
         ctl += [f"alterparam code={c}", "reset", OP_CHECK]
@@ -215,26 +206,24 @@ def ports_deck(header, cells, cv=True):
             f'echo "ihalf = $&ihalf" > model_op_c{c}.txt',
         ]
         for drv in CORE_PORTS:
-            ctl += [f"alterparam a_{drv}=1", "reset", f"ac {PORT_SWEEP}"]
+            ctl += [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}"]
             ctl += _currents(CORE_PORTS)
             ctl += [f"let v_drv = v({drv})"]
             ctl += [f"wrdata model_core_c{c}_{drv}.txt v_drv " + " ".join(f"i_{q}" for q in CORE_PORTS)]
-            ctl += [f"alterparam a_{drv}=0", "destroy all"]
+            ctl += [f"alter @vp{drv}[acmag] = 0", "destroy all"]
     # the capacitances among each gate and outp (the other ports AC-shorted) against the gate's
-    # DC offset, code 3: the gate driven (model_cv_G_K.txt), then outp (model_cvo_G_K.txt)
-    for name, (par, port) in CV_GATES.items() if cv else ():
+    # DC offset, code 3: the gate driven (model_cv_G_K.txt), then outp (model_cvo_G_K.txt); the
+    # gate's level is its bias less the offset source's value
+    if cv:
+        ctl += ["op", "let vt0 = v(gta)", "let vb0 = v(gba)", 'echo "vt0 = $&vt0" > model_cv_op.txt',
+                'echo "vb0 = $&vb0" >> model_cv_op.txt', "destroy all"]
+    for name, (source, port) in CV_GATES.items() if cv else ():
         for k, off in enumerate(CV_OFFSETS):
-            ctl += [f"alterparam {par}={off}", f"alterparam a_{port}=1", "reset", "op",
-                    f"let vg = v({port})", f'echo "v = $&vg" > model_cv_{name}_{k}_op.txt',
-                    f"ac {CV_SWEEP}", f"let i_{port} = -i(vp{port})", "let i_outp = -i(vpoutp)",
-                    f"let v_drv = v({port})",
-                    f"wrdata model_cv_{name}_{k}.txt v_drv i_{port} i_outp",
-                    f"alterparam a_{port}=0", "destroy all",
-                    "alterparam a_outp=1", "reset",
-                    f"ac {CV_SWEEP}", f"let i_{port} = -i(vp{port})", "let i_outp = -i(vpoutp)",
-                    "let v_drv = v(outp)",
-                    f"wrdata model_cvo_{name}_{k}.txt v_drv i_{port} i_outp",
-                    "alterparam a_outp=0", f"alterparam {par}=0", "destroy all"]
+            for fname, drv in ((f"model_cv_{name}_{k}.txt", port), (f"model_cvo_{name}_{k}.txt", "outp")):
+                ctl += [f"alter @{source}[dc] = {off}", f"alter @vp{drv}[acmag] = 1", f"ac {CV_SWEEP}",
+                        f"let i_{port} = -i(vp{port})", "let i_outp = -i(vpoutp)", f"let v_drv = v({drv})",
+                        f"wrdata {fname} v_drv i_{port} i_outp", f"alter @vp{drv}[acmag] = 0", "destroy all"]
+        ctl += [f"alter @{source}[dc] = 0"]
     return deck_text("model_ports: port runs of rsb_core", header, cells, blocks(), ctl)
 
 
@@ -245,20 +234,20 @@ def input_deck(header, cells, bias=True):
     the other node and rsb_input's ports held (bias_node)."""
     ctl = ["alterparam code=3", "reset", OP_CHECK]
     for drv in ("inp", "gtai", "gbbi"):
-        ctl += [f"alterparam a_{drv}=1", "reset", f"ac {PORT_SWEEP}"]
+        ctl += [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}"]
         ctl += _currents(("inp", "gtai", "gbbi"))
         ctl += [f"let v_drv = v({drv})"]
         ctl += [f"wrdata model_input_{drv}.txt v_drv i_inp i_gtai i_gbbi"]
-        ctl += [f"alterparam a_{drv}=0", "destroy all"]
+        ctl += [f"alter @vp{drv}[acmag] = 0", "destroy all"]
     # each bias node driven by 1 A, free, the other node and rsb_input's ports held: the
     # node's voltage and the currents at its paths' far ends
     for drv in BIAS_PORTS if bias else ():
         far = BIAS_PATH_PORTS[drv]
-        ctl += [f"alterparam hold_{drv}=0", f"alterparam a_{drv}=1", "reset", f"ac {BIAS_SWEEP}"]
+        ctl += [f"alter ch{drv} = 1e-18", f"alter @ih{drv}[acmag] = 1", f"ac {BIAS_SWEEP}"]
         ctl += _currents(far)
         ctl += [f"let v_drv = v({drv})", f"let i_{drv} = 0*v_drv + 1"]
         ctl += [f"wrdata model_bias_{drv}.txt v_drv i_{drv} " + " ".join(f"i_{q}" for q in far)]
-        ctl += [f"alterparam a_{drv}=0", f"alterparam hold_{drv}=1", "destroy all"]
+        ctl += [f"alter @ih{drv}[acmag] = 0", f"alter ch{drv} = 1", "destroy all"]
     return deck_text("model_input: port runs of rsb_input and the bias nodes", header, cells, blocks(bias=True), ctl)
 
 
@@ -266,9 +255,8 @@ def dc_deck(header, cells):
     """Half A's DC transfer at code 3: one nested DC sweep, the top gate's offset (vota2,
     raising gta) inside, the bus's (voba, lowering gba) outside, over a square of +-DC_SPAN;
     a sweep carries each solution to the next point, which converges where operating points
-    solved from scratch at the corners' extremes do not. Written against a point index."""
-    n = int(round(DC_SPAN / DC_STEP))
-    span = n * DC_STEP
+    solved from scratch at the corners' extremes do not. Then the same over +-DCI_SPAN with a
+    current into outp (iout) at each of I_LEVELS. Written against a point index."""
     ctl = [
         "alterparam code=3",
         "reset",
@@ -279,16 +267,23 @@ def dc_deck(header, cells):
         'echo "vt0 = $&vt0" > model_dc_op.txt',
         'echo "vb0 = $&vb0" >> model_dc_op.txt',
         'echo "vo0 = $&vo0" >> model_dc_op.txt',
-        f"dc vota2 {-span:.6f} {span:.6f} {DC_STEP:.6f} voba {-span:.6f} {span:.6f} {DC_STEP:.6f}",
-        "let vt = v(gta)",
-        "let vb = v(gba)",
-        "let vo = v(outp)",
-        "let idx = vector(length(vo))",
-        "setscale idx",
-        "wrdata model_dc.txt vt vb vo",
     ]
+    for k, (level, half_span) in enumerate([(0.0, DC_SPAN)] + [(x, DCI_SPAN) for x in I_LEVELS]):
+        span = int(round(half_span / DC_STEP)) * DC_STEP
+        name = "model_dc.txt" if k == 0 else f"model_dci_{k - 1}.txt"
+        ctl += [
+            f"alter @iout[dc] = {level:g}",
+            f"dc vota2 {-span:.6f} {span:.6f} {DC_STEP:.6f} voba {-span:.6f} {span:.6f} {DC_STEP:.6f}",
+            "let vt = v(gta)",
+            "let vb = v(gba)",
+            "let vo = v(outp)",
+            "let idx = vector(length(vo))",
+            "setscale idx",
+            f"wrdata {name} vt vb vo",
+            "destroy all",
+        ]
     # tight tolerances: the harmonics are read from a fit whose misfit is a few uV
-    body = blocks() + [".options reltol=1e-5 vntol=1e-9"]
+    body = blocks() + ["Iout 0 outp dc 0", ".options reltol=1e-5 vntol=1e-9"]
     return deck_text("model_dc: DC transfer of half A at code 3", header, cells, body, ctl)
 
 
@@ -419,43 +414,51 @@ def read_bias(d, top, bus):
 
 
 def read_transfer(d):
-    """Half A's DC transfer: {t, b, v} lists of v(outp) - vo0 against the gates' offsets."""
+    """Half A's DC transfer: {t, b, v} lists of v(outp) - vo0 against the gates' offsets, and
+    "current": for each of I_LEVELS, {"i", "t", "b", "v"} of its own sweep."""
     op = read_params(os.path.join(d, "model_dc_op.txt"), ["vt0", "vb0", "vo0"])
-    data = read_wrdata(os.path.join(d, "model_dc.txt"), "idx", ["vt", "vb", "vo"])
-    t, b, v = data["vt"] - op["vt0"], data["vb"] - op["vb0"], data["vo"] - op["vo0"]
-    n = int(round(DC_SPAN / DC_STEP))
-    if len(t) != (2 * n + 1) ** 2:
-        raise InputError(f"{data.path}: {len(t)} points, the sweep has {(2 * n + 1) ** 2}")
-    # the grid's centre must be smooth (a garbled or noisy sweep fails here)
-    sel = np.abs(t) + np.abs(b) <= DC_MIN_SPAN + 1e-9
-    fit_transfer(t[sel], b[sel], v[sel], DC_DEGREE, DC_FIT_TOL * DC_MIN_SPAN)
-    return {"t": t.tolist(), "b": b.tolist(), "v": v.tolist()}
+
+    def grid(fname, half_span):
+        data = read_wrdata(os.path.join(d, fname), "idx", ["vt", "vb", "vo"])
+        t, b, v = data["vt"] - op["vt0"], data["vb"] - op["vb0"], data["vo"] - op["vo0"]
+        n = int(round(half_span / DC_STEP))
+        if len(t) != (2 * n + 1) ** 2:
+            raise InputError(f"{data.path}: {len(t)} points, the sweep has {(2 * n + 1) ** 2}")
+        # the grid's centre must be smooth (a garbled or noisy sweep fails here)
+        sel = np.abs(t) + np.abs(b) <= DC_MIN_SPAN + 1e-9
+        fit_transfer(t[sel], b[sel], v[sel], DC_DEGREE, DC_FIT_TOL * DC_MIN_SPAN)
+        return t, b, v
+
+    t, b, v = grid("model_dc.txt", DC_SPAN)
+    out = {"t": t.tolist(), "b": b.tolist(), "v": v.tolist(), "current": []}
+    for k, level in enumerate(I_LEVELS):
+        ti, bi, vi = grid(f"model_dci_{k}.txt", DCI_SPAN)
+        out["current"].append({"i": level, "t": ti.tolist(), "b": bi.tolist(), "v": vi.tolist()})
+    return out
 
 
 def read_cv(d):
-    """The capacitances among a gate and outp against the gate's offset (port runs at
-    CV_OFFSETS, each admittance fitted g + jwC; the other ports AC-shorted), as polynomials
-    in the offset (fit_cv): {"t": .., "b": ..}, each {"v0", "coef": C_gg (gate to ground),
-    "coef_o": C_go (into the gate per volt at outp, < 0), "coef_og": C_og (into outp per volt
-    at the gate: the transconductance's quadrature part), "coef_oo": C_oo (outp's own)}."""
+    """The capacitances among a gate and outp against the gate's offset x from its bias (port
+    runs at CV_OFFSETS, each admittance fitted g + jwC; the other ports AC-shorted):
+    {"t": .., "b": ..}, each {"v0": the gate's bias, "x": offsets (V, increasing), "gg": C_gg
+    (gate to ground), "go": C_go (into the gate per volt at outp, < 0), "og": C_og (into outp
+    per volt at the gate: the transconductance's quadrature part), "oo": C_oo (outp's own)}."""
+    op = read_params(os.path.join(d, "model_cv_op.txt"), ["vt0", "vb0"])
     out = {}
     for name, (_, port) in CV_GATES.items():
-        vs = []
-        cols = {"coef": [], "coef_o": [], "coef_og": [], "coef_oo": []}
+        cols = {"gg": [], "go": [], "og": [], "oo": []}
         for k in range(len(CV_OFFSETS)):
-            vs.append(read_params(os.path.join(d, f"model_cv_{name}_{k}_op.txt"), ["v"])["v"])
-            for fname, pairs in ((f"model_cv_{name}_{k}.txt", (("coef", port), ("coef_og", "outp"))),
-                                 (f"model_cvo_{name}_{k}.txt", (("coef_o", port), ("coef_oo", "outp")))):
+            for fname, pairs in ((f"model_cv_{name}_{k}.txt", (("gg", port), ("og", "outp"))),
+                                 (f"model_cvo_{name}_{k}.txt", (("go", port), ("oo", "outp")))):
                 data = read_wrdata(os.path.join(d, fname), "frequency", ["v_drv", f"i_{port}", "i_outp"], True)
                 for key, q in pairs:
                     cols[key].append(fit_g_c(data.scale, data[f"i_{q}"] / data["v_drv"])[1])
-        cv = {}
-        for key, cs in cols.items():
-            sign = -1.0 if np.median(cs) < 0 else 1.0  # fit_cv takes positive capacitances
-            fit = fit_cv(vs, [sign * c for c in cs])
-            cv["v0"] = fit["v0"]
-            cv[key] = [sign * c for c in fit["coef"]]
-        out[name] = cv
+        order = np.argsort(-np.asarray(CV_OFFSETS))
+        if not all(c > 0 for c in cols["gg"]):
+            raise MeasureError(f"gate {name}: a gate capacitance is not positive")
+        table = {"v0": op[f"v{name}0"], "x": [-CV_OFFSETS[j] for j in order]}
+        table.update({key: [cs[j] for j in order] for key, cs in cols.items()})
+        out[name] = table
     return out
 
 

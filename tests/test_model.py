@@ -356,6 +356,16 @@ def test_gain_and_coupling_divider():
 # distortion: harmonics of a known sine, a polynomial with known HD2 and HD3
 
 
+def test_period_harmonics_of_one_period():
+    ph = period()
+    y = np.sin(ph) + 0.01 * np.sin(2 * ph + 0.3) + 0.003 * np.cos(3 * ph)
+    thd, hd2, hd3 = M.period_harmonics(y, 10e6)
+    assert hd2 == pytest.approx(-40.0, abs=1e-6)
+    assert hd3 == pytest.approx(20 * math.log10(0.003), abs=1e-6)
+    with pytest.raises(ValueError):
+        M.period_harmonics(y[:-1], 10e6)
+
+
 def test_harmonics_of_a_sine_with_known_harmonics():
     n, periods = 256 * 8, 8
     ph = 2 * np.pi * periods * np.arange(n) / n
@@ -377,12 +387,33 @@ def f_known(t, b):
     return G1 * t - G2 * b + A2 * t**2 + C2 * b**2 + A3 * t**3 + C3 * b**3
 
 
-def known_grid(span=M.DC_SPAN, step=P.DC_STEP):
-    """The DC sweep's square grid (the top gate inside, the bus outside)."""
+def square(span, step=P.DC_STEP):
+    """A DC sweep's square grid (the top gate inside, the bus outside), flattened."""
     x = np.arange(-span, span + step / 2, step)
     b, t = np.meshgrid(x, x, indexing="ij")
-    t, b = t.ravel(), b.ravel()
-    return {"t": t.tolist(), "b": b.tolist(), "v": f_known(t, b).tolist()}
+    return t.ravel(), b.ravel()
+
+
+def known_grid(f=f_known, r1=lambda t, b: 1.0 + 0 * t, r2=lambda t, b: 0 * t):
+    """The DC sweeps of a half whose transfer is f(t, b) + r1*i + r2*i^2: the square at no
+    current and, at each current level, its centred part."""
+    t, b = square(M.DC_SPAN)
+    grid = {"t": t.tolist(), "b": b.tolist(), "v": f(t, b).tolist(), "current": []}
+    t, b = square(P.DCI_SPAN)
+    for i in P.I_LEVELS:
+        v = f(t, b) + r1(t, b) * i + r2(t, b) * i**2
+        grid["current"].append({"i": i, "t": t.tolist(), "b": b.tolist(), "v": v.tolist()})
+    return grid
+
+
+def cv_table(gg=1e-18, go=0.0, og=0.0, oo=0.0):
+    """A gate's C-V table (Params.cv) at the runs' offsets; each entry a number or f(x)."""
+    x = -np.sort(np.asarray(P.CV_OFFSETS))[::-1]
+
+    def col(c):
+        return (c(x) if callable(c) else c + 0 * x).tolist()
+
+    return {"v0": 0.0, "x": x.tolist(), "gg": col(gg), "go": col(go), "og": col(og), "oo": col(oo)}
 
 
 def test_fit_transfer_recovers_a_polynomial():
@@ -407,9 +438,7 @@ def distortion_params():
     p.core = {c: M.Core(gm1=G1, c_ft=0.0, kgm2=G2, c_fb=0.0, g=1.0, c_out=0.0, c_tt=1e-18,
                         c_to=0.0, c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0) for c in M.CODES}
     p.transfer = known_grid()
-    zero = [0.0, 0.0, 0.0, 0.0]
-    p.cv = {k: {"v0": 0.0, "coef": [0.0, 0.0, 0.0, 1e-18], "coef_o": zero, "coef_og": zero,
-                "coef_oo": zero} for k in ("t", "b")}
+    p.cv = {k: cv_table() for k in ("t", "b")}
     return p
 
 
@@ -450,17 +479,31 @@ def test_distortion_out_of_the_swept_region_fails():
 
 
 def test_fit_cv_and_charge():
-    v = np.array([0.17, 0.27, 0.32, 0.37, 0.42, 0.47, 0.57])
-    c = 700e-15 + 1.3e-12 * (v - 0.37)
-    cv = P.fit_cv(v, c)
-    assert cv["v0"] == pytest.approx(0.37)
-    # the charge of C(v) - C(0) is 1.3 pF/V * x^2 / 2
+    x = np.array([-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2])
+    c = 700e-15 + 1.3e-12 * x
+    cv = {"gg": M.fit_cv(x, c, 1)}
+    assert np.polyval(cv["gg"], 0.0) == pytest.approx(700e-15)
+    # the charge of C(x) - C(0) is 1.3 pF/V * x^2 / 2
     assert M.charge_nl(cv, 0.1) == pytest.approx(1.3e-12 * 0.01 / 2, rel=1e-6)
     assert M.charge_nl(cv, -0.1) == pytest.approx(1.3e-12 * 0.01 / 2, rel=1e-6)
     with pytest.raises(MeasureError):
-        P.fit_cv(v[:3], c[:3])
+        M.fit_cv(x[:3], c[:3])
+    bad = c.copy()
+    bad[2] = np.nan
     with pytest.raises(MeasureError):
-        P.fit_cv(v, -c)
+        M.fit_cv(x, bad)
+
+
+def test_charge_polys_fit_the_region_the_drive_reaches():
+    # C_og bends beyond +-0.1 V; a drive reaching 0.08 V reads its slope inside
+    p = distortion_params()
+    p.cv["b"] = cv_table(og=lambda x: -0.4e-12 - 5e-12 * x + 40e-12 * np.maximum(np.abs(x) - 0.1, 0) ** 2)
+    got = M.charge_polys(p, 0.08)["b"]["og"]
+    assert np.polyval(got, 0.05) == pytest.approx(-0.4e-12 - 5e-12 * 0.05, rel=1e-9)
+    whole = M.charge_polys(p, 0.18)["b"]["og"]
+    assert abs(np.polyval(whole, 0.05) - (-0.4e-12 - 5e-12 * 0.05)) > 1e-16
+    with pytest.raises(M.ModelError):
+        M.charge_polys(p, 0.3)  # beyond the runs' offsets
 
 
 def test_gate_charge_balance_known_second_harmonic():
@@ -471,25 +514,109 @@ def test_gate_charge_balance_known_second_harmonic():
     p = distortion_params()
     p.core = {c: M.Core(gm1=0.0, c_ft=0.0, kgm2=1.0, c_fb=0.0, g=1.0, c_out=0.0, c_tt=1e-18,
                         c_to=0.0, c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0) for c in M.CODES}
-    x = np.arange(-0.25, 0.25 + 1e-9, 0.0125)
-    b, t = np.meshgrid(x, x, indexing="ij")
-    p.transfer = {"t": t.ravel().tolist(), "b": b.ravel().tolist(), "v": (-b.ravel()).tolist()}
+    p.transfer = known_grid(f=lambda t, b: -b)
     cc, c0, c1 = 12e-12, 0.8e-12, 1.3e-12
     p.bus = M.Path(cc=cc, rb=1e12, rg=1e-6, cw=0.0)
-    zero = [0.0, 0.0]
-    p.cv["b"] = {"v0": 0.0, "coef": [c1, c0], "coef_o": zero, "coef_og": zero, "coef_oo": zero}
+    p.cv["b"] = cv_table(gg=lambda x: c0 + c1 * x)
     poly, _ = M.transfer_poly(p, 0.1)
+    cv = M.charge_polys(p, 0.1)
     n = 256 * 8
     ph = 2 * np.pi * 8 * np.arange(n) / n
     amp = 0.1
     b_lin = amp * np.sin(ph)
-    _, bb = M.gate_charge_balance(p, 3, poly, np.zeros(n), b_lin)
+    _, bb = M.gate_charge_balance(p, poly, cv, np.zeros(n), b_lin)
     spec = np.fft.rfft(bb) * 2 / n
     hd2 = abs(spec[16]) / abs(spec[8])
     assert hd2 == pytest.approx(c1 / 4 * amp / (cc + c0), rel=0.02)
     # compressed at the positive peak: x(+peak) + x(-peak) < 0 about the mean
     k_pos, k_neg = n // 32, 3 * n // 32
     assert bb[k_pos] + bb[k_neg] - 2 * np.mean(bb) < 0
+
+
+# the output's solve with the current into outp
+
+
+def plain_half(g=5e-3, c_out=200e-15, c_ft=0.0, c_fb=0.0):
+    return M.Core(gm1=4e-3, c_ft=c_ft, kgm2=6e-3, c_fb=c_fb, g=g, c_out=c_out, c_tt=1e-18, c_to=0.0,
+                  c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0)
+
+
+def period(n=M.SOLVE_SPP):
+    return 2 * np.pi * np.arange(n) / n
+
+
+def test_solve_output_of_a_linear_transfer_is_the_output_pole():
+    # v = a*t - c*b + i/G: each harmonic of the gates passes G/(G + s*(C_out + C_L)) exactly,
+    # with the feed-forward (C_ft*s*t + C_fb*s*b)/(G + s*(C_out + C_L)) beside it
+    k = plain_half(c_ft=30e-15, c_fb=200e-15)
+    a, c, f0 = 0.8, 1.2, 100e6
+    out = M.OutputTransfer(lambda t, b: a * t - c * b, lambda t, b: 1 / k.g + 0 * t, lambda t, b: 0 * t)
+    ph = period()
+    t = 0.1 * np.sin(ph) + 0.01 * np.cos(3 * ph)
+    b = -0.05 * np.sin(ph + 0.3) + 0.004 * np.sin(2 * ph)
+    v = M.solve_output(k, out, t, b, f0)
+    n = len(t)
+    for h in (1, 2, 3):
+        s = 2j * math.pi * h * f0
+        want = ((a * k.g + s * k.c_ft) * np.fft.rfft(t)[h] + (-c * k.g + s * k.c_fb) * np.fft.rfft(b)[h]) / (
+            k.g + s * (k.c_out + M.C_LOAD))
+        assert np.fft.rfft(v)[h] == pytest.approx(want, rel=1e-9, abs=1e-12 * n)
+
+
+def test_solve_output_of_a_quadratic_in_the_current_gives_its_hd2():
+    # v = a*t + q*i^2 (no conductance: i = -C*dv/dt flows with no drop of its own): to first
+    # order in q, i = -C*a*w*A*cos, so v gains q*(C*a*w*A)^2/2 at 2f, an HD2 of
+    # q*C^2*a*w^2*A/2 against a*A
+    k = plain_half(c_out=0.0)
+    a, amp, f0, q = 1.0, 0.1, 100e6, 5e4
+    w = 2 * math.pi * f0
+    out = M.OutputTransfer(lambda t, b: a * t, lambda t, b: 0 * t, lambda t, b: q + 0 * t)
+    ph = period()
+    v = M.solve_output(k, out, amp * np.sin(ph), 0 * ph, f0)
+    _, hd2, _ = M.period_harmonics(v, f0)
+    want = 20 * math.log10(q * M.C_LOAD**2 * a * w**2 * amp / 2)
+    assert hd2 == pytest.approx(want, abs=0.005)
+
+
+def test_solve_output_bounds_and_errors(monkeypatch):
+    k = plain_half()
+    out = M.OutputTransfer(lambda t, b: t, lambda t, b: 1 / k.g + 2e3 * t, lambda t, b: 0 * t)
+    ph = period()
+    t = 0.1 * np.sin(ph)
+    M.solve_output(k, out, t, 0 * t, 100e6)
+    # the current the load draws (about 60 uA) is beyond a bound of 10 uA
+    with pytest.raises(M.ModelError):
+        M.solve_output(k, out, t, 0 * t, 100e6, i_max=10e-6)
+    # one Newton step does not converge on a transfer that bends with t
+    monkeypatch.setattr(M, "NEWTON_STEPS", 1)
+    with pytest.raises(M.ModelError):
+        M.solve_output(k, out, t, 0 * t, 100e6)
+
+
+def test_output_transfer_recovers_r1_and_r2_and_refuses_a_cubic():
+    r1 = lambda t, b: 190.0 - 900.0 * b + 300.0 * t  # noqa: E731
+    r2 = lambda t, b: 2e5 + 1e6 * b  # noqa: E731
+    p = distortion_params()
+    p.transfer = known_grid(r1=r1, r2=r2)
+    poly, span = M.transfer_poly(p, 0.1)
+    out, i_level = M.output_transfer(p, poly, span)
+    assert i_level == pytest.approx(max(abs(x) for x in P.I_LEVELS))
+    x = np.linspace(-0.05, 0.05, 5)
+    for i in (-30e-6, 10e-6, 120e-6):
+        assert np.allclose(out(x, -x, i), f_known(x, -x) + r1(x, -x) * i + r2(x, -x) * i**2, rtol=1e-6, atol=1e-9)
+    assert np.allclose(out.slope(x, -x, 1e-5), r1(x, -x) + 2 * r2(x, -x) * 1e-5, rtol=1e-6)
+    # a drive beyond the output-current square
+    with pytest.raises(M.ModelError):
+        M.output_transfer(p, poly, 0.2)
+    # an effect of the current that is cubic is not the quadratic the solve takes
+    for level in p.transfer["current"]:
+        level["v"] = (np.asarray(level["v"]) + 1e11 * level["i"] ** 3).tolist()
+    with pytest.raises(M.ModelError):
+        M.output_transfer(p, poly, span)
+    # parameters without the sweeps with current
+    del p.transfer["current"]
+    with pytest.raises(M.ModelError):
+        M.output_transfer(p, poly, span)
 
 
 def test_loop_integral():
