@@ -263,7 +263,8 @@ def write_md(results, base, when, cmdline, check):
         "half's gain), corrected by the gates' capacitance against their level. Each half's output is",
         "then solved over one period with the current into outp: the load's C_L*dv/dt, outp's own",
         "capacitance and its change with the gates' levels, and the gates' feed-forward, whose bus",
-        "part is mostly the switched segments' transconductance delayed by their switches. That",
+        "part is the bus's Cgd and the delay of its transconductance (the bottom devices' own and the",
+        "switched segments' behind their switches, which dominates at the slow corners). That",
         "current flows through the half's stack, whose output resistance grows several times as the",
         "bottom's current falls in the single-line drive's trough, so it makes second harmonic at any",
         "frequency: the half's transfer is swept with a current into outp as well. All of these come",
@@ -298,12 +299,17 @@ def write_md(results, base, when, cmdline, check):
     if miss:
         lines += [f"The model does not hold at {', '.join(miss)}; the tables below are no prediction there."]
     else:
-        lines += [f"The model holds at every checked point. Frequencies other than {checked} MHz were not checked"
-                  " against a transistor run."]
+        lines += [f"The model holds at every checked point. Other frequencies than {checked} MHz, and other",
+                  f"outputs than {M.OUT_VPP:g} Vppd, were not checked against a transistor run."]
+    reasons = sorted({re.sub(r"[-+]?\d+(\.\d+)?(e[-+]?\d+)?", "N", why) for c in CORNERS
+                      for d in results[c]["why"].values() for why in d.values()})
     lines += [
-        "A dash in the tables marks a drive beyond what the port runs hold (the output current beyond",
-        f"{M.I_REACH:g} times the largest level of the DC sweeps with current, or the gates beyond their",
-        "square): the model gives no figure there.",
+        "A dash in the tables marks a drive beyond what the port runs hold, where the model gives no",
+        "figure. The reasons given (N a number that varies):",
+        "",
+    ]
+    lines += [f"- {r}" for r in reasons] if reasons else ["- none"]
+    lines += [
         "",
         "![THD against output and frequency](linearity.png)",
         "",

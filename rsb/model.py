@@ -52,15 +52,26 @@ from the kit's mismatch figures (per instance: mobility 0.5 %*um/sqrt(W*L), leng
 sigma(d(gm2/gm1)/(gm2/gm1)) = 1/2 * sqrt(sb_top^2 + sb_bot^2), sb of a group =
 sqrt(mob^2 + (2 nm/L)^2)/sqrt(units).
 
-Distortion: a memoryless polynomial of one half's DC transfer v_outp(v_gta, v_gba) (a 2-D
-fit of a DC sweep of both gates, over the region the drive reaches), driven by the gate
-voltages of the linear network above at the tone's frequency (a single-line drive e on inp
-is e/2 in differential and e/2 in common mode, each through its own T). Two charge terms
-from port runs at DC offsets of each gate: the gates' capacitance against their level in the
-coupling dividers, and outp's nonlinear charge, whose current is taken through G; each
-harmonic then passes the output pole. Balanced drive cancels the even orders between matched
-halves, so the model's balanced HD2 is zero. Not in the model: the single-line drive's second
-harmonic that grows with frequency beyond what those small-signal charges give.
+Distortion: one half's DC transfer v_o = f(v_t, v_b, i_o), i_o a current into outp, from DC
+sweeps of both gates at no current (a 2-D polynomial over the region the drive reaches) and at
+four current levels (the change quadratic in i_o, its two coefficients 2-D polynomials over
+the same region). The gates are driven by the linear network above at the tone's frequency
+(a single-line drive e on inp is e/2 in differential and e/2 in common mode, each through its
+own T), corrected by the gates' capacitance against their level in the coupling dividers.
+Each half's output is then solved over one period,
+
+    v_o = f(v_t, v_b, i_o)
+    i_o = -(C_out + C_L + dC_oo)*dv_o/dt + C_ft*dv_t/dt + C_fb*dv_b/dt - dQ_og/dt
+
+by Newton steps, dC_oo and Q_og being outp's nonlinear charge against the gates' levels. C_fb
+holds the bus's Cgd and the delay of its transconductance (the bottom devices' own and the
+switched segments' behind their switches, which dominates at the slow corners), and Q_og its
+change with the bus's level. The capacitances against level come from port runs at DC
+offsets of each gate, fitted over the offsets the drive reaches. With f linear in i_o at
+slope 1/G the solve is the output pole G/(G + s*(C_out + C_L)). Balanced drive cancels the
+even orders between matched halves, so the model's balanced HD2 is zero. Not in the model:
+the output current in the gates' charge balance (it takes the output at no current), the
+switches' pole beyond its delay, and the bias nodes' response to the signal.
 
 Noise at 10 MHz, input-referred (per half, differential = 2 halves, over the gain squared):
 drain noise 4kT*gamma*(gm1 + gm2_all) (gamma = 2/3; every bottom unit makes noise, on the bus
@@ -122,9 +133,9 @@ SOLVE_SPP = 64  # samples a period: harmonics to the 31st, and small dense Newto
 NEWTON_STEPS = 30
 NEWTON_TOL = 1e-9  # V, the last step
 I_FIT_TOL = 0.01  # RMS misfit of the quadratic in the output current, relative to its largest change
-# The output current may reach 4 times the largest level of the sweeps: above about +50 uA
-# into outp the half cannot sink it at the grid's low-current corners, and the quadratic
-# read at +-40 uA moved THD by less than 0.2 dB against one read at +-100 uA.
+# The output current may reach 4 times the largest level of the sweeps, which stay small so
+# that the half can sink them (rsb.ports.I_LEVELS). Single-line THD at 10 to 100 MHz moved by
+# less than 0.2 dB between a quadratic read at +-40 uA and one read at +-50 uA.
 I_REACH = 4.0
 
 

@@ -28,10 +28,10 @@ FIT_FLOOR = 0.01  # ... or to this share of the largest admittance of its run, i
 
 DC_STEP = 0.0125  # V, the DC transfer's grid
 # the DC transfer again with a current into outp at each of these levels, over a square of
-# +-DCI_SPAN: a positive current is sunk by the half's bottom, and at +50 uA the grid's
-# corners of low bottom current cannot sink it
+# +-DCI_SPAN. The levels are small because the half's bottom must sink a positive current, and
+# where the bus is low it cannot: with +50 uA the transfer's fit failed over 0.15 V.
 I_LEVELS = (-40e-6, -20e-6, 20e-6, 40e-6)  # A
-DCI_SPAN = 0.15  # V
+DCI_SPAN = 0.2  # V
 
 # gate capacitance against the gate's offset (code 3): offsets of the DC source in series
 # with gta or gba (the gate moves by minus the source's value), and the AC of those runs

@@ -1,53 +1,60 @@
 # Linearity (model)
 
-Made 2026-12-26 07:17 UTC by `make linearity`. Parameters from the model bench's block
+Made 2026-12-26 08:46 UTC by `python3 review/linearity.py --runs build/linearity`. Parameters from the model bench's block
 runs at each corner (`signoff sim signoff/rsb.toml model --corner CORNER --out
 build/linearity/CORNER`): rsb_core extracted from its layout, the other blocks
 schematic. Code 3, THD of v(outp,outn) from harmonics 2 to 7, the EMF set from the model's
 linear gain at each frequency for the stated output (as the thd bench sets it from the AC
 gain). Bold: above -40 dBc (before rounding).
 
-The model: a polynomial (degree 9, 2-D in the two gate voltages) fitted to one half's DC
-transfer over the region the drive reaches, driven by the gate voltages of the linear input
-network (coupling capacitors, bias resistors, gate damping, the gates' Miller capacitance at
-the half's gain), with two charge terms from port runs at DC offsets of each gate: the
-gates' capacitance against their level in the coupling dividers, and outp's capacitance
-against the gates' levels, whose current is taken through the output conductance; each
-harmonic then passes the linear output pole. It leaves out: whatever charge-storage
-distortion those small-signal capacitances do not give (at 10 MHz the transistors'
-single-line HD2 is larger than the model's, table below), the mismatch of the two halves
-(so balanced drive has no even harmonics), the replica loop's and the bias nodes' response
-to the signal, and the bias resistors' share of the dividers in the nonlinear charge below
-a few MHz (the linear network keeps them). Above 10 MHz one transistor run (below) checks
-the frequency columns.
+The model drives one half's DC transfer with the gate voltages of the linear input network
+(coupling capacitors, bias resistors, gate damping, the gates' Miller capacitance at the
+half's gain), corrected by the gates' capacitance against their level. Each half's output is
+then solved over one period with the current into outp: the load's C_L*dv/dt, outp's own
+capacitance and its change with the gates' levels, and the gates' feed-forward, whose bus
+part is the bus's Cgd and the delay of its transconductance (the bottom devices' own and the
+switched segments' behind their switches, which dominates at the slow corners). That
+current flows through the half's stack, whose output resistance grows several times as the
+bottom's current falls in the single-line drive's trough, so it makes second harmonic at any
+frequency: the half's transfer is swept with a current into outp as well. All of these come
+from port runs of the circuit at the corner, fitted over the region the drive reaches. The
+model leaves out the mismatch of the two halves (so balanced drive has no even harmonics) and
+the bias nodes' response to the signal.
 
-Model against transistors at 10 MHz, 0.4 Vppd (the same bench run's thd deck, whole circuit):
+Model against transistors at 0.4 Vppd, single-line (whole EMF on inp), at 10, 30, 100 MHz. The
+10 MHz runs are the bench's thd deck; the others are that deck at the tone's frequency, run by
+this script in the bench run's folder (10 periods after 0.3 us). The model holds where
+its THD is within 3 dB of the transistors':
 
-| corner | drive | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |
-|---|---|---|---|---|---|
-| tt | balanced | -59.4 dBc | -58.4 dBc | cancels / -59.4 | -101.5 / -58.5 |
-| tt | single-line (whole EMF on inp) | -49.5 dBc | -44.9 dBc | -66.2 / -49.8 | -47.7 / -48.4 |
-| ss_cold | balanced | -60.3 dBc | -58.6 dBc | cancels / -60.3 | -107.3 / -58.6 |
-| ss_cold | single-line (whole EMF on inp) | -45.4 dBc | -43.9 dBc | -47.4 / -50.1 | -46.1 / -48.1 |
+| corner | f | model THD | transistors THD | model less transistors | model HD2 / HD3 | transistors HD2 / HD3 | holds |
+|---|---|---|---|---|---|---|---|
+| tt | 10 MHz | -45.1 dBc | -44.9 dBc | -0.2 dB | -47.6 / -48.9 | -47.7 / -48.4 | yes |
+| tt | 30 MHz | -37.3 dBc | -37.3 dBc | +0.0 dB | -38.2 / -44.7 | -38.3 / -44.4 | yes |
+| tt | 100 MHz | -28.3 dBc | -28.2 dBc | -0.1 dB | -28.9 / -38.0 | -28.8 / -37.7 | yes |
+| ss_cold | 10 MHz | -43.9 dBc | -43.9 dBc | -0.1 dB | -46.0 / -48.5 | -46.1 / -48.1 | yes |
+| ss_cold | 30 MHz | -37.4 dBc | -37.6 dBc | +0.2 dB | -38.8 / -43.1 | -39.2 / -42.9 | yes |
+| ss_cold | 100 MHz | -29.2 dBc | -29.3 dBc | +0.1 dB | -30.2 / -36.7 | -30.4 / -35.7 | yes |
 
-And at 100 MHz, single-line, 0.4 Vppd (a transistor run of the whole circuit made by this
-script in the bench run's folder, the EMF from the AC gain there, 10 periods after 0.3 us):
+Balanced drive at the same points:
 
-| corner | model THD | transistors THD | model HD2 / HD3 | transistors HD2 / HD3 |
-|---|---|---|---|---|
-| tt | -44.6 dBc | -28.2 dBc | -46.2 / -49.9 | -28.8 / -37.7 |
-| ss_cold | -31.0 dBc | -29.3 dBc | -31.0 / -50.3 | -30.4 / -35.7 |
+| corner | f | model THD | transistors THD | model less transistors | model HD3 | transistors HD2 / HD3 |
+|---|---|---|---|---|---|---|
+| tt | 10 MHz | -58.7 dBc | -58.4 dBc | -0.3 dB | -58.7 | -101.5 / -58.5 |
+| tt | 30 MHz | -54.3 dBc | -54.2 dBc | -0.1 dB | -54.3 | -94.9 / -54.2 |
+| tt | 100 MHz | -46.1 dBc | -46.2 dBc | +0.1 dB | -46.1 | -85.3 / -46.2 |
+| ss_cold | 10 MHz | -58.9 dBc | -58.6 dBc | -0.3 dB | -58.9 | -107.3 / -58.6 |
+| ss_cold | 30 MHz | -53.2 dBc | -53.0 dBc | -0.2 dB | -53.2 | -92.1 / -53.0 |
+| ss_cold | 100 MHz | -44.9 dBc | -44.7 dBc | -0.2 dB | -44.9 | -85.2 / -44.7 |
 
-With the whole EMF on one line the model's THD is 1.5 to 4.5 dB lower (better)
-than the transistors' at 10 MHz and 1.7 to 16.4 dB lower at 100 MHz: the
-transistors' distortion grows with frequency with the load's current, C_L*dv/dt, which flows
-through the half's stack and modulates its current (about 60 uA peak at 100 MHz into 1 pF for
-0.1 V a side, against about 490 uA a half); the model's transfer is taken at no output current
-and does not hold it. A review run (`signoff sim review/review.toml thd_hf --corner tt`,
-schematic core, 100 MHz, 0.4 Vppd, 2026-12-25) gave -27.5 dBc single-line and -45.0 dBc
-balanced with 1 pF a side, -39.5 and -54.5 dBc with 0.1 pF (`--at cl=0.1p`). So the model's
-columns above 10 MHz, both drives, are no prediction of the circuit (they were lower than the
-transistors' wherever a run checked them). The thd bench is the record for the locked row (10 MHz).
+The model holds at every checked point. Other frequencies than 10, 30, 100 MHz, and other
+outputs than 0.4 Vppd, were not checked against a transistor run.
+A dash in the tables marks a drive beyond what the port runs hold, where the model gives no
+figure. The reasons given (N a number that varies):
+
+- the drive's region N V is beyond the output-current sweep's N V
+- the output current reaches N uA, beyond the N uA the sweeps hold
+- the output current's effect is not quadratic over the levels (misfit N)
+- the output's solve did not converge in N steps
 
 ![THD against output and frequency](linearity.png)
 
@@ -57,27 +64,27 @@ THD (dBc), balanced:
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -86.4 | -86.4 | -86.4 | -86.4 | -86.4 | -86.5 | -86.5 | -86.3 |
-| 0.2 | -74.0 | -74.1 | -74.1 | -74.1 | -74.1 | -74.1 | -74.1 | -74.0 |
-| 0.3 | -66.1 | -66.1 | -66.1 | -66.1 | -66.1 | -66.2 | -66.2 | -66.2 |
-| 0.4 | -59.3 | -59.4 | -59.4 | -59.4 | -59.4 | -59.4 | -59.6 | -59.6 |
-| 0.5 | -52.9 | -53.0 | -53.0 | -53.0 | -53.0 | -53.0 | -53.2 | -53.4 |
-| 0.6 | -46.7 | -46.8 | -46.8 | -46.8 | -46.8 | -46.9 | -47.0 | -47.3 |
-| 0.7 | -41.2 | -41.3 | -41.3 | -41.3 | -41.3 | -41.4 | -41.6 | -42.1 |
-| 0.8 | **-37.0** | **-37.1** | **-37.1** | **-37.1** | **-37.1** | **-37.2** | **-37.4** | **-38.0** |
+| 0.1 | -87.0 | -87.0 | -86.6 | -85.3 | -82.3 | -76.0 | -70.8 | -66.6 |
+| 0.2 | -74.6 | -74.6 | -74.2 | -73.0 | -70.1 | -63.8 | -58.7 | -54.6 |
+| 0.3 | -66.6 | -66.6 | -66.2 | -65.2 | -62.5 | -56.5 | -51.5 | -47.5 |
+| 0.4 | -59.7 | -59.7 | -59.5 | -58.7 | -56.5 | -50.9 | -46.1 | - |
+| 0.5 | -53.1 | -53.2 | -53.0 | -52.6 | -51.0 | -45.8 | **-39.8** | - |
+| 0.6 | -46.8 | -46.9 | -46.8 | -46.6 | -45.9 | -42.0 | - | - |
+| 0.7 | - | - | - | - | - | - | - | - |
+| 0.8 | - | - | - | - | - | - | - | - |
 
 THD (dBc), single-line (whole EMF on inp):
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -69.0 | -68.9 | -68.9 | -68.5 | -67.3 | -63.0 | -58.0 | -52.6 |
-| 0.2 | -62.4 | -62.4 | -62.4 | -62.1 | -61.0 | -56.8 | -51.9 | -46.5 |
-| 0.3 | -56.7 | -56.9 | -57.0 | -56.8 | -56.0 | -52.7 | -48.1 | -42.9 |
-| 0.4 | -49.0 | -49.4 | -49.5 | -49.5 | -49.2 | -47.7 | -44.6 | -40.1 |
-| 0.5 | -41.4 | -41.8 | -41.9 | -41.9 | -41.9 | -41.4 | -40.1 | **-37.1** |
-| 0.6 | **-35.7** | **-36.1** | **-36.2** | **-36.2** | **-36.1** | **-36.0** | **-35.5** | **-33.9** |
-| 0.7 | **-31.7** | **-32.1** | **-32.2** | **-32.2** | **-32.2** | **-32.1** | **-31.9** | **-31.1** |
-| 0.8 | **-29.0** | **-29.4** | **-29.4** | **-29.4** | **-29.4** | **-29.4** | **-29.4** | **-29.0** |
+| 0.1 | -67.0 | -66.5 | -64.1 | -60.0 | -54.6 | -46.9 | -41.2 | **-36.0** |
+| 0.2 | -61.0 | -60.5 | -57.9 | -53.7 | -48.2 | -40.6 | **-34.9** | **-30.1** |
+| 0.3 | -56.3 | -56.0 | -53.5 | -49.4 | -44.1 | **-36.5** | **-31.1** | - |
+| 0.4 | -49.1 | -49.3 | -48.0 | -45.1 | -40.4 | **-33.3** | **-28.3** | - |
+| 0.5 | -41.4 | -41.8 | -41.3 | **-39.6** | **-36.3** | **-30.5** | - | - |
+| 0.6 | **-35.6** | **-36.0** | **-35.6** | **-34.5** | **-32.2** | - | - | - |
+| 0.7 | - | - | - | - | - | - | - | - |
+| 0.8 | - | - | - | - | - | - | - | - |
 
 
 ## ss_cold (1.08 V, 0 C)
@@ -86,45 +93,45 @@ THD (dBc), balanced:
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -87.1 | -87.2 | -87.2 | -87.2 | -87.2 | -87.3 | -87.4 | -87.8 |
-| 0.2 | -74.9 | -75.0 | -75.0 | -75.0 | -75.0 | -75.1 | -75.2 | -75.6 |
-| 0.3 | -67.1 | -67.1 | -67.1 | -67.1 | -67.2 | -67.2 | -67.4 | -67.7 |
-| 0.4 | -60.2 | -60.3 | -60.3 | -60.3 | -60.3 | -60.4 | -60.6 | -60.9 |
-| 0.5 | -53.5 | -53.6 | -53.6 | -53.6 | -53.6 | -53.6 | -53.8 | -54.1 |
-| 0.6 | -46.8 | -46.8 | -46.8 | -46.9 | -46.9 | -46.9 | -47.1 | -47.3 |
-| 0.7 | -40.9 | -40.9 | -41.0 | -41.0 | -41.0 | -41.1 | -41.3 | -41.7 |
-| 0.8 | **-36.5** | **-36.5** | **-36.5** | **-36.5** | **-36.6** | **-36.6** | **-36.9** | **-37.4** |
+| 0.1 | -88.0 | -87.9 | -87.1 | -85.0 | -81.1 | -74.2 | -69.3 | -66.8 |
+| 0.2 | -75.7 | -75.6 | -74.8 | -72.8 | -68.9 | -62.1 | -57.3 | -54.8 |
+| 0.3 | -67.8 | -67.7 | -67.0 | -65.2 | -61.5 | -54.8 | -50.1 | -47.8 |
+| 0.4 | -60.7 | -60.7 | -60.2 | -58.9 | -55.8 | -49.5 | -44.9 | - |
+| 0.5 | -53.8 | -53.8 | -53.1 | -51.4 | -47.4 | **-38.5** | - | - |
+| 0.6 | -46.9 | -46.7 | -45.4 | -42.4 | **-36.5** | - | - | - |
+| 0.7 | - | - | - | - | - | - | - | - |
+| 0.8 | - | - | - | - | - | - | - | - |
 
 THD (dBc), single-line (whole EMF on inp):
 
 | Vppd \ f | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|---|
-| 0.1 | -58.4 | -58.4 | -58.1 | -57.0 | -54.3 | -48.0 | -42.4 | **-36.9** |
-| 0.2 | -52.5 | -52.5 | -52.2 | -51.2 | -48.4 | -42.1 | **-36.5** | **-31.0** |
-| 0.3 | -49.3 | -49.3 | -49.0 | -47.9 | -45.1 | **-38.8** | **-33.2** | **-27.7** |
-| 0.4 | -46.6 | -46.7 | -46.4 | -45.4 | -42.7 | **-36.6** | **-31.0** | **-25.5** |
-| 0.5 | -41.4 | -41.6 | -41.5 | -41.0 | **-39.4** | **-34.5** | **-29.3** | **-23.9** |
-| 0.6 | **-35.7** | **-36.0** | **-36.0** | **-35.8** | **-35.1** | **-32.1** | **-27.7** | **-22.7** |
-| 0.7 | **-31.6** | **-31.8** | **-31.9** | **-31.8** | **-31.4** | **-29.6** | **-26.3** | **-21.7** |
-| 0.8 | **-28.8** | **-29.0** | **-29.1** | **-29.0** | **-28.8** | **-27.6** | **-25.1** | **-21.1** |
+| 0.1 | -57.7 | -57.8 | -57.6 | -56.8 | -54.5 | -48.6 | -43.2 | **-37.9** |
+| 0.2 | -51.9 | -52.0 | -51.7 | -50.7 | -48.0 | -41.9 | **-36.6** | **-31.8** |
+| 0.3 | -48.9 | -48.9 | -48.4 | -47.0 | -43.8 | **-37.4** | **-32.4** | - |
+| 0.4 | -46.4 | -46.5 | -45.8 | -43.9 | -40.2 | **-33.7** | **-29.2** | - |
+| 0.5 | -41.3 | -41.6 | -41.1 | **-39.6** | **-36.3** | **-30.2** | - | - |
+| 0.6 | - | - | - | - | - | - | - | - |
+| 0.7 | - | - | - | - | - | - | - | - |
+| 0.8 | - | - | - | - | - | - | - | - |
 
 
 ## Points above -40 dBc
 
-- tt, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -37.0 dBc)
-- tt, single-line (whole EMF on inp), 0.5 Vppd: 200 MHz (up to -37.1 dBc)
-- tt, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -33.9 dBc)
-- tt, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -31.1 dBc)
-- tt, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -29.0 dBc)
-- ss_cold, balanced, 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -36.5 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.1 Vppd: 200 MHz (up to -36.9 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.2 Vppd: 100, 200 MHz (up to -31.0 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.3 Vppd: 50, 100, 200 MHz (up to -27.7 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.4 Vppd: 50, 100, 200 MHz (up to -25.5 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.5 Vppd: 20, 50, 100, 200 MHz (up to -23.9 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -22.7 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.7 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.7 dBc)
-- ss_cold, single-line (whole EMF on inp), 0.8 Vppd: 1, 2, 5, 10, 20, 50, 100, 200 MHz (up to -21.1 dBc)
+- tt, balanced, 0.5 Vppd: 100 MHz (up to -39.8 dBc)
+- tt, single-line (whole EMF on inp), 0.1 Vppd: 200 MHz (up to -36.0 dBc)
+- tt, single-line (whole EMF on inp), 0.2 Vppd: 100, 200 MHz (up to -30.1 dBc)
+- tt, single-line (whole EMF on inp), 0.3 Vppd: 50, 100 MHz (up to -31.1 dBc)
+- tt, single-line (whole EMF on inp), 0.4 Vppd: 50, 100 MHz (up to -28.3 dBc)
+- tt, single-line (whole EMF on inp), 0.5 Vppd: 10, 20, 50 MHz (up to -30.5 dBc)
+- tt, single-line (whole EMF on inp), 0.6 Vppd: 1, 2, 5, 10, 20 MHz (up to -32.2 dBc)
+- ss_cold, balanced, 0.5 Vppd: 50 MHz (up to -38.5 dBc)
+- ss_cold, balanced, 0.6 Vppd: 20 MHz (up to -36.5 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.1 Vppd: 200 MHz (up to -37.9 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.2 Vppd: 100, 200 MHz (up to -31.8 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.3 Vppd: 50, 100 MHz (up to -32.4 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.4 Vppd: 50, 100 MHz (up to -29.2 dBc)
+- ss_cold, single-line (whole EMF on inp), 0.5 Vppd: 10, 20, 50 MHz (up to -30.2 dBc)
 
 ## The thd bench's transient
 
