@@ -756,3 +756,12 @@ def test_bench_without_signoff_fails(monkeypatch, capsys):
     assert B.main(["bench"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
     assert B.main(["nonsense"]) == 2
+
+
+def test_the_dc_deck_sweeps_each_current_level_and_the_port_runs_need_no_reset():
+    deck = P.dc_deck("h", "c")
+    assert "Iout 0 outp dc 0" in deck
+    for k, level in enumerate(P.I_LEVELS):
+        assert f"alter @iout[dc] = {level:g}" in deck and f"model_dci_{k}.txt" in deck
+    ports = P.ports_deck("h", "c")
+    assert ports.count("reset") == len(M.CODES)
