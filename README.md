@@ -184,7 +184,7 @@ supply and temperature, and the blocks' netlists (the drawn core's from its extr
 |---|---|
 | ip/ | one block a file in SPICE; rsb_top.sp wires them and is included by the benches |
 | benches/ | ngspice decks, one a bench, each checking its operating point first |
-| rsb/ | measurement code of the benches' post scripts (`python3 -m rsb.post BENCH`) and the model |
+| rsb/ | measurement code of the benches' post scripts (`python3 -m rsb.post BENCH`); the model's equations (model.py), port runs (ports.py) and bench (`python3 -m rsb.bench`) |
 | layout/ | the core's layout script, the rule measurement and the layout picture |
 | rtl/, tb/, flow/ | the decoder's SystemVerilog, its Icarus bench, its flow and the generator of ip/rsb_ctrl.sp |
 | signoff/ | rsb.limits.toml (the locked limits), rsb.toml and rsb_core.toml (the configurations), pending |

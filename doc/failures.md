@@ -126,12 +126,12 @@ both gates from one operating point converges in 8 s a corner.
 
 ## F19. Distortion grows with frequency with the load's current
 At 100 MHz, 0.4 Vppd, single-line, the transistors give -28.2 dBc at tt against -44.9 dBc at 10 MHz
-(`make linearity`), and a model taken at zero output current gave -44.6 dBc there. A 0.1 V peak a
-side at 100 MHz into 1 pF draws about 60 uA through a half's 490 uA stack, and with the whole EMF on
-one line the halves' second harmonics do not cancel. The review run thd_hf (`signoff sim
-review/review.toml thd_hf --corner tt`, schematic core) gave -27.5 dBc with 1 pF a side and
--39.5 dBc with 0.1 pF. The locked THD row is at 10 MHz and is met, and a class-A stage at this
-current cannot drive 1 pF at 100 MHz with less modulation. F30 covers the model.
+(`make linearity`). A 0.1 V peak a side at 100 MHz into 1 pF draws about 60 uA through a half's
+490 uA stack, and with the whole EMF on one line the halves' second harmonics do not cancel. The
+review run thd_hf (`signoff sim review/review.toml thd_hf --corner tt`, schematic core) gave
+-27.5 dBc with 1 pF a side and -39.5 dBc with 0.1 pF. The locked THD row is at 10 MHz and is met,
+and a class-A stage at this current cannot drive 1 pF at 100 MHz with less modulation. F30 covers
+the model.
 
 ## F20. The model could not read rsb_input's paths with the bus Rb a decade short
 On a copy with tests/faults/input_bus_rb_decade_low.patch the model bench exited 1 at tt, because
@@ -219,3 +219,15 @@ takes 230 fF on pd, and the flow gives pd a buf_4 driver. benches/core_bw.sp fed
 diode 37 uA, the current before F27, so the core ran at 5/6 of its current in signoff/rsb_core.toml.
 It now feeds 44 uA, as XP1 does, and the core alone gives 551.4 MHz at ss_hot where it gave
 505.0 MHz (`signoff sim signoff/rsb_core.toml core --corner ss_hot`).
+
+## F30. The model's distortion left out the output current
+The model drove the half's DC transfer at zero output current and gave -66.2 dBc of single-line
+HD2 at 10 MHz, tt, where the transistors gave -47.7 dBc, and -44.6 against -28.2 dBc of THD at
+100 MHz. Transistor runs at tt showed the load alone to blame (HD2 -60.4 dBc with 0.1 pF a side,
+no change with vbt and vbb held), because the bus-driven half's output resistance rises from
+190 ohm to about 1 kohm in the trough of its current. The transfer is now also swept with
+-40 to +40 uA into outp and each half's output solved by Newton steps over a period, which a
+fixed-point solve (attempt 1) could not do above 10 MHz. That left ss_cold 3.7 to 3.8 dB
+optimistic at 30 and 100 MHz (attempt 2), because cubic fits of the gates' capacitance over
++-0.2 V missed the switched segments' delay, and fits over the offsets the drive reaches
+(attempt 3) bring every point within 0.2 dB (`make linearity`, doc/linearity.md).
