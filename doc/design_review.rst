@@ -159,27 +159,34 @@ and signoff/rsb_core.toml.
      - The Rb fault was judged on the transistor row only, and the model's distortion leaves out the load's
        current (-43.6 against -27.1 dBc single-line at 100 MHz).
      - medium
-     - A project row on the model's own high-pass corner, named by the Rb fault. The distortion with the
-       load's current is open (doc/linearity.md states where the model holds).
-     - row model_highpass_corner and its fault, CI; ``make linearity``.
+     - A project row on the model's own high-pass corner, named by the Rb fault. The half's transfer is swept
+       with a current into outp as well and each half's output solved with the load's and outp's current
+       (F30): single-line THD within 0.2 dB of the transistors at 10, 30 and 100 MHz at tt and ss_cold.
+     - row model_highpass_corner and its fault, CI; ``make linearity`` (doc/linearity.md).
    * - U5
      - The decoder's hold row is trivial, and the pins' levels and supply domain are unstated.
      - low
-     - Stated in the datasheet (digital pins).
-     - doc/datasheet.md.
+     - The datasheet gives VIL and VIH of en, g1 and g0 at the five corners, the vdd domain they must come
+       from (a 0.65 V high reads low at ff), that en must be driven, and the hold figure as trivial for a
+       combinational decoder. The main bench prints the settling after each code change.
+     - bench pins in ``make datasheet`` (doc/integrator.toml); main bench's settle figures, CI.
    * - U6
      - The datasheet lacks what an integrator needs (ratings, levels, input range, supply rejection, disabled
        state, settling).
      - low
-     - Open: the datasheet sections are listed in signoff/pending.
-     - doc/datasheet.md.
+     - Datasheet sections for ratings and operating conditions (the kit's process specification), digital
+       and reference pins, input range at -40 dBc, supply rejection at 1, 10 and 100 MHz with 30 samples, the
+       disabled state, start-up and code-change settling, CMRR and noise against frequency.
+     - ``make datasheet`` (doc/integrator.toml); startup and main benches, CI.
    * - U7
      - The review table had no severity column, no script of the project's own measured LU.b and the
        wide-metal spacing, and the files did not follow the house style.
      - low
-     - This table; layout/rules.py run by every ``make gds`` with its tests (tests/test_rules.py). Style is
-       open (signoff/pending).
-     - ``make gds`` and pytest, CI.
+     - This table; layout/rules.py run by every ``make gds`` with its tests (tests/test_rules.py). Comments
+       of the blocks, benches, logic, flow and Makefile are about three quarters bare labels, files have no
+       headers or ruled lines, and rsb/model.py holds the equations only (port runs in rsb/ports.py, the
+       bench in rsb/bench.py).
+     - ``make gds`` and pytest, CI; a comment count of the files (169 of 222 comment lines bare labels).
    * - V1
      - Single-line THD under mismatch failed at ff_cold (2 of 30 samples above -40 dBc, -39.87 at worst) and
        at ff, 0 C, 1.08 V, bcs (-39.81), because vref's I·R term followed the rppd corner (the bcs corners sat
@@ -232,15 +239,21 @@ and signoff/rsb_core.toml.
      - medium
      - ``make mismatch`` after every sizing change.
      - doc/mismatch.md.
+   * - P5
+     - Copies of the bias in other files must follow the bias block.
+     - medium
+     - The decoder's pd load (198 fF, the SDC 40 fF) and the core bench's vbb current (37 against 44 uA) had
+       stayed at the circuit before F26 and F27; both now follow rsb_bias (F29).
+     - ``sh flow/gate_load.sh`` and ``make flow``; row core_bandwidth_code3, CI.
    * - W1
      - The model must agree with the transistors at every corner.
      - medium
      - Parameters from port runs at the corner (T2).
      - model bench (model_bandwidth), CI.
    * - W2
-     - The model's single-line THD is optimistic at high frequency.
+     - The model's single-line THD was optimistic at high frequency.
      - medium
-     - The linearity record states where the model holds.
+     - The output current is in the model (U4, F30); the linearity record states where it holds.
      - ``make linearity``.
    * - W3
      - The decoder netlist that the benches simulate must be the routed one.
