@@ -1,153 +1,6 @@
-"""Post scripts of the rowsensebuffer benches.
+"""Figures of one bench run, printed on stdout as ``name = number`` lines.
 
-Run from the project root after a deck, as ``python3 -m rsb.post BENCH``. The
-script reads the files the deck wrote into the folder named by the
-environment variable ``SIGNOFF_DIR`` and prints its figures on stdout, one a
-line, as ``name = number``.
-
-Exit status:
-
-* 0: every figure printed.
-* 1: the inputs were sound but some figure could not be computed (no band
-  edge in the sweep, a fit at its bound, ...): that figure is not printed, the
-  others are, and stderr says why.
-* 2: an input is missing, empty, cut, garbled or holds NaN, SIGNOFF_DIR is
-  not set, or BENCH is unknown: nothing is printed on stdout, stderr says why.
-
-Waveform files are written by ngspice with::
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata ac_c0.txt v(outp,outn)
-
-Header line for a complex vector (AC): ``frequency v(outp,outn) v(outp,outn)``
-(the name twice: real and imaginary columns). For real vectors (tran):
-``time v(outp,outn) v(emfp,emfn)``. Vector names must be written exactly as below
-(case does not matter). Parameter files hold ``name = number`` lines, written
-with ``echo "name = $&vec" > file`` and ``>>``. In a ``foreach code 0 1 2 3``
-loop the file name is ``ac_c{$code}.txt`` (ngspice reads ``$code.txt`` as one
-variable name). tests/cases/gen_cases.sp writes every file below.
-
-Benches, their inputs and their figures (codes c = 0..3; gains are of the
-differential output v(outp,outn) over the source's EMF; f_ref = 10 MHz):
-
-``ac``
-    in:  ac_c0.txt .. ac_c3.txt: frequency, complex v(outp,outn) for a 1 V
-         differential AC EMF.
-    out: gain_c0_db .. gain_c3_db (|A| at 10 MHz, dB);
-         bw_c3_mhz (upper -3 dB edge of code 3 against its 10 MHz gain, MHz);
-         hp_khz (highest lower -3 dB edge over the four codes, kHz), hp_code;
-         informative: bw_c0_mhz .. bw_c2_mhz, hp_c0_khz .. hp_c3_khz.
-``lind``
-    in:  lind_c0.txt .. lind_c3.txt: as ac, with 10 nH at each input; the
-         sweep must reach 20 GHz.
-    out: peaking_db (worst over codes of the highest gain from 10 MHz to
-         20 GHz over the 10 MHz gain, dB), peaking_code;
-         informative: peaking_c0_db .. peaking_c3_db.
-``lstep``
-    in:  lstep_c0.txt .. lstep_c3.txt: time, real v(outp,outn);
-         lstep_params.txt: t_step (s), step_v (V, the differential EMF step),
-         a10_c0 .. a10_c3 (|A(10 MHz)| of each code as a plain ratio).
-    out: ringing_pct (worst over codes), ringing_code,
-         ringing_c0_pct .. ringing_c3_pct. Definition in
-         :func:`rsb.measure.step_ringing`; the expected step is
-         step_v * a10_cC. The trace must cover t_step - 20 ns to
-         t_step + 1.2 us with time steps of 5 ns at most.
-``thd``
-    in:  thd.txt (balanced drive) and thd_se.txt (the whole EMF on inp):
-         time, real v(outp,outn);
-         thd_params.txt: f0 (Hz), t_start (s, the first settled time).
-    out: thd_dbc, the worse of the two drives (harmonics 2 to 7 over whole
-         periods from t_start to the end, at least 5); thd_bal_dbc,
-         thd_se_dbc, each drive's; vout_ppd (peak-to-peak of v(outp,outn) of
-         the balanced drive over the same window, V), vout_se_ppd. Time steps
-         of at most 1/56 period (1.79 ns at 10 MHz) over the window.
-``thd_se``
-    in:  thd_se.txt and thd_params.txt, as thd, the single-line drive alone.
-    out: thd_se_dbc, vout_se_ppd, as thd.
-``noise``
-    in:  noise.txt: frequency, inoise_spectrum (V/rtHz referred to the EMF),
-         onoise_spectrum.
-    out: en_nv (inoise_spectrum at 10 MHz, nV/rtHz, log-log interpolation).
-``power``
-    in:  power.txt (enabled) and power_pd.txt (en low): time, p (the power
-         drawn from vdd, W), idd (the current drawn from vdd, A);
-         power_params.txt: t0, t1 (s, the averaging window), iref (A, the
-         bench's reference current, which flows from vdd).
-    out: power_mw, the mean of p over [t0, t1], mW; pd_current_ua, the mean
-         of idd less iref with en low, uA.
-``startup``
-    in:  startup_ramp.txt (supply ramp with en high) and startup_en.txt (en
-         rising with the supply up): time, vocm (the output common mode);
-         startup_params.txt: t_ramp, t_en (s, the events).
-    out: settle_us, the later of the two settle times (within 4 mV of the
-         final value, the mean of the last 1 us), us; settle_ramp_us,
-         settle_en_us; vocm_v, the final value after en rises, V.
-``main``
-    in:  main.txt: time, real v(outp,outn), real v(emfp,emfn) (the EMF);
-         main_params.txt: f0 (Hz), t0_c0, t1_c0 .. t0_c3, t1_c3 (s), the
-         window in which code c is applied and settled.
-    out: gain_c0_db .. gain_c3_db (sine fit of v(outp,outn) over sine fit of
-         v(emfp,emfn) at f0, whole periods in each window, dB);
-         gain_err_db (worst |gain_cC_db - 20*log10(1 + c/3)|), gain_err_code.
-         Time steps of at most 1/16 period (6.25 ns at 10 MHz) in the windows.
-``cmrr``
-    in:  cmrr.txt: frequency, complex adm (differential-mode gain: v(outp,outn)
-         for a 1 V differential EMF), complex acm (common-mode-to-differential
-         gain: v(outp,outn) for a 1 V common-mode EMF);
-         cmrr_params.txt: offset_v (V, the differential output offset).
-         Two AC runs into one file, as tests/cases/gen_cases.sp does::
-
-             ac dec 10 1meg 100meg
-             let adm = v(outp,outn)
-             set dmplot = $curplot
-             (alter the sources to a common-mode EMF)
-             ac dec 10 1meg 100meg
-             let acm = v(outp,outn)
-             let adm = {$dmplot}.adm
-             wrdata cmrr.txt adm acm
-    out: cmrr_db (20*log10(|adm|/|acm|) at 10 MHz), offset_mv (offset_v * 1000).
-``pins``
-    in:  pins.txt: v-sweep (the swept pin), en_stage, g1_stage, g0_stage (the
-         first inverter inside each pin's input buffer), en_pdb, g1_s2, g0_s1
-         (a decoder output that follows the pin); pins_params.txt: vdd.
-    out: vil_P_v, vih_P_v for P = en, g1, g0 (slope -1 of the first inverter,
-         :func:`rsb.measure.input_levels`); vil_v (lowest VIL of the three),
-         vih_v (highest VIH); pdb_at_0p65_v (pdb with en at 0.65 V).
-``iref_iv``
-    in:  iref_iv.txt: i-sweep (the current fed into iref), vpin, vocm;
-         iref_iv_params.txt: vdd, iref (the nominal current).
-    out: viref_v (pin voltage at iref), headroom_v (vdd - viref_v, what is
-         left across the feeding source), rpin_kohm (dV/dI at iref),
-         viref_40_v, viref_60_v (at 40 and 60 uA), vocm_40_mv, vocm_60_mv (the
-         output common mode's shift at 40 and 60 uA from its value at iref).
-``thd_range``
-    in:  thd_range.txt: time, real v(outp,outn); thd_range_params.txt: f0,
-         t_start, vppd_asked.
-    out: thd_dbc (as thd), vout_ppd, vppd_asked.
-``psrr``
-    in:  psrr.txt: frequency, complex sdm (v(outp,outn) per volt on vdd), scm
-         (the output common mode per volt on vdd), adm (v(outp,outn) per volt
-         of balanced EMF).
-    out: at F = 1, 10, 100 MHz: psrr_dm_Fmhz_db (-20*log10|sdm|),
-         psrr_in_Fmhz_db (20*log10(|adm|/|sdm|), the input-referred figure),
-         psrr_cm_Fmhz_db (-20*log10|scm|).
-``disabled``
-    in:  disabled.txt: time, idd, v(outp), v(outn) with en low;
-         disabled_params.txt: t0, t1 (the averaging window), iref, op_outp,
-         op_outn (the operating point of the small-signal runs);
-         disabled_zout.txt: frequency, complex zout (outp per ampere, no load);
-         disabled_zin.txt: frequency, complex zin (at inp).
-    out: idd_ua (mean supply current over [t0, t1], the reference included),
-         idd_net_ua (less iref), outp_v, outn_v (means over [t0, t1]),
-         op_shift_mv (the larger distance of the operating point from them),
-         zout_dc_kohm (at 1 kHz), zout_10mhz_kohm, zin_10mhz_ohm, zin_1mhz_ohm.
-
-``main`` also prints, for each code change into code c = 1, 2, 3 (the edge
-is t1 of code c-1): settle_cC_ns (:func:`rsb.measure.code_settle`, within 1%
-of the step), step_cC_mv (the step's peak) and dev_cC_mv (the largest
-deviation from the new code's waveform after the edge); settle_ns, the
-longest of the three.
+usage: SIGNOFF_DIR=RUN python3 -m rsb.post BENCH
 """
 
 from __future__ import annotations
@@ -163,8 +16,8 @@ from .wrdata import InputError, read_params, read_wrdata
 SIGNOFF_DIR_ENV = "SIGNOFF_DIR"
 CODES = (0, 1, 2, 3)
 F_REF = 10e6  # Hz, where gains are read and band edges referred
-DROP_DB = 3.0  # band edges: -3 dB against the gain at F_REF
-LIND_F_MAX = 20e9  # Hz, top of the peaking search; the lind sweep must reach it
+DROP_DB = 3.0  # dB below the gain at F_REF
+LIND_F_MAX = 20e9  # Hz, top of the peaking search, which the lind sweep must reach
 
 OUT_VEC = "v(outp,outn)"
 EMF_VEC = "v(emfp,emfn)"
@@ -289,6 +142,8 @@ def _ac_files(d, pattern, vec=OUT_VEC):
 
 
 def bench_ac(d):
+    """Reads ac_c0.txt to ac_c3.txt. Prints each code's gain at 10 MHz, the code-3 bandwidth
+    bw_c3_mhz, the highest high-pass corner hp_khz with hp_code, and every code's two edges."""
     data = _ac_files(d, AC_FILE)
     figs = Figures()
     hp = {}
@@ -308,6 +163,8 @@ def bench_ac(d):
 
 
 def bench_lind(d):
+    """Reads lind_c0.txt to lind_c3.txt, swept up to 20 GHz. Prints each code's peaking over
+    its 10 MHz gain and the worst, peaking_db with peaking_code."""
     data = _ac_files(d, LIND_FILE)
     figs = Figures()
     pk = {}
@@ -319,6 +176,8 @@ def bench_lind(d):
 
 
 def bench_lstep(d):
+    """Reads lstep_c0.txt to lstep_c3.txt and lstep_params.txt. Prints each code's ringing
+    against an expected step of step_v * a10_cC, and the worst with its code."""
     keys = [P_T_STEP, P_STEP_V] + [P_A10.format(code=c) for c in CODES]
     par = read_params(_path(d, LSTEP_PARAMS), keys)
     data = {
@@ -355,6 +214,8 @@ def _thd_drives(d, drives):
 
 
 def bench_thd(d):
+    """Reads thd.txt (balanced drive), thd_se.txt (whole EMF on inp) and thd_params.txt.
+    Prints each drive's THD, the worse as thd_dbc, and each drive's output swing."""
     figs, res, thd = _thd_drives(d, ("bal", "se"))
     figs.add_worst_of_runs("thd_dbc", thd, "max")
     if "bal" in res:
@@ -365,6 +226,7 @@ def bench_thd(d):
 
 
 def bench_thd_se(d):
+    """The single-line drive of bench_thd alone."""
     figs, res, _ = _thd_drives(d, ("se",))
     if "se" in res:
         figs.add("vout_se_ppd", lambda: res["se"].vpp)
@@ -372,6 +234,7 @@ def bench_thd_se(d):
 
 
 def bench_noise(d):
+    """Reads noise.txt. Prints en_nv, the input-referred density at 10 MHz in nV/rtHz."""
     data = read_wrdata(_path(d, NOISE_FILE), "frequency", [NOISE_VEC])
     figs = Figures()
     figs.add("en_nv", lambda: m.density_at(data.scale, data[NOISE_VEC], F_REF) * 1e9)
@@ -379,6 +242,8 @@ def bench_noise(d):
 
 
 def bench_power(d):
+    """Reads power.txt (enabled), power_pd.txt (en low) and power_params.txt. Prints the mean
+    power over [t0, t1] and the power-down current less iref, which the bench draws from vdd."""
     par = read_params(_path(d, POWER_PARAMS), [P_W0, P_W1, P_IREF])
     on = read_wrdata(_path(d, POWER_FILE), "time", [P_VEC, IDD_VEC])
     off = read_wrdata(_path(d, POWER_PD_FILE), "time", [P_VEC, IDD_VEC])
@@ -392,6 +257,8 @@ def bench_power(d):
 
 
 def bench_startup(d):
+    """Reads startup_ramp.txt, startup_en.txt and startup_params.txt. Prints the settle time
+    of vocm after each event, the later as settle_us, and vocm_v after en rises."""
     par = read_params(_path(d, STARTUP_PARAMS), [P_T_RAMP, P_T_EN])
     runs = {
         "ramp": (read_wrdata(_path(d, STARTUP_RAMP_FILE), "time", [VOCM_VEC]), par[P_T_RAMP]),
@@ -414,6 +281,8 @@ def bench_startup(d):
 
 
 def bench_main(d):
+    """Reads main.txt (output and EMF) and main_params.txt (f0 and each code's settled window).
+    Prints each code's gain by sine fits, the worst gain error, and the settling into codes 1 to 3."""
     keys = [P_F0] + [p.format(code=c) for c in CODES for p in (P_T0, P_T1)]
     par = read_params(_path(d, MAIN_PARAMS), keys)
     data = read_wrdata(_path(d, MAIN_FILE), "time", [OUT_VEC, EMF_VEC])
@@ -458,6 +327,8 @@ def bench_main(d):
 
 
 def bench_cmrr(d):
+    """Reads cmrr.txt (adm and acm, two AC runs written into one file) and cmrr_params.txt.
+    Prints cmrr_db at 10 MHz and the output offset in mV."""
     par = read_params(_path(d, CMRR_PARAMS), [P_OFFSET])
     data = read_wrdata(_path(d, CMRR_FILE), "frequency", [ADM_VEC, ACM_VEC], complex_values=True)
     f = data.scale
@@ -471,6 +342,8 @@ def bench_cmrr(d):
 
 
 def bench_pins(d):
+    """Reads pins.txt (the first inverter of each pin's buffer over the pin's sweep) and
+    pins_params.txt. Prints VIL and VIH of each pin, the worst of the three, and pdb with en at 0.65 V."""
     vdd = read_params(_path(d, PINS_PARAMS), ["vdd"])["vdd"]
     data = read_wrdata(_path(d, PINS_FILE), "v-sweep", [*PINS.values(), "en_pdb", "g1_s2", "g0_s1"])
     x = data.scale
@@ -494,6 +367,8 @@ def bench_pins(d):
 
 
 def bench_iref_iv(d):
+    """Reads iref_iv.txt (vpin and vocm over the current into iref) and iref_iv_params.txt.
+    Prints the pin voltage, headroom and resistance at iref, and the pin and vocm at 40 and 60 uA."""
     par = read_params(_path(d, IREF_IV_PARAMS), ["vdd", P_IREF])
     data = read_wrdata(_path(d, IREF_IV_FILE), "i-sweep", ["vpin", "vocm"])
     i, vp, vc = data.scale, data["vpin"], data["vocm"]
@@ -510,6 +385,7 @@ def bench_iref_iv(d):
 
 
 def bench_thd_range(d):
+    """Reads thd_range.txt and thd_range_params.txt. Prints THD and swing as bench_thd does."""
     par = read_params(_path(d, THD_RANGE_PARAMS), [P_F0, P_T_START, "vppd_asked"])
     data = read_wrdata(_path(d, THD_RANGE_FILE), "time", [OUT_VEC])
     figs = Figures()
@@ -527,6 +403,8 @@ def bench_thd_range(d):
 
 
 def bench_psrr(d):
+    """Reads psrr.txt (sdm and scm per volt on vdd, adm per volt of EMF). Prints the
+    differential, input-referred and common-mode rejection at 1, 10 and 100 MHz."""
     data = read_wrdata(_path(d, PSRR_FILE), "frequency", ["sdm", "scm", "adm"], complex_values=True)
     f = data.scale
     figs = Figures()
@@ -549,6 +427,8 @@ def bench_psrr(d):
 
 
 def bench_disabled(d):
+    """Reads disabled.txt (en low), disabled_params.txt, disabled_zout.txt and disabled_zin.txt.
+    Prints the supply current, the output levels and their shift, and the impedances."""
     par = read_params(_path(d, DISABLED_PARAMS), [P_W0, P_W1, P_IREF, "op_outp", "op_outn"])
     tr = read_wrdata(_path(d, DISABLED_FILE), "time", [IDD_VEC, "v(outp)", "v(outn)"])
     zo = read_wrdata(_path(d, DISABLED_ZOUT), "frequency", ["zout"], complex_values=True)
@@ -595,6 +475,9 @@ def format_figure(name, value):
 
 
 def main(argv=None):
+    """Exit status 0 when every figure is printed, 1 when the inputs are sound but a figure
+    could not be computed (the others are printed), and 2 when an input is missing or garbled,
+    SIGNOFF_DIR is not set or BENCH is unknown (nothing printed). stderr says why."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m rsb.post {{{','.join(BENCHES)}}}", file=sys.stderr)
