@@ -1,10 +1,5 @@
-"""Measurements on the rowsensebuffer's bench results: pure functions on arrays.
-
-Every function checks its input and raises :class:`MeasureError` when a
-figure cannot be computed honestly (range not covered, too few points, no
-crossing, NaN, a fit at its bound); it never returns a made-up value.
-Only numpy is used.
-"""
+"""Measurements on bench results: pure functions on arrays that raise MeasureError rather than
+return a made-up figure."""
 
 from __future__ import annotations
 
@@ -362,7 +357,7 @@ taus, amplitudes: the chosen model's time constants and amplitudes;
 residue_max, t_residue_max: the largest |residue| and where; rms_one, rms_two:
 RMS residues of the one- and two-exponential fits (rms_two None if not fitted)."""
 
-# Locked definition of the 10 nH step bench's ringing figure.
+# ringing definition of the 10 nH step, locked
 STEP_BASE_WINDOW = (20e-9, 1e-9)  # baseline: mean over [t_step - 20 ns, t_step - 1 ns]
 STEP_FIT_START = 20e-9  # fit from t_step + 20 ns ...
 STEP_FIT_STOP = 1.2e-6  # ... to t_step + 1.2 us

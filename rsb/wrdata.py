@@ -1,32 +1,4 @@
-"""Readers for the files that the benches write.
-
-Waveform files come from ngspice's ``wrdata`` with ``set wr_singlescale`` and
-``set wr_vecnames``::
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata ac_c3.txt v(outp,outn)
-
-ngspice 45 then writes a header line of names and one line per point, every
-field in C's ``%e`` style with ``numdgt`` digits (8 unless the deck sets it)::
-
-     frequency       v(outp,outn)    v(outp,outn)
-     1.00000000e+06  9.99802661e-01 -1.25631468e-02
-
-The scale (``time`` or ``frequency``) comes once. A real vector is one column;
-a complex vector (AC analysis) is two columns, real then imaginary, and its
-name appears twice in the header. Each line, the header too, ends in a space
-and a newline.
-
-Parameter files are written by the decks with ``echo "name = $&vec" > file``
-(``>>`` to append): one ``name = number`` a line.
-
-Every check here raises :class:`InputError`; nothing is ever read as zero:
-missing file, empty file, header only, last line without its newline (a cut
-file), a line with a wrong field count, a field that is not a whole ``%e``
-number (cut in the middle), NaN or infinity, a header that does not name the
-expected scale and vectors, a scale that goes backwards.
-"""
+"""Readers of the waveform and parameter files that the bench decks write."""
 
 from __future__ import annotations
 
@@ -44,8 +16,7 @@ class InputError(ValueError):
     """A bench input file is missing, empty, cut, garbled or holds NaN."""
 
 
-# One field as C's %e prints it: sign, one digit, point, digits, exponent of
-# at least two digits. A field cut in the middle ("9.9980", "9.99e-0") fails.
+# a field must be whole as C's %e prints it, so one cut in the middle (9.9980, 9.99e-0) fails
 _FIELD = re.compile(r"[+-]?\d\.(\d+)e[+-]\d{2,3}\Z", re.IGNORECASE)
 _NONFINITE = re.compile(r"[+-]?(nan|inf|infinity)\Z", re.IGNORECASE)
 
@@ -85,13 +56,11 @@ def _read_text(path: str) -> str:
 def read_wrdata(path: str, scale: str, vectors, complex_values: bool = False) -> Wrdata:
     """Read a ``wrdata`` file and check it against what the deck must write.
 
-    ``scale`` is ``"time"`` or ``"frequency"``; ``vectors`` the vector names
-    in order, as ngspice writes them (compared without case);
-    ``complex_values`` says each vector is complex (two columns, name twice).
-    Returns the scale as a float array and each vector as a float or complex
-    array. Repeated time points (equal scale values) keep the last sample; a
-    scale that decreases, or a frequency scale that repeats or is not
-    positive, is an error.
+    The deck must set wr_singlescale and wr_vecnames, so the file holds one header of names and
+    a complex vector appears as two columns (real, imaginary) under its name twice. In a foreach
+    loop the file name must be written ``ac_c{$code}.txt``, because ngspice reads ``$code.txt``
+    as one variable. Names are compared without case, and repeated time points keep the last
+    sample. Every fault raises InputError, so nothing is ever read as zero.
     """
     vectors = [str(v) for v in vectors]
     text = _read_text(path)
@@ -168,12 +137,10 @@ _PARAM = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*\Z")
 
 
 def read_params(path: str, required) -> dict:
-    """Read a ``name = number`` file and return the numbers as floats.
+    """Read a ``name = number`` file, written by the deck with ``echo "name = $&vec" > file``.
 
-    Blank lines and lines starting with ``#`` or ``*`` are skipped. Each name
-    in ``required`` must be present once; other names are kept as well. A
-    value that is not a finite number, a repeated name, a line of another
-    shape or a last line without its newline is an error.
+    Blank lines and lines starting with ``#`` or ``*`` are skipped. Every name in ``required``
+    must be there once, and other names are kept as well.
     """
     text = _read_text(path)
     out = {}
