@@ -1,35 +1,6 @@
-"""Generates the datasheet's PNG plots in doc/ from one run folder of signoff/rsb.toml.
+"""The datasheet's PNG plots, drawn from one run folder of signoff/rsb.toml.
 
-    python3 doc/plots.py [RUN] --label "CI run of <commit>" [--model] [--out doc]
-
-RUN is the folder that `signoff run signoff/rsb.toml` (or `signoff sim`) leaves, default
-build/signoff/rsb; its spec/values.csv and each bench's run folder spec/<bench>/<corner>/ are
-read. Every plot names the run (--label) and the netlist its bench simulated, read from the
-run folder's cells.spice (for example "extracted core, other blocks schematic").
-
-Written (each under 120 kB, matplotlib's Agg backend):
-
-    gain_frequency.png     ac: differential gain over frequency, codes 0 to 3, every corner
-    bandwidth_code3.png    ac: code-3 -3 dB bandwidth per corner, the 350 MHz limit, 500 MHz stretch
-    cmrr_mismatch.png      cmrr: CMRR at 10 MHz of every mismatch sample per corner, 34 dB limit
-    thd_single_line.png    thd: spectrum of the single-line drive (thd_se.txt) at the corner where
-                           the single-line THD row is worst; window and DFT as rsb.measure.thd_dbc
-    step_10nh.png          lstep: the step with 10 nH at the corner where the ringing row is worst,
-                           and its residue after the fitted droop (rsb.measure.step_ringing)
-    cmrr_frequency.png     cmrr: CMRR over frequency per corner, median and worst of the samples
-    noise_density.png      noise: input-referred noise density over frequency at tt
-    model_transistors.png  only with --model: the model against the transistors, from each corner's
-                           spec/model/<corner>/model_ac.txt (columns f_hz, transistor dB, model dB)
-
-A folder without report.json (one that `make datasheet` fills with `signoff sim` runs) gets
-cmrr_frequency.png and noise_density.png alone, and the script says so.
-
-The layout picture, doc/rsb_core_layout.png, is drawn by layout/plot_png.py (`make
-layout-png`); this script only checks that it is there.
-
-Any input it is asked to use that is missing, cut or garbled, a figure that cannot be
-computed, or a PNG over 120 kB stops it with a non-zero exit and a message; no PNG is then
-replaced (all are drawn into temporary files first).
+usage: python3 doc/plots.py [RUN] --label "CI run of <commit>" [--model] [--out doc]
 """
 
 from __future__ import annotations
@@ -69,7 +40,7 @@ class PlotError(Exception):
     """An input is missing, cut or garbled, or a figure cannot be drawn from it."""
 
 
-# ---- the run folder ----------------------------------------------------------------------------
+# run folder
 
 
 def point_folder(where: str) -> str:
@@ -225,7 +196,7 @@ def row_values(values, name: str):
     return values[name]
 
 
-# ---- drawing helpers ---------------------------------------------------------------------------
+# drawing helpers
 
 
 def _plt():
@@ -275,7 +246,7 @@ CORNER_STYLE = {
 CODE_COLOR = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 
 
-# ---- the plots ---------------------------------------------------------------------------------
+# plots
 
 
 def plot_gain(run: Path, ctx, out: Path):
@@ -637,7 +608,7 @@ def plot_noise(run: Path, ctx, out: Path):
     return _save(fig, out)
 
 
-# drawn from a whole CI run and from a folder of `make datasheet` alike
+# drawn from a CI run and from `make datasheet` alike
 CURVES = [
     ("cmrr_frequency.png", plot_cmrr_frequency),
     ("noise_density.png", plot_noise),
@@ -654,6 +625,7 @@ MODEL_PLOT = ("model_transistors.png", plot_model)
 
 
 def check_layout_png(out_dir: Path):
+    """The layout picture is drawn by `make layout-png`, and only checked here."""
     path = out_dir / LAYOUT_PNG
     if not path.is_file():
         raise PlotError(f"{path}: missing (make layout-png draws it)")
@@ -685,6 +657,9 @@ def _discard(tmp):
 
 
 def main(argv=None) -> int:
+    """Every PNG is drawn into a temporary file first and none is replaced unless all succeed,
+    so a missing or garbled input, a figure that cannot be computed or a PNG over 120 kB leaves
+    doc/ as it was and exits 1. A folder without report.json gets the CURVES alone."""
     ap = argparse.ArgumentParser(description="The datasheet's PNG plots from a run folder of signoff/rsb.toml.")
     ap.add_argument("run", nargs="?", default="build/signoff/rsb", help="run folder (default build/signoff/rsb)")
     ap.add_argument("--label", required=True, help='the run, as each plot names it, e.g. "CI run of 7eef9de"')
