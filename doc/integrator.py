@@ -1,15 +1,6 @@
-"""Runs the datasheet's benches that no row of signoff/rsb.toml names, and writes their figures
-to doc/integrator.toml.
+"""Runs the datasheet's benches that no row of signoff/rsb.toml names, and writes doc/integrator.toml.
 
-    python3 doc/integrator.py run [--out build/datasheet] [--jobs 3] [--benches ...]
-    python3 doc/integrator.py collect [--out build/datasheet]
-
-`run` starts `signoff sim signoff/rsb.toml BENCH --corner C -j 1 --out OUT/runs/NAME` for every
-bench and corner, at most --jobs at a time, bisects the input range on thd_range, links every
-run point into OUT/spec/BENCH/POINT (the layout of a CI run folder, which doc/plots.py and
-doc/datasheet_table.py read) and then collects. `collect` links again, reads OUT/spec and writes the
-data file. A run that fails, a figure missing from a post.log or a bisection that does not close
-stops it with a non-zero exit, and the data file is left as it was.
+usage: python3 doc/integrator.py {run,collect} [--out build/datasheet] [--jobs 3] [--benches ...]
 """
 
 from __future__ import annotations
@@ -45,7 +36,7 @@ RANGE_TOP = 3.2  # Vppd, the largest amplitude tried
 RANGE_RUNS = 10  # runs a case at most
 RANGE_TOL = 0.01  # bracket closed when hi/lo is under 1 + this
 
-# benches run at every corner for the datasheet, with their samples
+# datasheet benches by kind of run
 NOMINAL = ("pins", "iref_iv", "disabled", "psrr")
 SAMPLED = ("psrr", "cmrr")
 CI_BENCHES = ("startup", "main", "iref", "noise", "power")
@@ -136,6 +127,8 @@ def link(out: Path):
 
 
 def run(args) -> int:
+    """Every bench at every corner through signoff sim, at most --jobs at a time, then collect.
+    A failed job leaves the data file as it was."""
     out = Path(args.out)
     corners = corner_names()
     benches = args.benches or [*NOMINAL, *SAMPLED, *CI_BENCHES, "thd_range"]
@@ -194,6 +187,7 @@ def figures_of(folder: Path, names) -> dict[str, float]:
 
 
 def collect(args) -> int:
+    """Link the run points into OUT/spec, the layout of a CI run folder, and write the data file."""
     out = Path(args.out)
     spec = out / "spec"
     corners = corner_names()
