@@ -210,7 +210,7 @@ def test_netlist_kind(tmp_path):
 def test_model_plot_only_when_asked(tmp_path):
     run, _, _ = make_run(tmp_path)
     out = tmp_path / "png"
-    # the five run-figure plots need waveforms this synthetic run lacks; the model plot alone:
+    # the model plot alone, because this synthetic run lacks the other plots' waveforms
     ctx = plots.context(run, "CI run of x")
     with pytest.raises(plots.PlotError, match="no model bench"):
         plots.plot_model(run, ctx, tmp_path / "m.png")

@@ -1,5 +1,3 @@
-"""Known-answer tests of rsb.measure on synthetic data."""
-
 import math
 
 import numpy as np
@@ -10,8 +8,7 @@ from rsb.measure import MeasureError
 
 from analytic import log_bisect
 
-# ---------------------------------------------------------------------------
-# frequency response: one low-pass pole at 600 MHz, one high-pass pole at 500 kHz
+# frequency response
 
 F_LP, F_HP = 600e6, 500e3
 
@@ -122,7 +119,7 @@ def test_peaking_second_order():
         abs(1 / (1 + 1j * 0.01 / q - 1e-4))
     )
     assert m.peaking_db(f, h, 10e6, 20e9) == pytest.approx(expected, abs=0.01)
-    # the same response inverted (a notch-like dip) shows no peaking but never a negative one
+    # inverted response, no negative peaking
     assert m.peaking_db(f, 1 / h, 10e6, 1e8) >= 0.0
 
 
@@ -142,8 +139,7 @@ def test_cmrr():
         m.cmrr_db(float("nan"), 1.0)
 
 
-# ---------------------------------------------------------------------------
-# worst of
+# worst of several
 
 
 def test_worst_max_both_orders():
@@ -171,8 +167,7 @@ def test_worst_errors():
         m.worst([1.0], "mean")
 
 
-# ---------------------------------------------------------------------------
-# THD and sine fit on a non-uniform time grid
+# THD and sine fit
 
 F0 = 10e6
 W0 = 2 * math.pi * F0
@@ -286,7 +281,6 @@ def test_resample_cubic_accuracy():
     assert np.max(np.abs(y - np.sin(W0 * tq))) < 2e-4
 
 
-# ---------------------------------------------------------------------------
 # step ringing
 
 T_STEP = 1.0e-6
@@ -440,8 +434,7 @@ def test_step_nan_and_coarse():
         m.step_ringing(tc, droop(tc, [(1.0, 300e-9)]), T_STEP, STEP)
 
 
-# ---------------------------------------------------------------------------
-# input levels of an inverting stage: y = vdd/2 * (1 - tanh(k (x - vm)))
+# input levels
 
 
 def tanh_stage(x, vdd=1.2, k=12.0, vm=0.55):
@@ -480,9 +473,7 @@ def test_value_at_inside_only():
         m.value_at(x, x, 2.5)
 
 
-# ---------------------------------------------------------------------------
-# settling after a code change: a 10 MHz tone whose amplitude moves from a0 to a1
-# with time constant tau at the edge
+# settling after a code change
 
 
 F_TONE = 10e6

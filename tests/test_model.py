@@ -1,6 +1,3 @@
-"""Known-answer tests of the model (rsb.model), its port runs' reading (rsb.ports) and its
-bench (rsb.bench), on synthetic data."""
-
 import math
 import os
 
@@ -131,7 +128,7 @@ def test_t_network_bus_path_and_bad_input():
         M.t_network(1e7, -1 / (1j * 2 * math.pi * 1e7 * 1e-6), 1e-3)
 
 
-# the bias nodes: rsb_input's paths return to vbt and vbb, which are not AC ground
+# bias nodes, not AC ground
 
 
 def rc_node(r, c):
@@ -282,7 +279,7 @@ def test_bias_node_enters_common_mode_only():
         M.path_transfers(p, 3, f, "cm")
 
 
-# a synthetic half whose equations reduce to known poles
+# synthetic half, known poles
 
 
 def bias_table(z, f=np.logspace(2, 11, 91)):
@@ -353,7 +350,7 @@ def test_gain_and_coupling_divider():
     assert h == pytest.approx((4e-3 + 6e-3 * 0.9) / g, rel=1e-3)
 
 
-# distortion: harmonics of a known sine, a polynomial with known HD2 and HD3
+# distortion of known polynomials
 
 
 def test_period_harmonics_of_one_period():
@@ -379,7 +376,7 @@ def test_harmonics_of_a_sine_with_known_harmonics():
     assert hd2 is None
 
 
-# DC transfer of the synthetic half: f(t, b) = g1*t - g2*b + a2*t^2 + c2*b^2 + a3*t^3 + c3*b^3
+# DC transfer of the synthetic half
 G1, G2, A2, C2, A3, C3 = 0.8, 1.2, 0.3, -0.5, -0.4, 0.6
 
 
@@ -533,7 +530,7 @@ def test_gate_charge_balance_known_second_harmonic():
     assert bb[k_pos] + bb[k_neg] - 2 * np.mean(bb) < 0
 
 
-# the output's solve with the current into outp
+# output solve with load current
 
 
 def plain_half(g=5e-3, c_out=200e-15, c_ft=0.0, c_fb=0.0):
@@ -665,7 +662,7 @@ def test_noise_of_the_devices_and_resistors():
     assert M.noise_nv(p, f0=1e3, sources=True) == pytest.approx(with_src, rel=1e-3)
 
 
-# the block runs' files: a missing or garbled one fails
+# block run files
 
 
 def write_port_run(path, f, vdrv, currents, ports):

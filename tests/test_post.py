@@ -1,7 +1,3 @@
-"""Tests of the bench post scripts (python3 -m rsb.post BENCH) and of the
-wrdata reader, on the ngspice files in tests/cases/ written by
-tests/cases/gen_cases.sp (a behavioural buffer with known answers)."""
-
 import math
 import os
 import re
@@ -23,8 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 OUT = post.OUT_VEC
 
-# ---------------------------------------------------------------------------
-# the behavioural buffer of gen_cases.sp, in closed form
+# behavioural buffer of gen_cases.sp
 
 RS, CIN = 20.0, 1e-12  # per side: source resistance, shunt capacitance
 R1, C1 = 530.5, 1e-9  # high-pass, 300 kHz
@@ -54,7 +49,6 @@ def model_edge(code, lo, hi, drop_db=3.0):
     return log_bisect(lambda f: 20 * math.log10(abs(model(f, code))) - target, lo, hi)
 
 
-# ---------------------------------------------------------------------------
 # helpers
 
 
@@ -115,8 +109,7 @@ def write_wrdata(path, scale_name, scale, vectors):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# ---------------------------------------------------------------------------
-# the reader on real ngspice files
+# reader on ngspice files
 
 
 def test_ac_file_format_complex():
@@ -216,8 +209,7 @@ def test_params_reader(tmp_path):
             read_params(p, ["t_step"])
 
 
-# ---------------------------------------------------------------------------
-# the benches on the real files: known answers
+# benches on ngspice files
 
 
 def test_ac_known_answers(case_dir):
@@ -278,7 +270,7 @@ def test_thd_known_answers(case_dir):
     assert fig["thd_bal_dbc"] == pytest.approx(10 * math.log10((a2**2 + a3**2) / a1**2), abs=0.05)
     a2se = gc * K2_SE * x**2 / 2 * abs(h_lp(20e6))
     assert fig["thd_se_dbc"] == pytest.approx(10 * math.log10((a2se**2 + a3**2) / a1**2), abs=0.05)
-    # thd_dbc is the worse (higher) of the two drives
+    # worse of the two drives
     assert fig["thd_se_dbc"] > fig["thd_bal_dbc"] + 2
     assert fig["thd_dbc"] == fig["thd_se_dbc"]
     th = np.linspace(0, 2 * np.pi, 100001)
@@ -319,8 +311,7 @@ def test_cmrr_known_answers(case_dir):
     assert list(fig) == ["cmrr_db", "offset_mv"]
 
 
-# ---------------------------------------------------------------------------
-# worst of the codes, end to end
+# worst of the codes
 
 
 @pytest.mark.parametrize("hot", [1, 2])
@@ -375,8 +366,7 @@ def test_main_worst_code(case_dir):
     assert fig["gain_err_db"] == pytest.approx(20 * math.log10(1.05), abs=0.01)
 
 
-# ---------------------------------------------------------------------------
-# faults: a check that can't run fails, and prints no figure
+# faults
 
 WAVE_OF = {
     "ac": "ac_c2.txt",
@@ -522,8 +512,7 @@ def test_no_signoff_dir_and_bad_usage(case_dir, tmp_path):
     assert r.returncode == 2 and r.stdout == ""
 
 
-# ---------------------------------------------------------------------------
-# the fixtures are what their deck writes
+# fixtures against their deck
 
 
 def test_cases_deck_regenerates_the_fixtures(tmp_path):
@@ -548,8 +537,7 @@ def test_cases_deck_regenerates_the_fixtures(tmp_path):
         assert np.allclose(a, b, rtol=1e-6, atol=1e-12), name
 
 
-# ---------------------------------------------------------------------------
-# the datasheet's benches, on synthetic files with known answers
+# datasheet benches
 
 
 def _tanh(x, vm, k=12.0, vdd=1.2):

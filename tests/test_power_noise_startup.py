@@ -1,7 +1,3 @@
-"""Tests of the power, noise and startup measurements and their post scripts, on
-synthetic traces with known answers written in ngspice's wrdata format into a
-temporary folder."""
-
 import math
 import os
 import subprocess
@@ -42,8 +38,7 @@ def figures(text):
     return out
 
 
-# ---------------------------------------------------------------------------
-# noise: density at 10 MHz
+# noise density
 
 
 def pink_plus_white(f):
@@ -81,7 +76,7 @@ def test_noise_cli(tmp_path):
     fig = figures(r.stdout)
     # in nV/rtHz: a missing 1e9 or a power density (V^2/Hz) would be far off
     assert fig["en_nv"] == pytest.approx(pink_plus_white(10e6) * 1e9, rel=2e-3)
-    # the output spectrum is not accepted in its place
+    # output spectrum refused
     write_wrdata(tmp_path / "noise.txt", "frequency", [("onoise_spectrum", (f, pink_plus_white(f)))])
     r = run_post("noise", tmp_path)
     assert r.returncode == 2 and r.stdout == ""
@@ -98,8 +93,7 @@ def test_noise_cli_missing_and_cut(tmp_path):
     assert r.returncode == 2 and r.stdout == ""
 
 
-# ---------------------------------------------------------------------------
-# startup: settle time within 4 mV
+# startup settling
 
 
 def approach(t, t0, v0, vf, tau):
@@ -148,7 +142,7 @@ def test_startup_cli(tmp_path):
     assert fig["settle_en_us"] == pytest.approx(2.0 * math.log(0.302 / 4e-3), rel=3e-3)
     assert fig["settle_us"] == fig["settle_en_us"]  # the later of the two
     assert fig["vocm_v"] == pytest.approx(0.302, abs=1e-5)
-    # the other order: the ramp is the slower one
+    # ramp slower than en
     write_wrdata(tmp_path / "startup_ramp.txt", "time", [("vocm", (t, approach(t, 0.0, 0.0, 0.301, 3e-6)))])
     fig = figures(run_post("startup", tmp_path).stdout)
     assert fig["settle_us"] == fig["settle_ramp_us"]
@@ -168,8 +162,7 @@ def test_startup_cli_unsettled_prints_no_settle(tmp_path):
     assert r.returncode == 2 and r.stdout == ""
 
 
-# ---------------------------------------------------------------------------
-# power: window means
+# power window means
 
 
 def test_window_mean_known_answer():
