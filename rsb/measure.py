@@ -468,35 +468,19 @@ def step_ringing(
     tau_min=STEP_TAU_MIN,
     tau_max=STEP_TAU_MAX,
 ):
-    """Ringing after a step into an AC-coupled buffer, in % of the step.
+    """Ringing after a step into an AC-coupled buffer, in % of the step. This is the locked
+    definition of the 10 nH step bench's figure.
 
-    Definition (locked for the 10 nH step bench):
-
-    * base = time-weighted mean of v over [t_step - 20 ns, t_step - 1 ns]
-      (fixed, not fitted; it ends 1 ns early so that no interpolation
-      reaches across the edge).
-    * Over the fit window [t_step + 20 ns, t_step + 1.2 us], with s = t - t_step,
-      v - base is fitted by weighted least squares (weight = time each sample
-      stands for, so the simulator's uneven steps do not bias the fit) to
-      one exponential, a1*exp(-s/tau1), and to two,
-      a1*exp(-s/tau1) + a2*exp(-s/tau2) with tau2 >= 1.5*tau1. Each tau lies
-      in [50 ns, 200 us]; the taus are found by variable projection (log-
-      spaced grid, then golden-section or zoomed-grid refinement) with the
-      amplitudes by linear least squares.
-    * Two exponentials are used only if the one-exponential RMS residue is
-      above 0.01 % of its fitted step and the two-exponential fit lowers it
-      by at least a factor of 2; otherwise one.
-    * A two-exponential fit whose amplitudes cancel, |a1| + |a2| above
-      10 * |a1 + a2|, is degenerate (it mimics a straight line) and an error.
-    * step = a1 (+ a2), the fitted response extrapolated to the edge. It must
-      lie within 20 % of a_expected (sign included).
-    * ringing = max |v - base - model| over the window samples / |step|, in %.
-
-    Errors (:class:`MeasureError`): the trace does not cover
-    [t_step - 20 ns, t_step + 1.2 us]; a simulator step above 5 ns in the fit
-    window; NaN; the chosen fit has a tau at a search bound (or at the
-    tau ratio) or cancelling amplitudes; the fitted step more than 20 % from a_expected.
-    Returns :data:`StepResult`.
+    The baseline is the time-weighted mean of v over [t_step - 20 ns, t_step - 1 ns], which ends
+    early so that no interpolation reaches across the edge. Over [t_step + 20 ns, t_step + 1.2 us]
+    v - base is fitted by least squares, each sample weighted by the time it stands for, to one
+    exponential and to two with tau2 >= 1.5 tau1, every tau in [50 ns, 200 us] (variable
+    projection on a log grid, then refined). Two are used only if the one-exponential RMS residue
+    is above 0.01 % of its step and the second exponential halves it. The step is the sum of the
+    amplitudes and must lie within 20 % of a_expected. The ringing is the largest
+    |v - base - fit| in the window over |step|. A simulator step above 5 ns in the window, a tau
+    at a bound or at the ratio, or two amplitudes that cancel (|a1| + |a2| above 10 |a1 + a2|)
+    raises MeasureError. Returns StepResult.
     """
     t, v = _xy(t, v, "time", complex_ok=False)
     a_expected = float(a_expected)
