@@ -63,8 +63,8 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-CI run of 3b87ef8 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 9 min 33 s of wall
-time and 55.6 min of user plus system time). Each figure is the worst over the five locked
+CI run of fd674dd (`.ci/run` on a clean clone with an empty HOME, 8 cores, 8 min 45 s of wall
+time and 51.8 min of user plus system time). Each figure is the worst over the five locked
 corners (tt at 1.2 V and 27 C; ss at 1.08 V, 0 and 105 C, wcs passives; ff at 1.32 V, 0 and
 105 C, bcs passives), with rsb_core extracted from its layout and the other blocks simulated
 from their netlists with estimated wire loads.
@@ -90,17 +90,17 @@ from their netlists with estimated wire loads.
 | input-referred noise at 10 MHz | <= 12 nV/rtHz | | 2.96 nV/rtHz | met |
 | supply power | <= 2 mW | | 1.45 mW | met |
 | main, whole circuit with its logic, worst gain error | <= 0.8 dB | 0.43 dB (ff_hot) | 0.11 dB | met |
-| start-up, later of supply ramp and enable | <= 20 us | 4.01 us (ss_cold) | 3.45 us | met |
+| start-up, later of supply ramp and enable | <= 20 us | 4.01 us (ss_cold) | 3.44 us | met |
 | output common mode | 0.25 to 0.35 V | 0.293 / 0.325 V (ss_cold / ff_hot) | 0.303 V | met |
 | output common mode, 30 samples a corner (project row) | 0.25 to 0.35 V | 0.2837 / 0.3317 V (ss_cold / ff_hot) | 0.3026 V (median at tt) | met |
 | output common mode, ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.323 V | | met |
 | iref fed from a 1:1 PMOS mirror: current delivered (project row) | 49 to 51 uA | 49.97 / 50.27 uA | 50.12 uA | met |
 | output common mode with that feed (project row) | 0.25 to 0.35 V | 0.293 / 0.325 V | 0.303 V | met |
-| core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 505.0 MHz (ss_hot) | 593.0 MHz | met (ideal bias) |
+| core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 551.4 MHz (ss_hot) | 651.4 MHz | met (ideal bias) |
 | model bandwidth against transistors | <= 10 % | 1.21 % (ss_cold) | 0.17 % | met (model) |
 | model's own high-pass corner (project row) | <= 1000 kHz | 639.2 kHz (ff_cold) | 518.4 kHz | met (model) |
 | decoder bench failures, unknown outputs | 0 / 0 | 0 / 0 | | met (Icarus) |
-| decoder setup slack, hold slack, routing violations | >= 0 / >= 0 / 0 | 0.884 / 0.261 ns / 0 | | met (stock OpenROAD flow) |
+| decoder setup slack, hold slack, routing violations | >= 0 / >= 0 / 0 | 0.874 / 0.265 ns / 0 | | met (stock OpenROAD flow) |
 
 The rows not met and the parts not built yet are listed in `signoff/pending`. The crossings of
 process, passives, supply and temperature (`make crossings`, doc/crossings.md) and the mismatch
