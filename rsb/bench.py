@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from . import measure as m
+from . import post
 from .measure import MeasureError
 from .model import (BIAS_PORTS, CODES, DROP_DB, F_REF, OUT_VPP, ModelError, Params, bandwidth_mhz, cmrr_db,
                     distortion, gain_db, gain_lf, gate_caps, highpass_khz, mismatch_sigma, noise_nv, poles_mhz,
@@ -129,25 +130,13 @@ def tr_noise_deck(header, cells, top):
 # figures
 
 
-class Figures:
-    def __init__(self):
-        self.values = {}
-        self.errors = []
+class Figures(post.Figures):
+    caught = (MeasureError, InputError, ModelError, ZeroDivisionError, ValueError)
 
-    def add(self, name, fn):
-        try:
-            val = fn()
-            val = None if val is None else float(val)
-        except (MeasureError, InputError, ModelError, ZeroDivisionError, ValueError) as exc:
-            self.errors.append(f"{name}: {exc}")
-            return None
-        if val is None:
-            return None
-        if not math.isfinite(val):
-            self.errors.append(f"{name}: not a finite number ({val})")
-            return None
-        self.values[name] = val
-        return val
+    @staticmethod
+    def value(fn):
+        val = fn()
+        return None if val is None else float(val)
 
 
 def model_figures(p: Params, figs: Figures):

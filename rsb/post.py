@@ -89,18 +89,26 @@ class Figures:
     """Figures of one bench run: the computed ones in order, and the errors
     of those that could not be computed."""
 
+    caught = (m.MeasureError,)
+
     def __init__(self):
         self.values = {}
         self.errors = []
 
+    @staticmethod
+    def value(fn):
+        return float(fn())
+
     def add(self, name, fn):
-        """Compute one figure with fn(); on a MeasureError, or a value that
-        is not finite, record the error and keep no figure. Returns the value
-        or None."""
+        """Compute one figure with fn(); on an error of the kinds in caught, or
+        a value that is not finite, record the error and keep no figure.
+        Returns the value or None."""
         try:
-            val = float(fn())
-        except m.MeasureError as exc:
+            val = self.value(fn)
+        except self.caught as exc:
             self.errors.append(f"{name}: {exc}")
+            return None
+        if val is None:
             return None
         if not math.isfinite(val):
             self.errors.append(f"{name}: not a finite number ({val})")
