@@ -15,7 +15,12 @@ Ven1 pen 0 0
 Rpen pen en 1k
 Rpg0 vdd g0 1k
 Rpg1 vdd g1 1k
-Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top
+* rail 1 idle behind its own source, sel low
+Vi1 emfp1 0 0.55
+Ri1p emfp1 inp1 50
+Ri1n 0 inn1 50
+Rsel sel 0 1k
+Xdut inp inn inp1 inn1 outp outn iref en g1 g0 sel vdd 0 rsb_top
 
 .control
 set wr_singlescale

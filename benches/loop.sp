@@ -1,5 +1,6 @@
 * loop: replica-bias loop gain, broken at the OTA output with its real load
 .include ip/rsb_input.sp
+.include ip/rsb_mux.sp
 .include ip/rsb_core.sp
 .include ip/rsb_ota.sp
 .include ip/rsb_bias.sp
@@ -10,6 +11,11 @@ Vdd vdd 0 {vdd}
 Vep emfp 0 0.75
 Rsp emfp inp 50
 Rsn 0 inn 50
+* rail 1 idle behind its own source, sel low
+Vi1 emfp1 0 0.55
+Ri1p emfp1 inp1 50
+Ri1n 0 inn1 50
+Rsel sel 0 1k
 Cl1 outp 0 1p
 Cl2 outn 0 1p
 Iref vdd iref 50u
@@ -19,11 +25,13 @@ Rpg0 vdd g0 1k
 Rpg1 vdd g1 1k
 
 * blocks as rsb_top wires them, except that the OTA output (vbto) reaches vbt through the probe
-Xin inp inn vbt vbb gta gtb gba gbb 0 rsb_input
+Xin0 inp inn vbt vbb gta0 gtb0 gba0 gbb0 0 rsb_input
+Xin1 inp1 inn1 vbt vbb gta1 gtb1 gba1 gbb1 0 rsb_input
+Xmux gta0 gtb0 gba0 gbb0 gta1 gtb1 gba1 gbb1 m0 m0b m1 m1b gta gtb gba gbb vbb vdd 0 rsb_mux
 Xcore gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd 0 rsb_core
 Xota vref vrep vbto vbp vbn pd pdb vdd 0 rsb_ota
 Xbias iref pd pdb vbb vbn vbp vref vdd 0 rsb_bias
-Xctrl en g1 g0 s1 s1b s2 s2b pd pdb vdd 0 rsb_ctrl
+Xctrl en g1 g0 sel s1 s1b s2 s2b pd pdb m0 m0b m1 m1b vdd 0 rsb_ctrl
 * loop-breaking probe, zero at DC
 Vinj vbt vbto dc 0 ac 0
 Iinj 0 vbto dc 0 ac 0

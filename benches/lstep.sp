@@ -23,7 +23,12 @@ Vg11 pg1 0 {c1*vdd}
 Rpen pen en 1k
 Rpg0 pg0 g0 1k
 Rpg1 pg1 g1 1k
-Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top
+* rail 1 idle behind its own source, sel low
+Vi1 emfp1 0 0.55
+Ri1p emfp1 inp1 50
+Ri1n 0 inn1 50
+Rsel sel 0 1k
+Xdut inp inn inp1 inn1 outp outn iref en g1 g0 sel vdd 0 rsb_top
 * breakpoints on an idle node hold the time step to 5 ps for 20 ns after the step
 Vbrk brk 0 pulse(0 1 {tstep} 5p 5p 0 10p 2000)
 Rbrk brk 0 1k
