@@ -29,6 +29,7 @@ __all__ = [
     "value_at",
     "harmonic_fit",
     "code_settle",
+    "rail_change",
     "ThdResult",
     "SineFit",
     "StepResult",
@@ -732,3 +733,35 @@ def code_settle(t, v, f0, edge, before, after, tol=0.01, harmonics=3):
         raise MeasureError("still off the new code's waveform at the start of its window")
     settle = float(t[span][bad[-1] + 1] - edge) if len(bad) else 0.0
     return CodeSettle(settle, step, float(np.max(err)), floor)
+
+
+RailChange = namedtuple("RailChange", "settle_time error_after peak_error")
+RailChange.__doc__ = """settle_time: from the event to the last time the difference exceeds tol, s;
+error_after: the largest difference from t_from + judge_after to the end, V; peak_error: the largest
+difference after the event, V."""
+
+
+def rail_change(t, v, t_ref, v_ref, t_from, judge_after, tol, step=0.5e-9):
+    """A trace against a reference run of the same stimulus from t_from on.
+
+    Both traces are resampled every step seconds (cubic, as resample) from t_from to the
+    earlier end, and differenced. The settle time is counted from t_from to the last
+    resampled point whose difference exceeds tol (0 if none does); error_after is the
+    largest difference from t_from + judge_after on, which must leave at least 100 points.
+    """
+    t, v = _xy(t, v, "time", complex_ok=False)
+    t_ref, v_ref = _xy(t_ref, v_ref, "time", complex_ok=False)
+    if tol <= 0 or step <= 0 or judge_after < 0:
+        raise MeasureError("tol and step must be positive and judge_after not negative")
+    t_end = min(t[-1], t_ref[-1])
+    if max(t[0], t_ref[0]) > t_from:
+        raise MeasureError(f"a trace starts after the event at {t_from:g} s")
+    n = int(math.floor((t_end - t_from) / step))
+    tq = t_from + step * np.arange(n)
+    judged = tq >= t_from + judge_after
+    if np.count_nonzero(judged) < 100:
+        raise MeasureError(f"the traces end at {t_end:g} s, too soon after {t_from + judge_after:g} s")
+    diff = np.abs(resample(t, v, t_from, t_from + n * step, n) - resample(t_ref, v_ref, t_from, t_from + n * step, n))
+    bad = np.nonzero(diff > tol)[0]
+    settle = float(tq[bad[-1]] - t_from + step) if len(bad) else 0.0
+    return RailChange(settle, float(np.max(diff[judged])), float(np.max(diff)))

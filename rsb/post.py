@@ -78,6 +78,12 @@ DISABLED_FILE = "disabled.txt"
 DISABLED_PARAMS = "disabled_params.txt"
 DISABLED_ZOUT = "disabled_zout.txt"
 DISABLED_ZIN = "disabled_zin.txt"
+RAILSW_FILE = "railsw_toggle.txt"
+RAILSW_REF_FILE = "railsw_ref.txt"
+RAILSW_PARAMS = "railsw_params.txt"
+P_T_TOGGLE = "t_toggle"
+RAILSW_TOL = 4e-3  # V, rail change: within 4 mV of the run that selects the incoming rail throughout
+RAILSW_JUDGE = 1e-6  # s, after the change
 
 
 def nominal_gain_db(code: int) -> float:
@@ -458,6 +464,28 @@ def bench_disabled(d):
     return figs
 
 
+def bench_railsw(d):
+    """Reads railsw_toggle.txt (sel rises at t_toggle), railsw_ref.txt (rail 1 selected throughout)
+    and railsw_params.txt. Prints the largest difference from 1 us after the change on, the settle
+    time into 4 mV, and the difference's peak."""
+    par = read_params(_path(d, RAILSW_PARAMS), [P_T_TOGGLE])
+    run = read_wrdata(_path(d, RAILSW_FILE), "time", [OUT_VEC])
+    ref = read_wrdata(_path(d, RAILSW_REF_FILE), "time", [OUT_VEC])
+    figs = Figures()
+    res = {}
+
+    def change():
+        res["r"] = m.rail_change(run.scale, run[OUT_VEC], ref.scale, ref[OUT_VEC], par[P_T_TOGGLE],
+                                 RAILSW_JUDGE, RAILSW_TOL)
+        return res["r"].error_after * 1e3
+
+    figs.add("err_mv", change)
+    if "r" in res:
+        figs.add("settle_ns", lambda: res["r"].settle_time * 1e9)
+        figs.add("peak_err_mv", lambda: res["r"].peak_error * 1e3)
+    return figs
+
+
 BENCHES = {
     "ac": bench_ac,
     "lind": bench_lind,
@@ -474,6 +502,7 @@ BENCHES = {
     "thd_range": bench_thd_range,
     "psrr": bench_psrr,
     "disabled": bench_disabled,
+    "railsw": bench_railsw,
 }
 
 

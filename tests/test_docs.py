@@ -23,7 +23,7 @@ plots = _load("plots")
 table = _load("datasheet_table")
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CELLS = ["rsb_input", "rsb_core", "rsb_ota", "rsb_bias", "rsb_ctrl"]
+CELLS = ["rsb_input", "rsb_mux", "rsb_core", "rsb_ota", "rsb_bias", "rsb_ctrl"]
 
 
 def cells_spice(extracted=("rsb_core",), cells=CELLS):
@@ -199,7 +199,7 @@ def test_netlist_kind(tmp_path):
     assert plots.netlist_kind(tmp_path, CELLS) == "schematic"
     (tmp_path / "cells.spice").write_text(cells_spice())
     assert plots.netlist_kind(tmp_path, CELLS) == "extracted core, other blocks schematic"
-    (tmp_path / "cells.spice").write_text(cells_spice(cells=CELLS[:2]))
+    (tmp_path / "cells.spice").write_text(cells_spice(cells=CELLS[:3]))
     with pytest.raises(plots.PlotError, match="no subcircuit for rsb_ota"):
         plots.netlist_kind(tmp_path, CELLS)
     (tmp_path / "cells.spice").unlink()

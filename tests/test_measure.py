@@ -506,3 +506,27 @@ def test_code_settle_errors():
     slow_t, slow_v = tone_step(600e-9)
     with pytest.raises(MeasureError):  # still moving in the new window
         m.code_settle(slow_t, slow_v, F_TONE, 2e-6, (1e-6, 2e-6), (3e-6, 4e-6))
+
+
+def test_rail_change_known_answer():
+    # reference: a 3 MHz tone; the run carries an extra 20 mV that decays with 150 ns after 1 us,
+    # sampled on another time grid
+    tau, t0, f = 150e-9, 1e-6, 3e6
+    t_ref = np.linspace(0, 3e-6, 6001)
+    t_run = np.sort(np.concatenate((np.linspace(0, 3e-6, 4001), [t0 + 1e-10])))
+    ref = 0.2 * np.sin(2 * np.pi * f * t_ref)
+    run = 0.2 * np.sin(2 * np.pi * f * t_run) + np.where(t_run >= t0, 0.02 * np.exp(-(t_run - t0) / tau), 0.0)
+    res = m.rail_change(t_run, run, t_ref, ref, t0, 1e-6, 4e-3)
+    assert res.settle_time == pytest.approx(tau * math.log(5), abs=2e-9)
+    assert res.error_after == pytest.approx(0.02 * math.exp(-1e-6 / tau), rel=0.05, abs=2e-5)
+    assert res.peak_error == pytest.approx(0.02, rel=0.02)
+
+
+def test_rail_change_errors():
+    t = np.linspace(0, 2e-6, 2001)
+    v = np.sin(2 * np.pi * 3e6 * t)
+    with pytest.raises(MeasureError):  # the judged span is too short
+        m.rail_change(t, v, t, v, 1e-6, 1e-6, 4e-3)
+    with pytest.raises(MeasureError):  # a trace starts after the event
+        m.rail_change(t[10:], v[10:], t, v, 1e-9, 0.5e-6, 4e-3)
+    assert m.rail_change(t, v, t, v, 0.5e-6, 0.5e-6, 4e-3).error_after == pytest.approx(0.0, abs=1e-9)
