@@ -645,3 +645,30 @@ def test_thd_range_known_answer(case_dir):
     assert fig["thd_dbc"] == both["thd_se_dbc"]
     assert fig["vout_ppd"] == both["vout_se_ppd"]
     assert fig["vppd_asked"] == 0.4
+
+
+def test_railsw_known_answers(tmp_path):
+    # the run carries 30 mV more than the reference after the change (a 5 ns ramp), decaying with 200 ns
+    t0, tau = 2.125e-6, 200e-9
+    t_ref = np.linspace(0, 3.625e-6, 7251)
+    t_run = np.linspace(0, 3.625e-6, 5001)
+    ref = 0.2 * np.sin(2 * np.pi * 3e6 * t_ref)
+    ramp = np.clip((t_run - t0) / 5e-9, 0.0, 1.0)
+    run = 0.2 * np.sin(2 * np.pi * 3e6 * t_run) + ramp * 0.03 * np.exp(-np.maximum(t_run - t0, 0) / tau)
+    write_wrdata(tmp_path / "railsw_toggle.txt", "time", t_run, {"v(outp,outn)": run})
+    write_wrdata(tmp_path / "railsw_ref.txt", "time", t_ref, {"v(outp,outn)": ref})
+    (tmp_path / "railsw_params.txt").write_text("t_toggle = 2.125e-6\n")
+    r = run_post("railsw", tmp_path)
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["settle_ns"] == pytest.approx(tau * math.log(30 / 4) * 1e9, abs=2.0)
+    assert fig["err_mv"] == pytest.approx(30 * math.exp(-1e-6 / tau), rel=0.05, abs=0.02)
+    assert fig["peak_err_mv"] == pytest.approx(30 * math.exp(-5e-9 / tau), rel=0.01)
+
+
+def test_railsw_missing_reference_fails(tmp_path):
+    t = np.linspace(0, 3.625e-6, 3001)
+    write_wrdata(tmp_path / "railsw_toggle.txt", "time", t, {"v(outp,outn)": np.sin(t * 1e7)})
+    (tmp_path / "railsw_params.txt").write_text("t_toggle = 2.125e-6\n")
+    r = run_post("railsw", tmp_path)
+    assert r.returncode == 2 and not r.stdout
