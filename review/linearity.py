@@ -8,10 +8,12 @@ model's frequency trend. The model then sweeps THD over the differential output 
 the tone's frequency for the balanced and the single-line drive, and this script writes
 doc/linearity.md and doc/linearity.png.
 
-    python3 review/linearity.py [--runs DIR]
+    python3 review/linearity.py [--runs DIR] [--corners C,C] [--doc DIR]
 
 --runs DIR reads the bench runs already in DIR/CORNER (each made by the signoff command above)
-instead of running them (and the transistor checks, if they are there). The record also shows
+instead of running them (and the transistor checks, if they are there). --corners takes some of
+CORNERS, and --doc writes the record elsewhere than doc/, so that a check of the script leaves
+the committed record alone. The record also shows
 review/thd_check.toml (`make thd-check`), the thd bench against the transient it replaced.
 Exits non-zero if a run or a figure fails.
 """
@@ -80,7 +82,7 @@ def check_name(f0):
     return f"lin_tr_{f0 / 1e6:g}mhz"
 
 
-def run_checks(base, jobs=3):
+def run_checks(base, jobs=2):
     """The whole circuit (transistors) at each of CHECK_F, 0.4 Vppd, both drives, at each
     corner, in the bench run's folder with its header, cells and ngspice start-up file; jobs
     runs at a time (one ngspice run each)."""
@@ -384,7 +386,20 @@ def thd_check_section():
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--runs", help="read the model bench runs in RUNS/CORNER instead of running them")
+    ap.add_argument("--corners", help="a comma-separated part of " + ",".join(CORNERS))
+    ap.add_argument("--doc", help="folder for linearity.md and linearity.png (default doc/)")
     args = ap.parse_args(argv)
+    global CORNERS, OUT_MD, OUT_PNG
+    if args.corners:
+        chosen = tuple(args.corners.split(","))
+        if not chosen or any(c not in CORNERS for c in chosen):
+            print(f"linearity: --corners must name some of {', '.join(CORNERS)}", file=sys.stderr)
+            return 2
+        CORNERS = chosen
+    if args.doc:
+        os.makedirs(args.doc, exist_ok=True)
+        OUT_MD = os.path.join(os.path.abspath(args.doc), "linearity.md")
+        OUT_PNG = os.path.join(os.path.abspath(args.doc), "linearity.png")
     cmdline = f"python3 review/linearity.py --runs {args.runs}" if args.runs else "make linearity"
     try:
         check = thd_check_section()

@@ -14,7 +14,7 @@ from .measure import MeasureError
 from .model import (BIAS_PORTS, CODES, DROP_DB, F_REF, OUT_VPP, ModelError, Params, bandwidth_mhz, cmrr_db,
                     distortion, gain_db, gain_lf, gate_caps, highpass_khz, mismatch_sigma, noise_nv, poles_mhz,
                     response, z_at)
-from .ports import (E_DC_P, E_DC_N, OP_CHECK, deck_text, dc_deck, input_deck, measure_params, ports_deck,
+from .ports import (E_DC_IDLE, E_DC_P, E_DC_N, OP_CHECK, deck_text, dc_deck, input_deck, measure_params, ports_deck,
                     run_deck)
 from .wrdata import InputError, read_params, read_wrdata
 
@@ -40,8 +40,12 @@ def _top_lines(ac_p, ac_n, tran_p="", tran_n=""):
         "Iref vdd iref 50u",
         "Ven1 pen 0 {vdd}",
         "Rpen pen en 1k",
-        "Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top",
-    ]
+    ] + _idle_rail() + ["Xdut inp inn inp1 inn1 outp outn iref en g1 g0 sel vdd 0 rsb_top"]
+
+
+def _idle_rail(noisy=""):
+    """Rail 1 idle behind its own 50 ohm a side at its DC, sel low through 1 kohm."""
+    return [f"Vi1 emfp1 0 {E_DC_IDLE}", f"Ri1p emfp1 inp1 50{noisy}", f"Ri1n 0 inn1 50{noisy}", "Rsel sel 0 1k"]
 
 
 def tr_ac_deck(header, cells, top):
@@ -120,8 +124,7 @@ def tr_noise_deck(header, cells, top):
         "Rpen pen en 1k",
         "Rpg0 pen g0 1k",
         "Rpg1 pen g1 1k",
-        "Xdut inp inn outp outn iref en g1 g0 vdd 0 rsb_top",
-    ]
+    ] + _idle_rail(" noisy=0") + ["Xdut inp inn inp1 inn1 outp outn iref en g1 g0 sel vdd 0 rsb_top"]
     ctl = [OP_CHECK.replace("v(vbt)", "v(xdut.vbt)"), "noise v(outp,outn) vemf dec 20 1meg 100meg",
            "setplot noise1", "wrdata model_tr_noise.txt inoise_spectrum"]
     return deck_text("model_tr_noise: the whole circuit's input-referred noise, code 3", header, cells, body, ctl)
@@ -200,6 +203,10 @@ def param_figures(p: Params, figs: Figures):
     figs.add("par_rb_bus_kohm", lambda: p.bus.rb / 1e3)
     figs.add("par_rg_bus_ohm", lambda: p.bus.rg)
     figs.add("par_cline_ff", lambda: p.cp * 1e15)
+    for name, sel in (("top", p.sel_top), ("bus", p.sel_bus)):
+        figs.add(f"par_ron_{name}_ohm", lambda sel=sel: sel.ron)
+        figs.add(f"par_csel_in_{name}_ff", lambda sel=sel: sel.c_in * 1e15)
+        figs.add(f"par_csel_out_{name}_ff", lambda sel=sel: sel.c_out * 1e15)
     for node in BIAS_PORTS:
         if node in p.bias:
             figs.add(f"par_z{node}_10mhz_ohm", lambda node=node: abs(z_at(p.bias[node], F_REF)[0]))
@@ -301,8 +308,8 @@ def _print(figs, order):
 
 
 def highpass():
-    """The command bench model_hp: the core's and rsb_input's port runs without the C-V and bias
-    node runs, and the model's high-pass corners from them."""
+    """The command bench model_hp: the port runs of the core, rsb_input and rsb_mux without the
+    C-V and bias node runs, and the model's high-pass corners from them."""
     d, header, cells, _, corner, vdd, temp_c = _bench_env()
     figs = Figures()
     try:

@@ -16,33 +16,39 @@ segments through the gain-code switches, a pole Ron*Cseg (tau):
     Y_bb = s*(C_bb - C_seg) + s*C_seg/(1 + s*tau)
 
 gm_seg and C_seg being code c's transconductance and bus capacitance less code 0's, C_fb the
-bus's feed-forward (Cgd) and Y_bb the bus's own admittance. Each sense line (EMF e behind
-Rs = 50 ohm, with its own capacitance Cp) drives two paths of rsb_input, one top gate and one
-bus, each a coupling capacitor Cc, a bias resistor Rb to its bias node and a series Rg. The
-top paths' Rb return to vbt (the replica loop's OTA output), the bus paths' to vbb (the bias
+bus's feed-forward (Cgd) and Y_bb the bus's own admittance. Each sense line of rail 0 (EMF e
+behind Rs = 50 ohm, with its own capacitance Cp) drives two paths of rail 0's rsb_input, one
+top gate and one bus, each a coupling capacitor Cc, a bias resistor Rb to its bias node and a
+series Rg, then one selector of rsb_mux to the core's gate: Ron between C_in on the network's
+side and C_out on the core's (the idle rail's off selector and the wiring included). The top
+paths' Rb return to vbt (the replica loop's OTA output), the bus paths' to vbb (the bias
 block's diode-connected mirror node and its decoupling); neither is an AC ground. Each node
-carries the paths of both lines, so with its own impedance Z_own(f) (the node without
-rsb_input's paths)
+carries the paths of both lines, so with its own impedance Z_own(f) (the node without rail 0's
+paths, rail 1's idle network included)
 
     Z_b = 0 in differential mode (the two lines' currents into the node cancel),
     Z_b = 2*Z_own(f) in common mode (both push one current into it)
 
-    Z_rest = (Rb + Z_b) || (Rg + 1/Y_g),   Z_path = 1/(s*Cc) + Z_rest
+    Y_c = s*C_out + Y_g,   Y_p = s*(Cw + C_in) + Y_c / (1 + Ron*Y_c)
+    Z_rest = (Rb + Z_b) || (Rg + 1/Y_p),   Z_path = 1/(s*Cc) + Z_rest
     v_line = e / (1 + Rs * (s*Cp + 1/Z_path_top + 1/Z_path_bus))
-    v_gate = v_line * (Z_rest / Z_path) * 1 / (1 + Rg * Y_g)
+    v_gate = v_line * (Z_rest / Z_path) * 1 / (1 + Rg * Y_p) * 1 / (1 + Ron * Y_c)
 
-Y_g is the gate's admittance with its Miller share at the half's gain A: the top gate
-s*(C_tt + C_to*A) (C_to = -Cgs: the follower bootstraps its Cgs), the bus Y_bb + s*Cgd*A, plus
-rsb_input's wiring Cw at the gate. In band this is the coupling divider Cc/(Cc + C_gate);
-above it, the output pole G/(C_out + C_L), the bus and gate poles ((Rs + Rg) against the gate
-capacitance in series with Cc) and the switches' pole; below it each path's high-pass corner,
-Rb*(Cc + C_gate). The differential gain (balanced drive, Z_b = 0) is
+Y_g is the core gate's admittance with its Miller share at the half's gain A: the top gate
+s*(C_tt + C_to*A) (C_to = -Cgs: the follower bootstraps its Cgs), the bus Y_bb + s*Cgd*A. Cw
+is rsb_input's wiring at its gate port. In band this is the coupling divider
+Cc/(Cc + C_gate + Cw + C_in + C_out); above it, the output pole G/(C_out + C_L), the bus and
+gate poles ((Rs + Rg + Ron) against the gate's, wiring's and selector's capacitance in series
+with Cc) and the switches' pole; below it each path's high-pass corner, Rb*(Cc + C_gate). The
+differential gain (balanced drive, Z_b = 0) is
 H = [(gm1 + s*C_ft)*T_top + Y_ob*T_bus] / (G + s*(C_out + C_L)), T the paths' v_gate/e.
 
-Each path is read as a T of Cc, Rb and Rg with both bias nodes held at AC ground, and each
-node's Z_own with the other node and rsb_input's ports held, its paths' share checked against
-the T's. Not in the model: the node's own voltage acting on the core (the idle segments'
-gates, the replica) and the coupling of vbb into vbt through the replica loop.
+Each path is read as a T of Cc, Rb and Rg with both bias nodes held at AC ground, each
+selector as a pi of C_in, Ron and C_out from its two-port runs at its operating point, and
+each node's Z_own with the other node and rsb_input's ports held, its paths' share checked
+against the T's. Not in the model: the node's own voltage acting on the core (the idle
+segments' gates, the replica), the coupling of vbb into vbt through the replica loop, and the
+selectors' Ron against the signal's level.
 
 CMRR: a common-mode EMF gives each half (gm1*T_top - k*gm2*T_bus)/G (T in common mode, the
 bias nodes in series with Rb); the halves differ only by mismatch, and since the top and the
@@ -71,13 +77,14 @@ offsets of each gate, fitted over the offsets the drive reaches. With f linear i
 slope 1/G the solve is the output pole G/(G + s*(C_out + C_L)). Balanced drive cancels the
 even orders between matched halves, so the model's balanced HD2 is zero. Not in the model:
 the output current in the gates' charge balance (it takes the output at no current), the
-switches' pole beyond its delay, and the bias nodes' response to the signal.
+switches' pole beyond its delay, the bias nodes' response to the signal, and the selectors' Ron
+against the signal's level.
 
 Noise at 10 MHz, input-referred (per half, differential = 2 halves, over the gain squared):
 drain noise 4kT*gamma*(gm1 + gm2_all) (gamma = 2/3; every bottom unit makes noise, on the bus
-or not), Rg's 4kT*Rg at the gate, Rb's 4kT*Rb at the gate through Rb*Cc (|1/(1 + s*Rb*Cc)|),
-each referred through its own path's gain; the 50 ohm sources' 4kT*50 each, apart. Not in
-it: the switches' channels, the bias nodes.
+or not), 4kT*(Rg + Ron) of Rg and the selector at the gate, Rb's 4kT*Rb at the gate through
+Rb*Cc (|1/(1 + s*Rb*Cc)|), each referred through its own path's gain; the 50 ohm sources'
+4kT*50 each, apart. Not in it: the gain-code switches' channels, the bias nodes.
 """
 
 from __future__ import annotations
@@ -208,6 +215,17 @@ def t_y_bias(path, f):
     return 1 / (path.rb + z1 * z3 / (z1 + z3))
 
 
+@dataclass
+class Selector:
+    """One rail selector of rsb_mux as a path passes it: the on switch's Ron between rail 0's
+    side (c_in, the on devices' own capacitance there) and the core's (c_out, the on devices',
+    the idle rail's off switch's and the wiring's)."""
+
+    ron: float
+    c_in: float
+    c_out: float
+
+
 def value_at(f, y, f0):
     """Complex y at f0: real and imaginary parts interpolated linearly against log10(f).
     f0 outside the sweep, NaN or a scale that does not increase is an error."""
@@ -310,6 +328,8 @@ class Params:
     cp: float  # F, each sense line's own capacitance to ground
     core: dict  # code -> Core
     ihalf: float  # A, one half's current (the core's supply current * 6/13)
+    sel_top: Selector
+    sel_bus: Selector
     transfer: dict = field(default_factory=dict)  # half A's DC grid at code 3: t, b, v lists (V)
     cv: dict = field(default_factory=dict)  # gate "t"/"b": polynomial of C (F) in the offset (V), code 3
     # bias node "vbt"/"vbb": its own impedance Z_own (ohm) over its run, {"f", "re", "im"} lists
@@ -332,6 +352,8 @@ class Params:
             cp=d["cp"],
             core={int(c): Core(**v) for c, v in d["core"].items()},
             ihalf=d["ihalf"],
+            sel_top=Selector(**d["sel_top"]),
+            sel_bus=Selector(**d["sel_bus"]),
             transfer=d["transfer"],
             cv=d["cv"],
             bias=d.get("bias", {}),
@@ -385,28 +407,27 @@ def bias_series(p: Params, f, mode):
 
 
 def path_transfers(p: Params, code, f, mode="dm"):
-    """(T_top, T_bus): gate voltage over the line's EMF for each path, at frequencies f, in
-    differential ("dm": EMFs +e and -e on the lines) or common mode ("cm": e on both)."""
+    """(T_top, T_bus): core gate voltage over the line's EMF for each path, at frequencies f,
+    in differential ("dm": EMFs +e and -e on the lines) or common mode ("cm": e on both)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     zb_t, zb_b = bias_series(p, f, mode)
     k = p.core[code]
     a = gain_lf(k)
     _, y_bb = bus_admittances(k, s)
-    y_gt = s * (k.c_tt + k.c_to * a - k.c_tb + p.top.cw)
-    y_gb = y_bb + s * (-k.c_bo * a - k.c_bt + p.bus.cw)
+    y_gt = s * (k.c_tt + k.c_to * a - k.c_tb)
+    y_gb = y_bb + s * (-k.c_bo * a - k.c_bt)
 
-    def rest(path, y_g, zb):
-        zg = 1 / y_g
-        return 1 / (1 / (path.rb + zb) + 1 / (path.rg + zg)), zg
+    def one(path, sel, y_g, zb):
+        y_c = s * sel.c_out + y_g
+        z_port = 1 / (s * (path.cw + sel.c_in) + y_c / (1 + sel.ron * y_c))
+        z_rest = 1 / (1 / (path.rb + zb) + 1 / (path.rg + z_port))
+        z_path = 1 / (s * path.cc) + z_rest
+        return (z_rest / z_path) * z_port / (path.rg + z_port) / (1 + sel.ron * y_c), z_path
 
-    zr_t, zg_t = rest(p.top, y_gt, zb_t)
-    zr_b, zg_b = rest(p.bus, y_gb, zb_b)
-    zp_t = 1 / (s * p.top.cc) + zr_t
-    zp_b = 1 / (s * p.bus.cc) + zr_b
+    t_top, zp_t = one(p.top, p.sel_top, y_gt, zb_t)
+    t_bus, zp_b = one(p.bus, p.sel_bus, y_gb, zb_b)
     v_line = 1 / (1 + RS * (s * p.cp + 1 / zp_t + 1 / zp_b))
-    t_top = v_line * (zr_t / zp_t) * zg_t / (p.top.rg + zg_t)
-    t_bus = v_line * (zr_b / zp_b) * zg_b / (p.bus.rg + zg_b)
-    return t_top, t_bus
+    return v_line * t_top, v_line * t_bus
 
 
 def output_pole(k: Core, f):
@@ -432,18 +453,21 @@ def sweep_f(lo=10e3, hi=10e9, per_decade=40):
 
 def poles_mhz(p: Params, code=3):
     """The single poles the bandwidth is made of, MHz: output (G against C_out + C_L), bus and
-    top gate ((Rs + Rg) against the gate capacitance in series with Cc)."""
+    top gate ((Rs + Rg + Ron) against the gate's, wiring's and selector's capacitance in series
+    with Cc)."""
     k = p.core[code]
     c_top, c_bus = gate_caps(k)
 
     def series(a, b):
         return a * b / (a + b)
 
+    def gate(path, sel, c_gate):
+        c = series(path.cc, c_gate + path.cw + sel.c_in + sel.c_out)
+        return 1 / (2 * math.pi * (RS + path.rg + sel.ron) * abs(c))
+
     f_out = k.g / (2 * math.pi * (k.c_out + C_LOAD))
     # (the switches' pole, 1/(2*pi*tau_sw), is printed apart: par_f_switch_c3_ghz)
-    f_bus = 1 / (2 * math.pi * (RS + p.bus.rg) * abs(series(p.bus.cc, c_bus + p.bus.cw)))
-    f_gate = 1 / (2 * math.pi * (RS + p.top.rg) * abs(series(p.top.cc, c_top + p.top.cw)))
-    return f_out / 1e6, f_bus / 1e6, f_gate / 1e6
+    return f_out / 1e6, gate(p.bus, p.sel_bus, c_bus) / 1e6, gate(p.top, p.sel_top, c_top) / 1e6
 
 
 def gain_db(p: Params, code):
@@ -502,8 +526,8 @@ def noise_nv(p: Params, code=3, f0=F_REF, sources=False, temp_c=None):
     t_top, t_bus = (abs(x[0]) for x in path_transfers(p, code, np.array([f0])))
     w = 2 * math.pi * f0
     # gate-referred densities of each path's resistors, V^2/Hz
-    top = ft * p.top.rg + ft * p.top.rb / (1 + (w * p.top.rb * p.top.cc) ** 2)
-    bus = ft * p.bus.rg + ft * p.bus.rb / (1 + (w * p.bus.rb * p.bus.cc) ** 2)
+    top = ft * (p.top.rg + p.sel_top.ron) + ft * p.top.rb / (1 + (w * p.top.rb * p.top.cc) ** 2)
+    bus = ft * (p.bus.rg + p.sel_bus.ron) + ft * p.bus.rb / (1 + (w * p.bus.rb * p.bus.cc) ** 2)
     # drain noise of the half's devices, every bottom unit (k*gm2 at code 3), A^2/Hz
     idev = ft * GAMMA * (k.gm1 + k3.kgm2)
     half_out = (k.gm1 * t_top) ** 2 * top / t_top**2 + (k.kgm2 * t_bus) ** 2 * bus / t_bus**2 + idev
@@ -718,13 +742,13 @@ def _slopes(poly):
 def gate_charge_balance(p: Params, poly, cv, t_lin, b_lin, n_iter=NL_ITER):
     """The gates' waves with their nonlinear charge: on each path's series node, in band,
 
-        Cc*(v_line - x) = Q(x, v_o) + Cw*x,   dQ = C_gg(x)*dx + C_go(x)*dv_o
+        Cc*(v_line - x) = Q(x, v_o) + (Cw + C_in + C_out)*x,   dQ = C_gg(x)*dx + C_go(x)*dv_o
 
     with C_gg and C_go against the gate's level from port runs at offsets (C_go < 0: the
     gate-drain capacitance, nonlinear as the bottom nears triode at the output's low peak).
     Against the linear network's x_lin (which holds C_gg(0) and C_go(0)), x = x_lin + d with
 
-        d = -[Q_nl + C_go(0)*(v_o - v_o_lin)] / (Cc + C_gg(0) + Cw),
+        d = -[Q_nl + C_go(0)*(v_o - v_o_lin)] / (Cc + C_gg(0) + Cw + C_in + C_out),
         Q_nl = integral of (C_gg(x) - C_gg(0)) dx + integral of (C_go(x) - C_go(0)) dv_o
 
     along the waveform, v_o = poly(t, b) (the output at no output current), v_o_lin its
@@ -737,9 +761,9 @@ def gate_charge_balance(p: Params, poly, cv, t_lin, b_lin, n_iter=NL_ITER):
         v_o = poly(t, b)
         dv = v_o - v_lin
         dt = -(charge_nl(cv["t"], t, v_o) + np.polyval(cv["t"]["go"], 0.0) * dv) / (
-            p.top.cc + np.polyval(cv["t"]["gg"], 0.0) + p.top.cw)
+            p.top.cc + np.polyval(cv["t"]["gg"], 0.0) + p.top.cw + p.sel_top.c_in + p.sel_top.c_out)
         db = -(charge_nl(cv["b"], b, v_o) + np.polyval(cv["b"]["go"], 0.0) * dv) / (
-            p.bus.cc + np.polyval(cv["b"]["gg"], 0.0) + p.bus.cw)
+            p.bus.cc + np.polyval(cv["b"]["gg"], 0.0) + p.bus.cw + p.sel_bus.c_in + p.sel_bus.c_out)
         t = t_lin + dt - np.mean(dt)
         b = b_lin + db - np.mean(db)
     return t, b

@@ -10,14 +10,24 @@ import numpy as np
 
 from .measure import MeasureError
 from .model import (BIAS_PORTS, CODES, DC_DEGREE, DC_FIT_TOL, DC_MIN_SPAN, DC_SPAN, F_REF, T_CHECK_F, T_TOL,
-                    Core, ModelError, Params, bias_node, fit_transfer, t_network, t_y11, value_at)
+                    Core, ModelError, Params, Selector, bias_node, fit_transfer, t_network, t_y11, value_at)
 from .wrdata import InputError, read_params, read_wrdata
 
 E_DC_P, E_DC_N = 0.75, 0.0  # V, the sense lines' DC
+E_DC_IDLE = 0.55  # V, rail 1's sense line, idle behind its 50 ohm
 
-# probes of the core's six ports and of rsb_input's six
+# probes of the core's six ports, rail 0's rsb_input's six and rsb_mux's eight (rail 0's side,
+# then the core's side)
 CORE_PORTS = ("gta", "gtb", "gba", "gbb", "outp", "outn")
 INPUT_PORTS = ("inp", "inn", "gtai", "gtbi", "gbai", "gbbi")
+MUX_PORTS = ("gta0", "gtb0", "gba0", "gbb0", "gtam", "gtbm", "gbam", "gbbm")
+# the selectors the paths read pass: top, rail 0's gta0 to gtam; bus, gbb0 to gbbm (the bus
+# path's own gate, as in input_deck)
+SELECTORS = {"top": ("gta0", "gtam"), "bus": ("gbb0", "gbbm")}
+# Above 300 MHz the bus selector's shunt arms turn lossy (a real part growing with f squared, a
+# resistance behind part of their capacitance) and c_in reads 16% low at 1 GHz (tt), so the fits
+# stop there.
+SEL_BAND = (10e6, 300e6)  # Hz
 # each bias node's paths in rsb_input: the far ports (line and gate) its paths end on
 BIAS_PATH_PORTS = {"vbt": ("inp", "inn", "gtai", "gtbi"), "vbb": ("inp", "inn", "gbai", "gbbi")}
 BIAS_SWEEP = "dec 20 10k 10g"  # the bias nodes' own runs: the model's whole sweep (sweep_f)
@@ -81,6 +91,36 @@ def fit_g_c(f, y, f_lo=FIT_BAND[0], f_hi=FIT_BAND[1], tol=FIT_TOL, floor=0.0):
     return g, c
 
 
+def selector_pi(f, y11, y21, y12, y22, band, tol, floor_share):
+    """A selector from its two-port runs over f (port 1 rail 0's side, port 2 the core's; y11
+    and y21 with port 1 driven, y12 and y22 with port 2 driven; currents into the ports) as a
+    pi of c_in, Ron and c_out:
+
+        -y21 = 1/Ron,   y11 + y21 = s*c_in,   y22 + y21 = s*c_out
+
+    each fitted as g + jwC over band (fit_g_c, misfits against floor_share of the
+    largest |y|). Error: y12 not y21 within tol (the runs are not of one two-port), a Ron
+    that is not positive, or a capacitance that is not."""
+    f = np.asarray(f, dtype=float)
+    y11, y21, y12, y22 = (np.asarray(y, dtype=complex) for y in (y11, y21, y12, y22))
+    if not all(np.all(np.isfinite(y)) for y in (f, y11, y21, y12, y22)):
+        raise MeasureError("NaN or infinity in the selector's runs")
+    sel = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError(f"fewer than 3 points in {band[0]:g} .. {band[1]:g} Hz")
+    if np.max(np.abs(y12[sel] - y21[sel])) > tol * np.max(np.abs(y21[sel])):
+        raise MeasureError("y12 and y21 differ: not one passive two-port")
+    floor = floor_share * float(max(np.max(np.abs(y11[sel])), np.max(np.abs(y22[sel]))))
+    g_on, _ = fit_g_c(f, -y21, *band, tol=tol, floor=floor)
+    _, c_in = fit_g_c(f, y11 + y21, *band, tol=tol, floor=floor)
+    _, c_out = fit_g_c(f, y22 + y21, *band, tol=tol, floor=floor)
+    if not g_on > 0:
+        raise MeasureError(f"the selector does not conduct (1/Ron = {g_on:g} S)")
+    if not (c_in > 0 and c_out > 0):
+        raise MeasureError(f"a selector capacitance is not positive (in {c_in:g} F, out {c_out:g} F)")
+    return Selector(ron=1.0 / g_on, c_in=c_in, c_out=c_out)
+
+
 def switch_pole(f, y_seg, c_seg, band=SW_BAND):
     """Ron*Cseg of the switched segments from their share of the bus admittance,
     y_seg = s*Cseg/(1 + s*tau): Re(y_seg) = w^2*tau*Cseg/(1 + (w*tau)^2). tau is solved at
@@ -112,15 +152,18 @@ def switch_pole(f, y_seg, c_seg, band=SW_BAND):
 
 
 def blocks(bias=False):
-    """The IP's blocks wired as rsb_top wires them, with rsb_input's gate ports fed to the
-    core through 1 kH (a short at DC, open in band) and DC offset sources on gta (vota lowers
-    it, vota2 raises it) and gba (voba lowers it); the sense lines at their DC through 1 kH; every port probed by 1 F to an AC source
-    (ac 0: an AC ground; 1 F and 1 kH stay out of the band from 1 MHz). With bias=True
-    (input_deck) the bias nodes vbt and vbb get a capacitor to ground of 1 aF (the node free)
-    plus hold_NODE F (1: held at AC ground) and an AC current source into the node (a_NODE A,
-    0 A at DC). Only input_deck has them: with these capacitors in the netlist the operating
-    point at code 2 failed at tt (true gmin and source stepping failed; an operating-point
-    deck of these blocks at codes 0 to 3), where without them it converges."""
+    """The IP's blocks wired as rsb_top wires them: rail 0's rsb_input, rail 1's idle behind 50
+    ohm a side at its own DC, rsb_mux with sel low, the core, OTA, bias and decoder. Rail 0's
+    gate ports reach the mux's rail-0 inputs, and the mux's outputs the core's gates, each
+    through 1 kH (a short at DC, open in band), with DC offset sources on gta (vota lowers it,
+    vota2 raises it) and gba (voba lowers it); rail 0's sense lines sit at their DC through 1
+    kH. Every probed port has 1 F to an AC source (ac 0: an AC ground; 1 F and 1 kH stay out
+    of the band from 1 MHz), so each block is read apart. With bias=True (input_deck) the bias
+    nodes vbt and vbb get a capacitor to ground of 1 aF (the node free) plus hold_NODE F (1:
+    held at AC ground) and an AC current source into the node (a_NODE A, 0 A at DC). Only
+    input_deck has them: with these capacitors in the netlist the operating point at code 2
+    failed at tt (true gmin and source stepping failed; an operating-point deck of these
+    blocks at codes 0 to 3), where without them it converges."""
     lines = [
         ".param code=3 c0={code-2*floor(code/2)} c1={floor(code/2)}",
         ".param ot=0 ob=0",
@@ -134,24 +177,34 @@ def blocks(bias=False):
         "Rpen pen en 1k",
         "Rpg0 pg0 g0 1k",
         "Rpg1 pg1 g1 1k",
+        "Rsel sel 0 1k",
         f"Vlp lp 0 {E_DC_P}",
         f"Vln ln 0 {E_DC_N}",
         "Llp lp inp 1k",
         "Lln ln inn 1k",
         "Xin inp inn vbt vbb gtai gtbi gbai gbbi 0 rsb_input",
-        "Lta gtai fta 1k",
+        f"Vlp1 lp1 0 {E_DC_IDLE}",
+        "Rlp1 lp1 inp1 50",
+        "Rln1 0 inn1 50",
+        "Xin1 inp1 inn1 vbt vbb gta1 gtb1 gba1 gbb1 0 rsb_input",
+        "Lta gtai gta0 1k",
+        "Ltb gtbi gtb0 1k",
+        "Lba gbai gba0 1k",
+        "Lbb gbbi gbb0 1k",
+        "Xmux gta0 gtb0 gba0 gbb0 gta1 gtb1 gba1 gbb1 m0 m0b m1 m1b gtam gtbm gbam gbbm vbb vdd 0 rsb_mux",
+        "Lmta gtam fta 1k",
         "Vota fta fta2 dc {ot}",
         "Vota2 gta fta2 dc 0",
-        "Ltb gtbi gtb 1k",
-        "Lba gbai fba 1k",
+        "Lmtb gtbm gtb 1k",
+        "Lmba gbam fba 1k",
         "Voba fba gba dc {ob}",
-        "Lbb gbbi gbb 1k",
+        "Lmbb gbbm gbb 1k",
         "Xcore gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vddc 0 rsb_core",
         "Xota vref vrep vbt vbp vbn pd pdb vdd 0 rsb_ota",
         "Xbias iref pd pdb vbb vbn vbp vref vdd 0 rsb_bias",
-        "Xctrl en g1 g0 s1 s1b s2 s2b pd pdb vdd 0 rsb_ctrl",
+        "Xctrl en g1 g0 sel s1 s1b s2 s2b pd pdb m0 m0b m1 m1b vdd 0 rsb_ctrl",
     ]
-    for port in CORE_PORTS + INPUT_PORTS:
+    for port in CORE_PORTS + INPUT_PORTS + MUX_PORTS:
         lines.append(f".param a_{port}=0")
         lines.append(f"Cp{port} {port} p{port} 1")
         lines.append(f"Vp{port} p{port} 0 dc 0 ac {{a_{port}}}")
@@ -228,10 +281,11 @@ def ports_deck(header, cells, cv=True):
 
 
 def input_deck(header, cells, bias=True):
-    """rsb_input's paths and the bias nodes at code 3 (the code does not reach the paths).
-    The paths from the line inp (top to gtai, bus to gbbi) with both bias nodes held at AC
-    ground: each a T whose Rb returns to its node; then each node driven by 1 A, free, with
-    the other node and rsb_input's ports held (bias_node)."""
+    """rsb_input's paths, rsb_mux's selectors and the bias nodes at code 3 (the code reaches
+    neither). The paths from the line inp (top to gtai, bus to gbbi) with both bias nodes held
+    at AC ground: each a T whose Rb returns to its node. Each selector the paths pass (top,
+    gta0 to gtam; bus, gbb0 to gbbm) driven from either side, the other side held. Then each
+    node driven by 1 A, free, with the other node and rsb_input's ports held (bias_node)."""
     ctl = ["alterparam code=3", "reset", OP_CHECK]
     for drv in ("inp", "gtai", "gbbi"):
         ctl += [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}"]
@@ -239,6 +293,13 @@ def input_deck(header, cells, bias=True):
         ctl += [f"let v_drv = v({drv})"]
         ctl += [f"wrdata model_input_{drv}.txt v_drv i_inp i_gtai i_gbbi"]
         ctl += [f"alter @vp{drv}[acmag] = 0", "destroy all"]
+    for ends in SELECTORS.values():
+        for drv in ends:
+            ctl += [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}"]
+            ctl += _currents(ends)
+            ctl += [f"let v_drv = v({drv})"]
+            ctl += [f"wrdata model_mux_{drv}.txt v_drv " + " ".join(f"i_{q}" for q in ends)]
+            ctl += [f"alter @vp{drv}[acmag] = 0", "destroy all"]
     # each bias node driven by 1 A, free, the other node and rsb_input's ports held: the
     # node's voltage and the currents at its paths' far ends
     for drv in BIAS_PORTS if bias else ():
@@ -248,7 +309,8 @@ def input_deck(header, cells, bias=True):
         ctl += [f"let v_drv = v({drv})", f"let i_{drv} = 0*v_drv + 1"]
         ctl += [f"wrdata model_bias_{drv}.txt v_drv i_{drv} " + " ".join(f"i_{q}" for q in far)]
         ctl += [f"alter @ih{drv}[acmag] = 0", f"alter ch{drv} = 1", "destroy all"]
-    return deck_text("model_input: port runs of rsb_input and the bias nodes", header, cells, blocks(bias=True), ctl)
+    return deck_text("model_input: port runs of rsb_input, rsb_mux and the bias nodes", header, cells,
+                     blocks(bias=True), ctl)
 
 
 def dc_deck(header, cells):
@@ -397,6 +459,27 @@ def read_input(d):
     return top, bus, cp
 
 
+def read_mux(d):
+    """The two selectors the paths pass ({"top": Selector, "bus": Selector}) from their runs
+    (selector_pi over SEL_BAND)."""
+    out = {}
+    for name, (side, core) in SELECTORS.items():
+        runs = {drv: _port_file(d, f"model_mux_{drv}.txt", (side, core)) for drv in (side, core)}
+        f = runs[side].scale
+        if len(runs[core].scale) != len(f) or np.any(runs[core].scale != f):
+            raise InputError(f"{runs[core].path}: its frequencies differ from {runs[side].path}'s")
+
+        def y(i, drv):
+            return runs[drv][f"i_{i}"] / runs[drv]["v_drv"]
+
+        try:
+            out[name] = selector_pi(f, y(side, side), y(core, side), y(side, core), y(core, core), SEL_BAND,
+                                    FIT_TOL, FIT_FLOOR)
+        except MeasureError as exc:
+            raise MeasureError(f"the {name} selector: {exc}") from exc
+    return out
+
+
 def read_bias(d, top, bus):
     """Each bias node's own impedance from its run (bias_node), its paths checked against the
     T of rsb_input's runs (vbt: the two top paths, vbb: the two bus paths). Returns
@@ -473,6 +556,8 @@ def measure_params(d, corner, vdd, temp_c, whole=True):
         k.tau_sw = switch_pole(f, runs[c][2] - y0, k.c_seg)
     ihalf = read_params(os.path.join(d, "model_op_c3.txt"), ["ihalf"])["ihalf"]
     top, bus, cp = read_input(d)
+    sel = read_mux(d)
     # the high-pass bench reads the differential paths alone
     more = dict(transfer=read_transfer(d), cv=read_cv(d), bias=read_bias(d, top, bus)) if whole else {}
-    return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core, ihalf=ihalf, **more)
+    return Params(corner=corner, vdd=vdd, temp_c=temp_c, top=top, bus=bus, cp=cp, core=core, ihalf=ihalf,
+                  sel_top=sel["top"], sel_bus=sel["bus"], **more)

@@ -11,6 +11,8 @@ from rsb.measure import MeasureError
 from rsb.wrdata import InputError
 
 W = lambda f: 2 * math.pi * np.asarray(f, dtype=float)  # noqa: E731
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+THROUGH = M.Selector(ron=0.0, c_in=0.0, c_out=0.0)  # a selector that is a wire
 
 
 # port admittances
@@ -279,6 +281,99 @@ def test_bias_node_enters_common_mode_only():
         M.path_transfers(p, 3, f, "cm")
 
 
+# rail selectors
+
+
+def pi_runs(sel, f, bridge=0.0):
+    """y11, y21, y12, y22 of a selector's pi (c_in, Ron, c_out), with a bridging capacitance
+    across Ron."""
+    s = 1j * W(f)
+    y_s = 1 / sel.ron + s * bridge
+    return s * sel.c_in + y_s, -y_s, -y_s, s * sel.c_out + y_s
+
+
+def test_selector_pi_recovers_ron_and_both_sides():
+    f = np.logspace(6, 9, 61)
+    true = M.Selector(ron=43.0, c_in=240e-15, c_out=410e-15)
+    got = P.selector_pi(f, *pi_runs(true, f), P.SEL_BAND, P.FIT_TOL, P.FIT_FLOOR)
+    assert got.ron == pytest.approx(43.0, rel=1e-9)
+    assert got.c_in == pytest.approx(240e-15, rel=1e-6)
+    assert got.c_out == pytest.approx(410e-15, rel=1e-6)
+    # the sides in the other order are read in the other order
+    y11, y21, y12, y22 = pi_runs(true, f)
+    got = P.selector_pi(f, y22, y21, y12, y11, P.SEL_BAND, P.FIT_TOL, P.FIT_FLOOR)
+    assert got.c_in == pytest.approx(410e-15, rel=1e-6) and got.c_out == pytest.approx(240e-15, rel=1e-6)
+
+
+def test_selector_pi_refuses_an_open_switch_and_garbled_runs():
+    f = np.logspace(6, 9, 61)
+    true = M.Selector(ron=43.0, c_in=240e-15, c_out=410e-15)
+    y11, y21, y12, y22 = pi_runs(true, f)
+    # an open selector: only its off capacitance bridges the sides
+    s = 1j * W(f)
+    with pytest.raises(MeasureError):
+        P.selector_pi(f, s * 250e-15, -s * 5e-15, -s * 5e-15, s * 420e-15, P.SEL_BAND, P.FIT_TOL, P.FIT_FLOOR)
+    # y12 is not y21 (a run of another two-port)
+    with pytest.raises(MeasureError):
+        P.selector_pi(f, y11, y21, 2 * y12, y22, P.SEL_BAND, P.FIT_TOL, P.FIT_FLOOR)
+    # the core's side read as an inductance
+    with pytest.raises(MeasureError):
+        P.selector_pi(f, y11, y21, y12, -y22 - 2 * y21, P.SEL_BAND, P.FIT_TOL, P.FIT_FLOOR)
+    bad = y11.copy()
+    bad[50] = np.nan
+    with pytest.raises(MeasureError):
+        P.selector_pi(f, bad, y21, y12, y22, P.SEL_BAND, P.FIT_TOL, P.FIT_FLOOR)
+    with pytest.raises(MeasureError):
+        P.selector_pi(f, y11, y21, y12, y22, (2e9, 5e9), P.FIT_TOL, P.FIT_FLOOR)
+
+
+def write_mux_runs(d, sels, f):
+    for name, sel in sels.items():
+        side, core = P.SELECTORS[name]
+        y11, y21, y12, y22 = pi_runs(sel, f)
+        write_port_run(os.path.join(d, f"model_mux_{side}.txt"), f, 1.0 + 0j, {side: y11, core: y21}, (side, core))
+        write_port_run(os.path.join(d, f"model_mux_{core}.txt"), f, 1.0 + 0j, {side: y12, core: y22}, (side, core))
+
+
+def test_read_mux_on_synthetic_runs_and_a_missing_file(tmp_path):
+    f = np.logspace(6, 9, 61)
+    sels = {"top": M.Selector(ron=310.0, c_in=18e-15, c_out=31e-15),
+            "bus": M.Selector(ron=43.0, c_in=240e-15, c_out=410e-15)}
+    write_mux_runs(tmp_path, sels, f)
+    got = P.read_mux(str(tmp_path))
+    for name, sel in sels.items():
+        assert got[name].ron == pytest.approx(sel.ron, rel=1e-6)
+        assert got[name].c_in == pytest.approx(sel.c_in, rel=1e-5)
+        assert got[name].c_out == pytest.approx(sel.c_out, rel=1e-5)
+    os.remove(tmp_path / "model_mux_gbbm.txt")
+    with pytest.raises(InputError):
+        P.read_mux(str(tmp_path))
+
+
+def ladder(f, r1, c1, ron, c2):
+    """v2/e of R1 into C1, then Ron into C2: 1/(1 + s*R1*(C1 + C2) + s*Ron*C2 + s^2*R1*Ron*C1*C2)."""
+    s = 1j * W(f)
+    return 1 / (1 + s * r1 * (c1 + c2) + s * ron * c2 + s**2 * r1 * ron * c1 * c2)
+
+
+def test_the_selector_in_the_path_is_the_ladder_of_its_sides():
+    """With coupling capacitors that pass everything, the top path is Rs + Rg into C_in, then
+    Ron into C_out and the gate: a ladder whose answer changes when the sides swap."""
+    f = np.logspace(7, 10, 31)
+    p = single_pole_params(rg=100.0)
+    k = p.core[3]
+    p.core = {c: M.Core(**{**k.__dict__, "c_tt": 120e-15}) for c in M.CODES}
+    p.sel_top = M.Selector(ron=60.0, c_in=50e-15, c_out=80e-15)
+    got = M.path_transfers(p, 3, f)[0]
+    assert np.allclose(got, ladder(f, M.RS + 100.0, 50e-15, 60.0, 200e-15), rtol=1e-4)
+    p.sel_top = M.Selector(ron=60.0, c_in=80e-15, c_out=50e-15)
+    assert not np.allclose(M.path_transfers(p, 3, f)[0], got, rtol=1e-2)
+    # a plain Ron into the gate alone is one pole at (Rs + Rg + Ron)*C
+    p.sel_top = M.Selector(ron=60.0, c_in=0.0, c_out=0.0)
+    fc = 1 / (2 * math.pi * (M.RS + 160.0) * 120e-15)
+    assert abs(M.path_transfers(p, 3, np.array([fc]))[0][0]) == pytest.approx(1 / math.sqrt(2), rel=1e-4)
+
+
 # synthetic half, known poles
 
 
@@ -296,7 +391,7 @@ def single_pole_params(g=5e-3, c_out=250e-15, cc=1e-6, rb=1e9, rg=1e-3, z_bias=1
                c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0)
     path = M.Path(cc=cc, rb=rb, rg=rg, cw=0.0)
     return M.Params(corner="test", vdd=1.2, temp_c=27.0, top=path, bus=path, cp=0.0,
-                    core={c: k for c in M.CODES}, ihalf=400e-6,
+                    core={c: k for c in M.CODES}, ihalf=400e-6, sel_top=THROUGH, sel_bus=THROUGH,
                     bias={n: bias_table(z_bias) for n in M.BIAS_PORTS})
 
 
@@ -334,6 +429,47 @@ def test_the_highpass_runs_leave_out_the_cv_and_bias_node_runs():
     assert "model_cv_" in whole and "model_bias_" in whole
     assert "model_cv_" not in part and "model_bias_" not in part
     assert all(f"model_core_c{c}_gta.txt" in part for c in M.CODES) and "model_input_gbbi.txt" in part
+    assert all(f"model_mux_{q}.txt" in part for ends in P.SELECTORS.values() for q in ends)
+
+
+def subckt_ports():
+    """{name: number of ports} of every block in ip/."""
+    out = {}
+    for name in os.listdir(os.path.join(ROOT, "ip")):
+        with open(os.path.join(ROOT, "ip", name)) as fh:
+            for line in fh:
+                if line.lower().startswith(".subckt"):
+                    words = line.split()
+                    out[words[1]] = len(words) - 2
+    return out
+
+
+def instances(lines):
+    """(cell, number of nodes) of each subcircuit instance of rsb_* in deck lines."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1].startswith("rsb_"):
+            out.append((words[-1], len(words) - 2))
+    return out
+
+
+def test_the_decks_wire_the_blocks_as_rsb_top_does():
+    ports = subckt_ports()
+    with open(os.path.join(ROOT, "ip", "rsb_top.sp")) as fh:
+        top = sorted(cell for cell, _ in instances(fh))
+    for lines in (P.blocks(), P.blocks(bias=True)):
+        got = instances(lines)
+        assert sorted(cell for cell, _ in got) == top
+        for cell, n in got:
+            assert n == ports[cell], cell
+    # rail 1 idle behind 50 ohm a side at its own DC, sel held low
+    text = "\n".join(P.blocks())
+    assert "Rlp1 lp1 inp1 50" in text and "Rln1 0 inn1 50" in text and "Rsel sel 0 1k" in text
+    for deck in (B.tr_ac_deck("h", "c", "t"), B.tr_noise_deck("h", "c", "t"), B.tr_thd_deck("h", "c", "t")):
+        (cell, n), = instances(deck.split("\n"))
+        assert cell == "rsb_top" and n == ports["rsb_top"]
+        assert "Rsel sel 0 1k" in deck and "Ri1p emfp1 inp1 50" in deck
 
 
 def test_gain_and_coupling_divider():
@@ -344,10 +480,14 @@ def test_gain_and_coupling_divider():
     big = M.Path(cc=1.0, rb=1e12, rg=1e-6, cw=0.0)
     bus = M.Path(cc=9e-12, rb=1e12, rg=1e-6, cw=0.0)
     p = M.Params(corner="test", vdd=1.2, temp_c=27.0, top=big, bus=bus, cp=0.0,
-                 core={c: k for c in M.CODES}, ihalf=400e-6)
+                 core={c: k for c in M.CODES}, ihalf=400e-6, sel_top=THROUGH, sel_bus=THROUGH)
     assert M.gain_lf(k) == pytest.approx(2.0)
     h = abs(M.response(p, 3, np.array([1e5]))[0])  # C_out = C_L only: far below the pole
     assert h == pytest.approx((4e-3 + 6e-3 * 0.9) / g, rel=1e-3)
+    # the bus selector's capacitance on both sides joins the divider: 9/(9 + 1 + 0.4 + 0.6)
+    p.sel_bus = M.Selector(ron=40.0, c_in=0.4e-12, c_out=0.6e-12)
+    h = abs(M.response(p, 3, np.array([1e5]))[0])
+    assert h == pytest.approx((4e-3 + 6e-3 * 9 / 11) / g, rel=1e-3)
 
 
 # distortion of known polynomials
@@ -653,7 +793,7 @@ def test_noise_of_the_devices_and_resistors():
                c_tb=0.0, c_bb=1e-18, c_bo=0.0, c_bt=0.0)
     path = M.Path(cc=1.0, rb=1e12, rg=100.0, cw=0.0)  # Rb's noise shunted by a huge Cc
     p = M.Params(corner="test", vdd=1.2, temp_c=27.0, top=path, bus=path, cp=0.0,
-                 core={c: k for c in M.CODES}, ihalf=400e-6)
+                 core={c: k for c in M.CODES}, ihalf=400e-6, sel_top=THROUGH, sel_bus=THROUGH)
     ft = 4 * M.K_B * 300.15
     half = (gm1**2 + kgm2**2) * ft * 100.0 + ft * M.GAMMA * (gm1 + kgm2)
     e2 = 2 * half / g**2 / ((gm1 + kgm2) / g) ** 2
