@@ -39,8 +39,8 @@ s*(C_tt + C_to*A) (C_to = -Cgs: the follower bootstraps its Cgs), the bus Y_bb +
 is rsb_input's wiring at its gate port. In band this is the coupling divider
 Cc/(Cc + C_gate + Cw + C_in + C_out); above it, the output pole G/(C_out + C_L), the bus and
 gate poles ((Rs + Rg + Ron) against the gate's, wiring's and selector's capacitance in series
-with Cc) and the switches' pole; below it each path's high-pass corner, Rb*(Cc + C_gate). The
-differential gain (balanced drive, Z_b = 0) is
+with Cc) and the switches' pole; below it each path's high-pass corner,
+Rb*(Cc + C_gate + Cw + C_in + C_out). The differential gain (balanced drive, Z_b = 0) is
 H = [(gm1 + s*C_ft)*T_top + Y_ob*T_bus] / (G + s*(C_out + C_L)), T the paths' v_gate/e.
 
 Each path is read as a T of Cc, Rb and Rg with both bias nodes held at AC ground, each
