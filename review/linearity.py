@@ -384,12 +384,12 @@ def thd_check_section():
 
 
 def main(argv=None):
+    global CORNERS, OUT_MD, OUT_PNG
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--runs", help="read the model bench runs in RUNS/CORNER instead of running them")
     ap.add_argument("--corners", help="a comma-separated part of " + ",".join(CORNERS))
     ap.add_argument("--doc", help="folder for linearity.md and linearity.png (default doc/)")
     args = ap.parse_args(argv)
-    global CORNERS, OUT_MD, OUT_PNG
     if args.corners:
         chosen = tuple(args.corners.split(","))
         if not chosen or any(c not in CORNERS for c in chosen):
