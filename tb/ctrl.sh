@@ -27,8 +27,8 @@ vvp -n "$W/rsb_ctrl_tb.vvp" >"$W/vvp.log" 2>&1 || fail "vvp failed, log in $W/vv
 # details, then each figure once
 grep -E '^(rtl|gates|reset test|MISMATCH|UNKNOWN)' "$W/vvp.log"
 grep -qx 'rsb_ctrl_tb done' "$W/vvp.log" || fail "the bench did not finish (log in $W/vvp.log)"
-grep -q '^rtl: 16 vectors' "$W/vvp.log" || fail "the RTL was not checked on 16 vectors"
-grep -q '^gates: 16 vectors' "$W/vvp.log" || fail "the gates were not checked on 16 vectors"
+grep -q '^rtl: 32 vectors' "$W/vvp.log" || fail "the RTL was not checked on 32 vectors"
+grep -q '^gates: 32 vectors' "$W/vvp.log" || fail "the gates were not checked on 32 vectors"
 status=0
 for f in failures x_outputs; do
     n=$(grep -cE "^$f = [0-9]+\$" "$W/vvp.log")

@@ -1,27 +1,39 @@
 `timescale 1ns / 10ps
 module rsb_ctrl_tb;
-  logic en, g1, g0;
-  wire [5:0] y_rtl, y_gl;  // {s1, s1b, s2, s2b, pd, pdb}
+  logic en, g1, g0, sel;
+  wire [9:0] y_rtl, y_gl;  // {s1, s1b, s2, s2b, pd, pdb, m0, m0b, m1, m1b}
 
   // rtl and gate-level views
   rsb_ctrl u_rtl (
-      .en(en), .g1(g1), .g0(g0),
-      .s1(y_rtl[5]), .s1b(y_rtl[4]), .s2(y_rtl[3]), .s2b(y_rtl[2]), .pd(y_rtl[1]), .pdb(y_rtl[0]));
+      .en(en), .g1(g1), .g0(g0), .sel(sel),
+      .s1(y_rtl[9]), .s1b(y_rtl[8]), .s2(y_rtl[7]), .s2b(y_rtl[6]), .pd(y_rtl[5]), .pdb(y_rtl[4]),
+      .m0(y_rtl[3]), .m0b(y_rtl[2]), .m1(y_rtl[1]), .m1b(y_rtl[0]));
   rsb_ctrl_gl u_gl (
-      .en(en), .g1(g1), .g0(g0),
-      .s1(y_gl[5]), .s1b(y_gl[4]), .s2(y_gl[3]), .s2b(y_gl[2]), .pd(y_gl[1]), .pdb(y_gl[0]));
+      .en(en), .g1(g1), .g0(g0), .sel(sel),
+      .s1(y_gl[9]), .s1b(y_gl[8]), .s2(y_gl[7]), .s2b(y_gl[6]), .pd(y_gl[5]), .pdb(y_gl[4]),
+      .m0(y_gl[3]), .m0b(y_gl[2]), .m1(y_gl[1]), .m1b(y_gl[0]));
 
-  // reference from the specification, not from the RTL: {en, g1, g0} -> {s1, s1b, s2, s2b, pd, pdb}
-  function automatic logic [5:0] ref_out(input logic [2:0] in);
-    case (in)
+  // reference from the specification, not from the RTL
+  // {en, g1, g0, sel} -> {s1, s1b, s2, s2b, pd, pdb, m0, m0b, m1, m1b}
+  function automatic logic [9:0] ref_out(input logic [3:0] in);
+    logic [5:0] code;
+    logic [3:0] rail;
+    case (in[3:1])
       3'b000, 3'b001, 3'b010, 3'b011:
-              ref_out = 6'b01_01_10;  // disabled, any code
-      3'b100: ref_out = 6'b01_01_01;  // code 0, base only
-      3'b101: ref_out = 6'b10_01_01;  // code 1, seg1
-      3'b110: ref_out = 6'b01_10_01;  // code 2, seg2
-      3'b111: ref_out = 6'b10_10_01;  // code 3, both
-      default: ref_out = 6'bxxxxxx;   // not reached
+              code = 6'b01_01_10;  // disabled, any code
+      3'b100: code = 6'b01_01_01;  // code 0, base only
+      3'b101: code = 6'b10_01_01;  // code 1, seg1
+      3'b110: code = 6'b01_10_01;  // code 2, seg2
+      3'b111: code = 6'b10_10_01;  // code 3, both
+      default: code = 6'bxxxxxx;   // not reached
     endcase
+    case ({in[3], in[0]})
+      2'b00, 2'b01: rail = 4'b10_01;  // disabled, rail 0 whatever sel
+      2'b10:        rail = 4'b10_01;  // rail 0
+      2'b11:        rail = 4'b01_10;  // rail 1
+      default:      rail = 4'bxxxx;   // not reached
+    endcase
+    ref_out = {code, rail};
   endfunction
 
   function automatic string name_of(input int i);
@@ -31,7 +43,11 @@ module rsb_ctrl_tb;
       2: name_of = "s2";
       3: name_of = "s2b";
       4: name_of = "pd";
-      default: name_of = "pdb";
+      5: name_of = "pdb";
+      6: name_of = "m0";
+      7: name_of = "m0b";
+      8: name_of = "m1";
+      default: name_of = "m1b";
     endcase
   endfunction
 
@@ -39,26 +55,26 @@ module rsb_ctrl_tb;
   int vec_rtl = 0, vec_gl = 0, reset_checks = 0, v;
 
   // compare one view
-  task automatic check(input string view, input logic [5:0] y, input logic [5:0] exp,
+  task automatic check(input string view, input logic [9:0] y, input logic [9:0] exp,
                        input bit reset, inout int fails, inout int xs);
-    for (int i = 0; i < 6; i++) begin
-      if (y[5-i] !== exp[5-i]) begin
-        if (reset && (y[5-i] === 1'bx || y[5-i] === 1'bz)) begin
+    for (int i = 0; i < 10; i++) begin
+      if (y[9-i] !== exp[9-i]) begin
+        if (reset && (y[9-i] === 1'bx || y[9-i] === 1'bz)) begin
           xs++;
-          $display("UNKNOWN %s %s is %b with en g1 g0 %b %b %b (expected %b)", view, name_of(i),
-                   y[5-i], en, g1, g0, exp[5-i]);
+          $display("UNKNOWN %s %s is %b with en g1 g0 sel %b %b %b %b (expected %b)", view, name_of(i),
+                   y[9-i], en, g1, g0, sel, exp[9-i]);
         end else begin
           fails++;
-          $display("MISMATCH %s %s is %b with en g1 g0 %b %b %b (expected %b)", view, name_of(i),
-                   y[5-i], en, g1, g0, exp[5-i]);
+          $display("MISMATCH %s %s is %b with en g1 g0 sel %b %b %b %b (expected %b)", view, name_of(i),
+                   y[9-i], en, g1, g0, sel, exp[9-i]);
         end
       end
     end
   endtask
 
-  task automatic apply_and_check(input logic e, input logic b1, input logic b0,
-                                 input logic [5:0] exp, input bit reset);
-    en = e; g1 = b1; g0 = b0;
+  task automatic apply_and_check(input logic e, input logic b1, input logic b0, input logic s,
+                                 input logic [9:0] exp, input bit reset);
+    en = e; g1 = b1; g0 = b0; sel = s;
     #5;
     check("rtl", y_rtl, exp, reset, fail_rtl, x_rtl);
     check("gates", y_gl, exp, reset, fail_gl, x_gl);
@@ -66,23 +82,25 @@ module rsb_ctrl_tb;
 
   initial begin
     // reset test, en held low
-    apply_and_check(1'b0, 1'bx, 1'bx, ref_out(3'b000), 1);
-    apply_and_check(1'b0, 1'bz, 1'bz, ref_out(3'b000), 1);
-    apply_and_check(1'b0, 1'bx, 1'b1, ref_out(3'b000), 1);
-    apply_and_check(1'b0, 1'b1, 1'bx, ref_out(3'b000), 1);
-    reset_checks += 4;
-    // known codes, then disabled again
-    for (int c = 0; c < 4; c++) begin
-      apply_and_check(1'b1, c[1], c[0], ref_out(3'(4 + c)), 1);
+    apply_and_check(1'b0, 1'bx, 1'bx, 1'bx, ref_out(4'b0000), 1);
+    apply_and_check(1'b0, 1'bz, 1'bz, 1'bz, ref_out(4'b0000), 1);
+    apply_and_check(1'b0, 1'bx, 1'b1, 1'b1, ref_out(4'b0000), 1);
+    apply_and_check(1'b0, 1'b1, 1'bx, 1'b0, ref_out(4'b0000), 1);
+    apply_and_check(1'b0, 1'b1, 1'b1, 1'bx, ref_out(4'b0000), 1);
+    apply_and_check(1'b0, 1'b0, 1'b0, 1'bz, ref_out(4'b0000), 1);
+    reset_checks += 6;
+    // known pins, then disabled again
+    for (int c = 0; c < 8; c++) begin
+      apply_and_check(1'b1, c[2], c[1], c[0], ref_out(4'(8 + c)), 1);
       reset_checks++;
     end
-    apply_and_check(1'b0, 1'bx, 1'bx, ref_out(3'b000), 1);
+    apply_and_check(1'b0, 1'bx, 1'bx, 1'bx, ref_out(4'b0000), 1);
     reset_checks++;
 
     // every input, both directions
-    for (int k = 0; k < 16; k++) begin
-      v = (k < 8) ? k : 15 - k;
-      apply_and_check(v[2], v[1], v[0], ref_out(3'(v)), 0);
+    for (int k = 0; k < 32; k++) begin
+      v = (k < 16) ? k : 31 - k;
+      apply_and_check(v[3], v[2], v[1], v[0], ref_out(4'(v)), 0);
       vec_rtl++;
       vec_gl++;
     end
