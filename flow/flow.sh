@@ -17,6 +17,24 @@ R="$W/results/ihp-sg13g2/rsb_ctrl/base"
 LOGS="$W/logs/ihp-sg13g2/rsb_ctrl/base"
 REP="$W/reports/ihp-sg13g2/rsb_ctrl/base"
 
+# output loads against the gates they drive
+# the selectors' gates are read from ip/rsb_mux.sp, so a resized mux is measured again here
+sh "$ROOT/flow/gate_load.sh" "$W/gate_load" >"$W/gate_load.txt" || fail "flow/gate_load.sh failed, files in $W/gate_load"
+awk -v wire=25 -v outs="s1 s1b s2 s2b pd pdb m0 m0b m1 m1b" '
+    FNR == NR { gates[$1] = $2; next }
+    $1 == "set_load" { v = $2; line = $0; sub(/^[^[]*\[get_ports */, "", line); gsub(/[{}\]]/, "", line)
+        n = split(line, ports, " "); for (i = 1; i <= n; i++) sdc[ports[i]] = v * 1000 }
+    END { bad = 0; n = split(outs, names, " ")
+        for (i = 1; i <= n; i++) { p = names[i]
+            if (!(p in gates)) { print "flow: flow/gate_load.sh gave no charge for " p; bad = 1; continue }
+            if (!(p in sdc)) { print "flow: output " p " has no set_load in flow/rsb_ctrl.sdc"; bad = 1; continue }
+            printf "load %-4s %6.1f fF of gates, %4.0f fF in the SDC\n", p, gates[p], sdc[p]
+            if (sdc[p] < gates[p] + wire) {
+                printf "flow: raise the set_load of %s in flow/rsb_ctrl.sdc to at least %.0f fF\n", p, gates[p] + wire
+                bad = 1 } }
+        exit bad }' "$W/gate_load.txt" "$ROOT/flow/rsb_ctrl.sdc" \
+    || fail "an output load in flow/rsb_ctrl.sdc is short of its gates and 25 fF of wiring"
+
 # ORFS run
 t0=$(date +%s)
 timeout 540 make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$W" \

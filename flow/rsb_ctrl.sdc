@@ -10,10 +10,13 @@ set_input_transition 1.0 [all_inputs]
 
 # loads in pF
 # gate charge over 1.2 V from flow/gate_load.sh, the larger of each pair, plus at least 25 fF of wiring
+# flow/flow.sh measures the gates again, from ip/rsb_mux.sp itself, and stops if a load here is short
 set_load 0.150 [get_ports {s2 s2b}]
 set_load 0.090 [get_ports {s1 s1b}]
 set_load 0.230 [get_ports pd]
 set_load 0.030 [get_ports pdb]
+set_load 0.370 [get_ports {m0 m1}]
+set_load 0.340 [get_ports {m0b m1b}]
 
 # on-chip variation
 set_timing_derate -early 0.95

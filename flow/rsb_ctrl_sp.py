@@ -5,7 +5,8 @@ import re
 import sys
 
 NETLIST = "build/flow/results/ihp-sg13g2/rsb_ctrl/base/6_final.v"
-PORTS = ["en", "g1", "g0", "s1", "s1b", "s2", "s2b", "pd", "pdb", "vdd", "vss"]
+PORTS = ["en", "g1", "g0", "sel", "s1", "s1b", "s2", "s2b", "pd", "pdb", "m0", "m0b", "m1", "m1b", "vdd", "vss"]
+INPUTS = 4
 if not os.environ.get("PDK_ROOT"):
     sys.exit("rsb_ctrl_sp: PDK_ROOT is not set (the kit's cell library is read from it)")
 KIT_SPICE = os.path.join(os.environ["PDK_ROOT"],
@@ -97,12 +98,12 @@ def main():
         fail("no logic cell in the netlist")
     # every output driven
     driven = {nets[0] for _, _, nets in logic}
-    for p in PORTS[3:9]:
+    for p in PORTS[INPUTS:-2]:
         if p not in driven:
             fail(f"output {p} is driven by no cell")
 
     o = []
-    o.append("* rsb_ctrl: gain-code and enable decoder in the kit's sg13g2 standard cells")
+    o.append("* rsb_ctrl: gain-code, enable and rail-select decoder in the kit's sg13g2 standard cells")
     o.append(f"* generated from the routed netlist {NETLIST} (make flow)")
     o.append("* by python3 flow/rsb_ctrl_sp.py ip/rsb_ctrl.sp, do not edit")
     o.append(".subckt rsb_ctrl " + " ".join(PORTS))

@@ -29,8 +29,8 @@ set outs [lsort $outs]
 set ins {}
 foreach p [all_inputs] { lappend ins [get_full_name $p] }
 set ins [lsort $ins]
-if {[llength $outs] != 6 || [llength $ins] != 3} {
-  puts "sta: expected 3 inputs and 6 outputs, read [llength $ins] and [llength $outs]"
+if {[llength $outs] != 10 || [llength $ins] != 4} {
+  puts "sta: expected 4 inputs and 10 outputs, read [llength $ins] and [llength $outs]"
   exit 1
 }
 foreach in $ins {
