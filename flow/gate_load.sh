@@ -59,7 +59,7 @@ XPD vbb pd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XCLS vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCLP vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XPU vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* rail selectors as rsb_mux holds them, every channel end on its own rail's dc level
+* rail selectors from ip/rsb_mux.sp, channel ends at their dc levels
 XMUX vbt vbt vbb vbb vbt vbt vbb vbb m0 m0b m1 m1b vbt vbt vbb vbb vbb vdd 0 rsb_mux
 .tran 5p 5n
 .control

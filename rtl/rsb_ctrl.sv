@@ -27,7 +27,7 @@ module rsb_ctrl (
   assign pdb = en;
 
   // rail selects
-  // en gates sel as it gates the code, so a disabled decoder keeps rail 0 selected with sel unknown
+  // en gates sel as it gates the code, and a disabled decoder keeps rail 0 selected with sel unknown
   assign m1  = en & sel;
   assign m0  = ~m1;
   assign m1b = ~m1;
