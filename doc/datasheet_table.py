@@ -569,8 +569,8 @@ def integrator_blocks(run: Path, label: str, cells, doc_text: str) -> dict[str, 
     lines = [
         f"Run: {dlabel}, bench pins ({src['pins']}): the first inverter inside each pin's input buffer"
         " (sg13g2_buf_1, the kit's transistor netlist), swept from 0 V to vdd; VIL and VIH are the inputs"
-        " where its DC transfer has a slope of -1. en, g1 and g0 drive identical cells and gave the same"
-        " levels; the table gives the lowest VIL and the highest VIH of the three.",
+        " where its DC transfer has a slope of -1. en, g1, g0 and sel drive identical cells and gave the same"
+        " levels; the table gives the lowest VIL and the highest VIH of the four.",
         "",
         *_corner_table(corners, [
             ("VIL", {c: fmt(_need(pins, c, "vil_v")) for c in corners}, "V"),

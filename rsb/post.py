@@ -66,7 +66,7 @@ SETTLE_FINAL = 1e-6  # s, startup: the final value is the mean of the last 1 us
 CODE_SETTLE_TOL = 0.01  # main: within 1% of the step after a code change
 PINS_FILE = "pins.txt"
 PINS_PARAMS = "pins_params.txt"
-PINS = {"en": "en_stage", "g1": "g1_stage", "g0": "g0_stage"}
+PINS = {"en": "en_stage", "g1": "g1_stage", "g0": "g0_stage", "sel": "sel_stage"}
 EN_LOW_DOMAIN = 0.65  # V, a low-voltage domain's high level on en
 IREF_IV_FILE = "iref_iv.txt"
 IREF_IV_PARAMS = "iref_iv_params.txt"
@@ -357,7 +357,7 @@ def bench_cmrr(d):
 
 def bench_pins(d):
     """Reads pins.txt (the first inverter of each pin's buffer over the pin's sweep) and
-    pins_params.txt. Prints VIL and VIH of each pin, the worst of the three, and pdb with en at 0.65 V."""
+    pins_params.txt. Prints VIL and VIH of each pin, the worst of the four, and pdb with en at 0.65 V."""
     vdd = read_params(_path(d, PINS_PARAMS), ["vdd"])["vdd"]
     data = read_wrdata(_path(d, PINS_FILE), "v-sweep", [*PINS.values(), "en_pdb", "g1_s2", "g0_s1"])
     x = data.scale

@@ -546,7 +546,7 @@ def _tanh(x, vm, k=12.0, vdd=1.2):
 
 def test_pins_known_answers(tmp_path):
     x = np.linspace(0, 1.2, 2401)
-    vms = {"en_stage": 0.5, "g1_stage": 0.6, "g0_stage": 0.55}
+    vms = {"en_stage": 0.5, "g1_stage": 0.6, "g0_stage": 0.55, "sel_stage": 0.52}
     vecs = {n: _tanh(x, vm) for n, vm in vms.items()}
     vecs |= {"en_pdb": 1.2 - _tanh(x, 0.5), "g1_s2": 1.2 - _tanh(x, 0.6), "g0_s1": 1.2 - _tanh(x, 0.55)}
     write_wrdata(tmp_path / "pins.txt", "v-sweep", x, vecs)
@@ -557,14 +557,14 @@ def test_pins_known_answers(tmp_path):
     d = math.acosh(math.sqrt(1.2 * 12.0 / 2)) / 12.0
     assert fig["vil_en_v"] == pytest.approx(0.5 - d, abs=1e-3)
     assert fig["vih_g1_v"] == pytest.approx(0.6 + d, abs=1e-3)
-    assert fig["vil_v"] == pytest.approx(0.5 - d, abs=1e-3)  # the lowest of the three
+    assert fig["vil_v"] == pytest.approx(0.5 - d, abs=1e-3)  # the lowest of the four
     assert fig["vih_v"] == pytest.approx(0.6 + d, abs=1e-3)  # the highest
     assert fig["pdb_at_0p65_v"] == pytest.approx(1.2 - _tanh(0.65, 0.5), abs=1e-3)
 
 
 def test_pins_sweep_short_of_vdd_fails(tmp_path):
     x = np.linspace(0, 1.0, 2001)
-    vecs = {n: _tanh(x, 0.5) for n in ("en_stage", "g1_stage", "g0_stage", "en_pdb", "g1_s2", "g0_s1")}
+    vecs = {n: _tanh(x, 0.5) for n in ("en_stage", "g1_stage", "g0_stage", "sel_stage", "en_pdb", "g1_s2", "g0_s1")}
     write_wrdata(tmp_path / "pins.txt", "v-sweep", x, vecs)
     (tmp_path / "pins_params.txt").write_text("vdd = 1.2\n")
     r = run_post("pins", tmp_path)
