@@ -1,12 +1,13 @@
-* rsb_input: AC coupling, bias and gate damping of the four gate paths
+* rsb_input: AC coupling and bias of the four gate paths, damping of the top gates
 .subckt rsb_input inp inn vbt vbb gta gtb gba gbb vss
 * every MIM's bottom plate (MINUS) faces the sense line, whose 50 ohm source swamps its substrate parasitic
 
 * top paths
-* Cc 2 pF is 100 times the follower's bootstrapped gate load (about 20 fF), a 1% loss alike in both halves
-XCta nta inp cap_cmim w=36.5u l=36.5u
-XCtb ntb inn cap_cmim w=36.5u l=36.5u
-* Rb 150 kohm, 300 ns
+* Cc 4.5 pF holds the divider against the gate (about 20 fF) and the top selectors' share
+* it is larger than the divider alone needs because it also shunts Rb's noise current at 10 MHz
+XCta nta inp cap_cmim w=55u l=55u
+XCtb ntb inn cap_cmim w=55u l=55u
+* Rb 150 kohm, 680 ns
 XRbta nta vbt vss rppd w=0.5u l=295u
 XRbtb ntb vbt vss rppd w=0.5u l=295u
 * Rg 200 ohm outweighs the follower's negative gate resistance behind 10 nH (about -90 ohm near 6.5 GHz)
@@ -14,23 +15,22 @@ XRgta nta gta vss rppd w=1u l=0.5u
 XRgtb ntb gtb vss rppd w=1u l=0.5u
 
 * bottom paths
-* Cc 12.2 pF is about 15 times the code-3 bus load (about 0.8 pF), and the segments' sizes absorb the rest
-XCba nba inn cap_cmim w=90u l=90u
-XCbb nbb inp cap_cmim w=90u l=90u
-* Rb 24.7 kohm gives the top path's 300 ns, so a step leaves one droop, not two
-XRbba nba vbb vss rppd w=0.5u l=48u
-XRbbb nbb vbb vss rppd w=0.5u l=48u
-* Rg 25 ohm, small because a common-source gate has no negative resistance to damp
-XRgba nba gba vss rppd w=8u l=0.5u
-XRgbb nbb gbb vss rppd w=8u l=0.5u
+* Cc 17.5 pF, raised from 12.2 pF by the bus selectors' share of the divider, so code 3 keeps its gain margin
+* it is no larger because its bottom-plate parasitic slows the input pins
+XCba gba inn cap_cmim w=108u l=108u
+XCbb gbb inp cap_cmim w=108u l=108u
+* Rb 39 kohm gives the top path's 680 ns, so a step leaves one droop, not two
+XRbba gba vbb vss rppd w=0.5u l=76u
+XRbbb gbb vbb vss rppd w=0.5u l=76u
+* no Rg, because the bus selector's Ron takes its place and a common-source gate has no negative resistance to damp
 
 * estimated wire loads, until drawn
 * bottom-plate parasitic, 5% of Cc
-Cpta inp vss 100f
-Cptb inn vss 100f
-Cpba inn vss 610f
-Cpbb inp vss 610f
-* routing to the core
+Cpta inp vss 227f
+Cptb inn vss 227f
+Cpba inn vss 875f
+Cpbb inp vss 875f
+* routing to the selectors beside the core
 Cwta gta vss 10f
 Cwtb gtb vss 10f
 Cwba gba vss 20f
