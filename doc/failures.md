@@ -231,3 +231,45 @@ fixed-point solve (attempt 1) could not do above 10 MHz. That left ss_cold 3.7 t
 optimistic at 30 and 100 MHz (attempt 2), because cubic fits of the gates' capacitance over
 +-0.2 V missed the switched segments' delay, and fits over the offsets the drive reaches
 (attempt 3) bring every point within 0.2 dB (`make linearity`, doc/linearity.md).
+
+## F31. The first selectors cost 9% of code-3 bandwidth and 0.4 dB of gain
+The first rsb_mux (top selectors of a 4 um NMOS and a 16 um PMOS, bus selectors of 150 um devices)
+behind the unchanged rsb_input gave 549.5 MHz at code 3 where the single-rail circuit gives 605.5
+MHz (-9.2%), and code 3 fell from 5.91 to 5.53 dB (`signoff sim signoff/rsb.toml ac --corner tt`).
+Shorting each selector in turn put 10.6% of the bandwidth on the bus selectors and 0.21 dB of code 0
+on the top ones. The bus Rg (25 ohm) and the selector's Ron were in series with a bus of about 1 pF,
+and the top selectors' capacitance joined a gate of about 30 fF behind 2 pF. The bus Rg was removed,
+since the selector's Ron takes its place, and the top selectors were made small.
+
+## F32. A 6 um top PMOS added 0.8 nV/rtHz of noise
+With the bus Rg removed, a 6 um top PMOS on the 200 ohm Rg, bus selectors of a 150 um NMOS and a 40
+um PMOS, and Cc raised to 3 pF and 15 pF, the noise bench at tt gave 3.75 nV/rtHz against 2.96 for
+the single-rail circuit (budget +0.5), and code 3 gave 5.41 dB at ss, 105 C, 1.08 V, bcs (`signoff
+sim review/crossings.toml ac --corner ss_bcs_lv_hot`), 0.21 dB from its floor. The narrow PMOS's Ron
+adds to Rg in series with the top gate, whose capacitance at 10 MHz divides away almost none of its
+noise. The top PMOS was widened, and the bus Cc raised further.
+
+## F33. A 24 um top PMOS without Rg cost 6.5% of bandwidth
+Dropping the top Rg and widening the top PMOS to 24 um cut the noise to 2.77 nV/rtHz, but code-3
+bandwidth fell to 490.2 MHz at ss_hot against 524.0 MHz (-6.5%) and to 570.6 MHz at tt (-5.8%). Over
+the runs of this series the bandwidth rose with the top path's series resistance and fell with the
+capacitance on the top gate, so a wide, low-Ron top selector is the wrong trade. The 200 ohm Rg was
+restored and the top PMOS kept narrow.
+
+## F34. The bus selector is slowest at ss_cold
+Top PMOS 10 um on the 200 ohm Rg, bus selectors of a 150 um NMOS and a 12 um PMOS, Cc 3 pF and 18.8
+pF met every budget but one: code-3 bandwidth at ss_cold was 524.4 MHz against 563.8 MHz (-7.0%,
+`signoff sim signoff/rsb.toml ac --corner ss_cold`). At 1.08 V and 0 C the bus NMOS has little
+overdrive (gate at 1.08 V, channel at vbb, up to 0.43 V) and the PMOS is off, and a 200 um NMOS gave
+no more because its capacitance undoes its lower Ron. The larger bus Cc also slows the input pins
+through its 5% bottom-plate estimate. A top Cc of 4.5 pF in place of 2 pF shunts the top Rb's noise
+current at 10 MHz (0.26 nV/rtHz less at tt), which paid for a 7.5 um top PMOS whose higher Ron at
+ss_cold buys back bandwidth. With a 180 um bus NMOS and a 17.5 pF bus Cc the figure is 536.2 MHz
+(-4.9%).
+
+## F35. Unequal Rb*Cc of the two paths broke the step fit
+With the top Cc at 4.5 pF and Rb unchanged the top path's Rb*Cc rose to 680 ns while the bus path's
+stayed near 430 ns. The lstep bench's post then failed at tt, ss_hot and ff_hot because its fit put
+two time constants at the 1.5 ratio bound. The bus Rb went to 39 kohm, so both paths again share one
+time constant and the step leaves one droop (`signoff sim signoff/rsb.toml lstep --corner ff_cold`,
+0.010% at worst over the five corners).
