@@ -119,6 +119,11 @@ BOT_UNIT = (5.5, 0.5, 22)
 BIAS_PORTS = ("vbt", "vbb")
 T_CHECK_F = (3e6, 30e6)  # Hz
 T_TOL = 0.05
+# Rb is read and checked at the bottom of the band instead. Above about 10 MHz its branch
+# carries under 1/(w*Rb*Cc) of the path's current, and the top Rb's own distributed
+# capacitance then reads it 6% low at 30 MHz.
+F_RB = 1e6  # Hz
+RB_CHECK_F = (3e6,)  # Hz
 
 # DC transfer of half A: both gates offset from their bias over a square of +-DC_SPAN; a drive's
 # polynomial is fitted over the diamond |t| + |b| it reaches, with a margin (0.8 Vppd out with

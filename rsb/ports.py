@@ -5,11 +5,12 @@ from __future__ import annotations
 import math
 import os
 import subprocess
+from dataclasses import replace
 
 import numpy as np
 
 from .measure import MeasureError
-from .model import (BIAS_PORTS, CODES, DC_DEGREE, DC_FIT_TOL, DC_MIN_SPAN, DC_SPAN, F_REF, T_CHECK_F, T_TOL,
+from .model import (BIAS_PORTS, CODES, DC_DEGREE, DC_FIT_TOL, DC_MIN_SPAN, DC_SPAN, F_RB, F_REF, RB_CHECK_F, T_CHECK_F, T_TOL,
                     Core, ModelError, Params, Selector, bias_node, fit_transfer, t_network, t_y11, value_at)
 from .wrdata import InputError, read_params, read_wrdata
 
@@ -430,7 +431,8 @@ def read_core(d, code, with_bus=False):
 
 def read_input(d):
     """rsb_input's two paths from the line inp (top path to gtai, bus path to gbbi) and the
-    line's own capacitance, at F_REF; checked for agreement at T_CHECK_F. The runs hold the
+    line's own capacitance, at F_REF (Rb at F_RB); checked for agreement at T_CHECK_F (Rb at
+    RB_CHECK_F). The runs hold the
     bias nodes at AC ground (input_deck), so Rb is the resistor alone."""
     runs = {drv: _port_file(d, f"model_input_{drv}.txt", ("inp", "gtai", "gbbi")) for drv in ("inp", "gtai", "gbbi")}
 
@@ -443,17 +445,22 @@ def read_input(d):
         bus = t_network(f0, y("gbbi", "inp", f0), y("gbbi", "gbbi", f0))
         return top, bus
 
+    def check(ref, f_ref, names, freqs):
+        for f0 in freqs:
+            for a, b, what in zip(ref, paths(f0), ("top", "bus")):
+                for name in names:
+                    x0, x1 = getattr(a, name), getattr(b, name)
+                    if abs(x1 - x0) > T_TOL * abs(x0):
+                        raise MeasureError(
+                            f"the {what} path's {name} is {x0:.4g} at {f_ref:g} Hz but {x1:.4g} at {f0:g} Hz:"
+                            " not a T of Cc, Rb and Rg"
+                        )
+
     top, bus = paths(F_REF)
-    for f0 in T_CHECK_F:
-        t2, b2 = paths(f0)
-        for a, b, what in ((top, t2, "top"), (bus, b2, "bus")):
-            for name in ("cc", "rb", "rg"):
-                x0, x1 = getattr(a, name), getattr(b, name)
-                if abs(x1 - x0) > T_TOL * abs(x0):
-                    raise MeasureError(
-                        f"the {what} path's {name} is {x0:.4g} at {F_REF:g} Hz but {x1:.4g} at {f0:g} Hz:"
-                        " not a T of Cc, Rb and Rg"
-                    )
+    check((top, bus), F_REF, ("cc", "rg"), T_CHECK_F)
+    low = paths(F_RB)
+    check(low, F_RB, ("rb",), RB_CHECK_F)
+    top, bus = (replace(p, rb=q.rb) for p, q in zip((top, bus), low))
     yin = y("inp", "inp", F_REF)
     cp = (yin - t_y11(top, F_REF) - t_y11(bus, F_REF)).imag / (2 * math.pi * F_REF)
     return top, bus, cp
