@@ -273,3 +273,13 @@ stayed near 430 ns. The lstep bench's post then failed at tt, ss_hot and ff_hot 
 two time constants at the 1.5 ratio bound. The bus Rb went to 39 kohm, so both paths again share one
 time constant and the step leaves one droop (`signoff sim signoff/rsb.toml lstep --corner ff_cold`,
 0.010% at worst over the five corners).
+
+## F36. The model's port readings failed on the mux and on the larger Cc
+The selector's pi (Ron between the capacitance of its two sides) was first fitted from 10 MHz to 1
+GHz, and the fit failed at tt with a misfit of 0.152 against 0.1, because above about 300 MHz the bus
+selector's arms turn lossy and its rail-side capacitance reads 16% low at 1 GHz. The fit now runs
+from 10 to 300 MHz. With the 4.5 pF top Cc the model then stopped at tt, ss_cold and ss_hot, because
+the top path's Rb read 149 kohm at 10 MHz and 140 kohm at 30 MHz, past the 5% check. Above 10 MHz
+the Rb branch carries under 1/(w*Rb*Cc) of the path's current and the rppd's own capacitance shows,
+so Rb is now read at 1 MHz and checked at 3 MHz. The model's code-3 bandwidth is then within 3.7 to
+4.8% of the transistors' at the five corners (`signoff sim signoff/rsb.toml model --corner C`).
