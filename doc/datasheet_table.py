@@ -102,6 +102,14 @@ TITLES = {
     "thd_10mhz_ff_hot_low_supply": "THD, worse drive, at ff, 105 C, 1.08 V, bcs",
     "thd_10mhz_single_line_ff_hot_low_supply": "THD, single-line drive, at ff, 105 C, 1.08 V, bcs",
     "output_common_mode_ff_hot_low_supply": "output common mode at ff, 105 C, 1.08 V, bcs",
+    "rail1_gain_code0": "rail 1: gain, code 0 (0 dB)",
+    "rail1_gain_code1": "rail 1: gain, code 1 (2.50 dB)",
+    "rail1_gain_code2": "rail 1: gain, code 2 (4.44 dB)",
+    "rail1_gain_code3": "rail 1: gain, code 3 (6.02 dB)",
+    "rail1_bandwidth_code3": "rail 1: -3 dB bandwidth, code 3",
+    "rail1_cmrr_10mhz": "rail 1: CMRR at 10 MHz, code 3, mismatch",
+    "crosstalk_100mhz": "crosstalk from the unselected rail at 100 MHz, code 3",
+    "rail_change_settling": "rail change: difference from the incoming rail's own run, from 1 us on",
 }
 
 

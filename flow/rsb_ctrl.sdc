@@ -15,8 +15,8 @@ set_load 0.150 [get_ports {s2 s2b}]
 set_load 0.090 [get_ports {s1 s1b}]
 set_load 0.230 [get_ports pd]
 set_load 0.030 [get_ports pdb]
-set_load 0.370 [get_ports {m0 m1}]
-set_load 0.340 [get_ports {m0b m1b}]
+set_load 0.420 [get_ports {m0 m1}]
+set_load 0.060 [get_ports {m0b m1b}]
 
 # on-chip variation
 set_timing_derate -early 0.95

@@ -5,7 +5,7 @@
 * synthesised logic
 X_0_ net7 net1 vdd vss sg13g2_inv_1
 X_1_ net9 net1 net2 vdd vss sg13g2_nand2_1
-X_2_ net6 net4 net1 vdd vss sg13g2_and2_2
+X_2_ net6 net1 net4 vdd vss sg13g2_and2_1
 X_3_ net5 net4 net1 vdd vss sg13g2_nand2_2
 X_4_ net10 net1 net3 vdd vss sg13g2_and2_1
 X_5_ net11 net1 net3 vdd vss sg13g2_nand2_1
@@ -19,13 +19,12 @@ Xinput4 net4 sel vdd vss sg13g2_buf_1
 Xoutput10 pdb net1 vdd vss sg13g2_buf_1
 Xoutput11 s1 net8 vdd vss sg13g2_buf_1
 Xoutput12 s1b net9 vdd vss sg13g2_buf_1
+Xoutput6 m0b net6 vdd vss sg13g2_buf_1
+Xoutput8 m1b net5 vdd vss sg13g2_buf_1
 * placement buffers
-Xplace19 pd net7 vdd vss sg13g2_buf_4
-Xplace20 s2b net11 vdd vss sg13g2_buf_2
-Xplace21 s2 net10 vdd vss sg13g2_buf_2
-* resizer buffers
-Xwire15 m1b net5 vdd vss sg13g2_buf_8
-Xwire16 m1 net6 vdd vss sg13g2_buf_8
-Xwire17 m0b net6 vdd vss sg13g2_buf_8
-Xwire18 m0 net5 vdd vss sg13g2_buf_8
+Xplace15 pd net7 vdd vss sg13g2_buf_4
+Xplace16 m1 net6 vdd vss sg13g2_buf_8
+Xplace17 m0 net5 vdd vss sg13g2_buf_8
+Xplace18 s2b net11 vdd vss sg13g2_buf_2
+Xplace19 s2 net10 vdd vss sg13g2_buf_2
 .ends rsb_ctrl
