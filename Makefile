@@ -2,7 +2,7 @@
 PYTHON ?= python3
 B ?= ac
 C ?= tt
-BENCHES ?= thd ac loop startup cmrr iref
+BENCHES ?= thd railsw ac loop startup cmrr xtalk iref
 CORNERS ?=
 N ?= 300
 MISMATCH_CORNER ?= ss_cold

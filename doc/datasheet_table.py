@@ -361,6 +361,21 @@ def reported(run: Path, core_run: Path, readme: Path, corners, cells, values):
     row("replica loop, phase margin", {w: fmt(f["pm_deg"]) for w, f in figs.items()}, "deg", src)
     row("replica loop, gain margin", gm, "dB", src)
 
+    # second rail
+    xt = [w for w, _, _ in values.get("crosstalk_100mhz", [])]
+    rc = [w for w, _, _ in values.get("rail_change_settling", [])]
+    if not xt or not rc:
+        raise TableError("crosstalk_100mhz or rail_change_settling has no value in spec/values.csv")
+    figs = per_corner(run, corners, xt, "xtalk", "run.log", ["xtalk_10mhz_db", "xtalk_100mhz_db"])
+    src = _kinds(run, "xtalk", xt, cells)
+    row("crosstalk from the unselected rail at 10 MHz, code 3, worse rail", {w: fmt(f["xtalk_10mhz_db"]) for w, f in figs.items()}, "dB", src)
+    row("crosstalk from the unselected rail at 100 MHz, code 3, worse rail", {w: fmt(f["xtalk_100mhz_db"]) for w, f in figs.items()}, "dB", src)
+    figs = per_corner(run, corners, rc, "railsw", "post.log", ["settle_ns", "err_mv", "peak_err_mv"])
+    src = _kinds(run, "railsw", rc, cells)
+    row("rail change: settling to 4 mV of the incoming rail's own run", {w: fmt(f["settle_ns"]) for w, f in figs.items()}, "ns", src)
+    row("rail change: largest difference from 1 us on", {w: fmt(f["err_mv"]) for w, f in figs.items()}, "mV", src)
+    row("rail change: largest difference after the edge", {w: fmt(f["peak_err_mv"]) for w, f in figs.items()}, "mV", src)
+
     # model against transistors
     mdir = run / "spec" / "model"
     if mdir.is_dir():

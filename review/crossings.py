@@ -19,7 +19,7 @@ SIGNOFF = Path("signoff/rsb.toml")
 CONFIG = Path("review/crossings.toml")
 RUNS = Path("build/crossings")
 DOC = Path("doc/crossings.md")
-BENCHES = ["thd", "ac", "loop", "startup", "cmrr", "iref"]  # the longest first
+BENCHES = ["thd", "railsw", "ac", "loop", "startup", "cmrr", "xtalk", "iref"]  # the longest first
 MISMATCH_BENCHES = ["thd_se"]  # in the configuration for review/mismatch.py, not run here
 COPIED = ["vars", "spice", "library", "cell"]  # the keys that say which netlist is simulated
 
@@ -198,7 +198,8 @@ def rows():
     for source, spec in (("lock", limits.get("spec", [])), ("project", signoff.get("spec", []))):
         for r in spec:
             bench, _, figure = r["figure"].partition(".")
-            every = set(locked) <= set(r.get("corners", locked))  # a row at fewer corners is not a crossing row
+            # a row at fewer corners, or at a point of its own (at), is not a crossing row
+            every = set(locked) <= set(r.get("corners", locked)) and "at" not in r
             out.append(dict(name=r["name"], source=source, bench=bench, figure=figure, min=r.get("min"), max=r.get("max"),
                             stretch=r.get("stretch", False), unit=r.get("unit", ""), every=every))
     return out, signoff

@@ -45,6 +45,8 @@ def make_run(tmp_path, bw=None, model=False, pm_missing=False):
         rows.append(["thd_10mhz_single_line", c, -42.0 - CORNERS.index(c), "dBc"])
         rows.append(["ringing_10nh", c, 0.001 * (1 + CORNERS.index(c)), "%"])
         rows.append(["loop_phase_margin", c, 80.0 + CORNERS.index(c), "deg"])
+        rows.append(["crosstalk_100mhz", c, -130.0, "dB"])
+        rows.append(["rail_change_settling", c, 2.0 + CORNERS.index(c), "mV"])
         for s in (1, 2, 3):
             rows.append(["cmrr_10mhz", f"{c} sample {s}", 50.0 + s + CORNERS.index(c), "dB"])
     rows.append(["supply_power", "tt", 1.2, "mW"])
@@ -72,6 +74,8 @@ def make_run(tmp_path, bw=None, model=False, pm_missing=False):
         folder("lstep", c)
         log = "" if (pm_missing and c == "ss_hot") else f"pm_deg = {80.0 + CORNERS.index(c)}\n"
         folder("loop", c, [("run.log", f"noise line\n{log}ugf_mhz = 2.5\ngm_db = 30\n")])
+        folder("xtalk", c, [("run.log", "xtalk_10mhz_db = -150\nxtalk_100mhz_db = -130\n")])
+        folder("railsw", c, [("post.log", f"err_mv = {2.0 + CORNERS.index(c)}\nsettle_ns = 500\npeak_err_mv = 70\n")])
         for s in (1, 2, 3):
             folder("cmrr", f"{c} sample {s}", [("post.log", f"cmrr_db = {50.0 + s}\noffset_mv = {s - 2.0}\n")])
         if model:
@@ -142,6 +146,8 @@ def test_table_values_status_and_source(tmp_path):
     # offset sigma over samples -1, 0, +1 mV (divisor N): sqrt(2/3)
     off = row_line(text, "untrimmed output offset, sigma (3 samples a corner)")
     assert off[1] == "0.8165"
+    rail = row_line(text, "rail change: largest difference from 1 us on")
+    assert rail[1:3] == ["2.000", "3.000"] and rail[6] == "mV"
     assert "area 2855 um2" in text and "about 30,000 um2" in text
     assert "CI run of abc1234" in text and "![gain over frequency](gain_frequency.png)" in text
     assert "lowest 491.7 MHz at ss_hot" in text

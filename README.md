@@ -4,7 +4,8 @@ A wideband programmable-gain input buffer on IHP SG13G2 (sg13_lv devices, one su
 to 1.32 V, 0 to 105 C). It takes the AC-coupled remote-sense pair of an AI accelerator's core
 rail from a 100 ohm differential source and drives the droop monitor's ADC, 1 pF per side, at
 a gain of 0, 2.5, 4.4 or 6.0 dB set by a 2-bit code, with 350 MHz or more at code 3 and within
-2 mW.
+2 mW. It watches two such rails, one at a time: each rail has its own sense pair and coupling
+network, and the static pin sel picks the rail that reaches the gain core.
 
 The gain stage is the complementary stacked-NMOS stage (Horiki and Fukuda, "Simulation study
 of analog input buffer characteristics for low-voltage operation in CMOS integrated circuits",
@@ -23,43 +24,51 @@ The datasheet is doc/datasheet.md.
 ## Block diagram
 
 ```
-  inp ─┬─ Cc 2.0p ─┬─ Rg 200 ── gta ─┐                        ┌── top A (6 units) ─ outp ──┤ 1 pF
-       │           └─ Rb 150k ─ vbt  │   rsb_core              │   bottom A: base 4, seg1 6, seg2 12 units ← gba
-       └─ Cc 12p ──┬─ Rg 25 ─── gbb ─┤   half A: top gta, bottom gba
-                   └─ Rb 25k ── vbb  │   half B: top gtb, bottom gbb
-  inn ─┬─ Cc 2.0p ─┬─ Rg 200 ── gtb ─┤   replica (1/4 of a half): top vbt, bottom vbb ─ vrep
-       │           └─ Rb 150k ─ vbt  │                         └── top B ─ outn ──┤ 1 pF
-       └─ Cc 12p ──┬─ Rg 25 ─── gba ─┘                              bottom B ← gbb
-                   └─ Rb 25k ── vbb
-      rsb_input (a)                    segment gates ← bus (s=1) or ← vbb (sb=1), transmission gates
+  inp0 ─┬─ Cc 4.5p ─┬─ Rg 200 ── gta0 ─┐
+        │           └─ Rb 150k ─ vbt   │
+        └─ Cc 17.5p ┬───────────── gbb0 ┤
+                    └─ Rb 39k ── vbb   │    rsb_mux: per core gate a 2:1 selector
+  inn0 ─ (as inp0) ─ gtb0, gba0 ───────┤    top: 7.5 um PMOS + 0.5 um NMOS      gta ─┐
+      rsb_input, rail 0 (a)            ├──  bus: 180 um NMOS + 4 um PMOS ──────  gtb ─┤ rsb_core (b)
+  inp1 inn1 ─ rsb_input, rail 1 (a) ───┘    m0 m0b m1 m1b from rsb_ctrl          gba ─┤ halves A, B ─ outp, outn ─┤ 1 pF a side
+    ─ gta1 gtb1 gba1 gbb1                                                        gbb ─┘ replica ─ vrep
+
+  half A: top follower on gta, bottom on gba (base 4, seg1 6, seg2 12 units); half B: gtb, gbb
+  segment gates ← bus (s=1) or ← vbb (sb=1), transmission gates
 
   vref 0.29-0.33 V ─(+)┐
   vrep ────────────(−)─┤ rsb_ota (c): PMOS pair folded into NMOS diodes, PMOS-mirror stage, PMOS CS output, Miller ─ vbt
   iref 50 uA ─ rsb_bias (d): vbb (decoupled), vref (a pnp's Vbe and a PTAT term, in resistor ratios), vbn, vbp; pd/pdb divert and clamp
-  en g1 g0 ─ rsb_ctrl (kit standard cells): s1 s1b s2 s2b pd pdb                   vdd, vss: one supply
+  en g1 g0 sel ─ rsb_ctrl (kit standard cells): s1 s1b s2 s2b pd pdb m0 m0b m1 m1b       vdd, vss: one supply
 ```
 
 | block | file | ports |
 |---|---|---|
-| rsb_input (a) | ip/rsb_input.sp | inp inn vbt vbb gta gtb gba gbb vss |
+| rsb_input (a), one a rail | ip/rsb_input.sp | inp inn vbt vbb gta gtb gba gbb vss |
+| rsb_mux | ip/rsb_mux.sp | gta0 gtb0 gba0 gbb0 gta1 gtb1 gba1 gbb1 m0 m0b m1 m1b gta gtb gba gbb vbb vdd vss |
 | rsb_core (b) | ip/rsb_core.sp | gta gtb gba gbb vbt vbb s1 s1b s2 s2b outp outn vrep vdd vss |
 | rsb_ota (c) | ip/rsb_ota.sp | vinp vinn out vbp vbn pd pdb vdd vss |
 | rsb_bias (d) | ip/rsb_bias.sp | iref pd pdb vbb vbn vbp vref vdd vss |
-| rsb_ctrl (logic) | rtl/rsb_ctrl.sv; ip/rsb_ctrl.sp generated from the routed netlist | en g1 g0 s1 s1b s2 s2b pd pdb vdd vss |
-| rsb_top (wiring, no device) | ip/rsb_top.sp | inp inn outp outn iref en g1 g0 vdd vss |
+| rsb_ctrl (logic) | rtl/rsb_ctrl.sv; ip/rsb_ctrl.sp generated from the routed netlist | en g1 g0 sel s1 s1b s2 s2b pd pdb m0 m0b m1 m1b vdd vss |
+| rsb_top (wiring, no device) | ip/rsb_top.sp | inp0 inn0 inp1 inn1 outp outn iref en g1 g0 sel vdd vss |
 
 ## Pins
 
 | pin | type | function |
 |---|---|---|
-| inp | analog in | rail-sense line, DC blocked inside (0.75 V in the benches) |
-| inn | analog in | ground-sense line, DC blocked inside (0 V in the benches) |
+| inp0, inp1 | analog in | rail-sense line of rail 0 and rail 1, DC blocked inside (0.55 to 0.9 V) |
+| inn0, inn1 | analog in | ground-sense line of rail 0 and rail 1, DC blocked inside (0 V) |
 | outp, outn | analog out | differential output for the ADC's 1 pF per side, common mode 0.30 V |
 | iref | bias in | 50 uA from vdd into the pin, a diode at 0.40 to 0.48 V |
 | en | digital in | high enables, low powers down (static CMOS from vdd) |
 | g1, g0 | digital in | gain code 0 to 3 (static CMOS from vdd) |
+| sel | digital in | low selects rail 0, high rail 1; rail 0 while en is low (static CMOS from vdd) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | ground and substrate |
+
+Every bench drives rail 0 with rail 1 idle behind its own 50 ohm a side at 0.55 V and 0 V. The
+ac and cmrr benches take `.param rail`, and the rail-1 rows run them with rail = 1 (rail 1 driven
+and selected, rail 0 idle at 0.75 V and 0 V).
 
 ## Results
 
@@ -119,9 +128,12 @@ ends. The replica's 3 top fingers sit in the top row and its 11 bottom fingers a
 and 2 over the bottom rows, so its centroids fall on the halves'. The gain-code switches are
 placed below, their PMOS in one n-well on vbb. The script stops if a matched group's centroids
 differ by more than one pitch. The core is 50.84 x 60.55 um (3078 um2). The other blocks are
-not drawn. From their netlists' sizes the whole IP comes to about 50,000 um2 with spacing
-(0.05 mm2), most of it MIM capacitors: rsb_input's four coupling capacitors (18,900 um2), the
-bias block's decoupling (2,700 um2) and the OTA's Miller capacitor (2,000 um2).
+not drawn. From their netlists' sizes (devices, resistors and capacitors, 78,700 um2, and a
+third more for spacing) the whole IP comes to about 105,000 um2 with spacing (0.1 mm2), most of
+it MIM capacitors: the two rails' input networks, 29,400 um2 each (two 4.5 pF and two 17.5 pF
+coupling capacitors), the bias block's decoupling (2,700 um2) and the OTA's Miller capacitor
+(2,000 um2). The second rail's network and the raised Cc (F31 to F34) add about 55,000 um2 to the
+single-rail IP's 50,000.
 
 DRC with the kit's KLayout deck and LVS are run by signoff/rsb_core.toml. Every `make gds`
 also runs layout/rules.py, which measures two rules that the kit's deck leaves out or misses
@@ -139,14 +151,18 @@ not checked on this block.
 
 ## Decoder
 
-rtl/rsb_ctrl.sv decodes s1 = en & g0 and s2 = en & g1 with their complements, pd = !en and
-pdb = en. It is combinational on static pins. The kit's stock OpenROAD flow routes it
-(`make flow`) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5%
-derate, and the SDC holds every path from a pin to an output to 2.0 ns with output loads from
-the switch gates' charge (flow/gate_load.sh). The hold figure is trivial for such a decoder.
-ip/rsb_ctrl.sp, which the transistor benches simulate, is generated from the routed netlist by
-flow/rsb_ctrl_sp.py and must be byte-equal to its output. tb/ctrl.sh runs the RTL and those
-cells against one truth table in Icarus, with a reset test on unknown code pins.
+rtl/rsb_ctrl.sv decodes s1 = en & g0 and s2 = en & g1 with their complements, pd = !en,
+pdb = en, and the rail select m1 = en & sel, m0 = !m1 with their complements, so a disabled
+decoder keeps rail 0 selected whatever sel is. It is combinational on static pins. The kit's
+stock OpenROAD flow routes it (`make flow`) at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with a 5% derate, and the SDC holds every path from a pin to an output
+to 2.0 ns. Its output loads come from the gate charge of the switches and selectors
+(flow/gate_load.sh, which includes ip/rsb_mux.sp itself), and the flow stops before routing if
+a load in the SDC is short of that charge plus 25 fF of wiring. The hold figure is trivial for
+such a decoder. ip/rsb_ctrl.sp, which the transistor benches simulate, is generated from the
+routed netlist by flow/rsb_ctrl_sp.py and must be byte-equal to its output. tb/ctrl.sh runs the
+RTL and those cells against one 32-vector truth table in Icarus, with a reset test on unknown
+code and sel pins while disabled.
 
 ## Commands
 
@@ -158,8 +174,9 @@ supply and temperature, and the blocks' netlists (the drawn core's from its extr
 | `make sim` | the main bench (whole circuit with its decoder, power-up, enable, codes 0 to 3 under a 10 MHz tone) at tt |
 | `make test` | CI (`.ci/run` calls it): the Python tests, the core's GDS and rules, the decoder's flow and netlist, `signoff run` on every configuration in signoff/, the pending list |
 | `make bench B=ac C=ss_cold` | one bench at one corner |
+| `signoff sim signoff/rsb.toml ac --corner ss_hot --at rail=1` | the ac bench through rail 1 |
 | `make gds`, `make layout-png` | build/gds/rsb_core.gds and its rule measurement; doc/rsb_core_layout.png |
-| `make crossings JOBS=6` | thd, ac, loop, startup, cmrr and iref at the five corners and the 18 crossings of review/crossings.toml, written to doc/crossings.md |
+| `make crossings JOBS=6` | thd, railsw, ac, loop, startup, cmrr, xtalk and iref at the five corners and the 18 crossings of review/crossings.toml, written to doc/crossings.md |
 | `make mismatch` | cmrr with 300 samples at ss_cold, and the output common mode and single-line THD with 30 samples at 14 crossings, written to doc/mismatch.md |
 | `make mismatch N=2 CROSSING_N=2 MISMATCH_CROSSINGS="ss_cold ff_cold" MISMATCH_JOBS=2` | a short trial of the same, written to build/mismatch/ |
 | `make linearity` | the model's THD over amplitude and frequency against transistor runs, written to doc/linearity.md |
@@ -202,8 +219,25 @@ supply and temperature, and the blocks' netlists (the drawn core's from its extr
   single-line THD at ss_cold (F27).
 - The replica is a quarter of a half built from the halves' own fingers, each its own instance,
   so that its current density is the halves' (F21, F28).
-- The bottom device has 22 units (base 4, seg1 6, seg2 12) behind 12.2 pF coupling capacitors,
-  because the bus load grows with the code (F1).
+- The bottom device has 22 units (base 4, seg1 6, seg2 12), because the bus load grows with the
+  code (F1). Its coupling capacitors are 17.5 pF, raised from 12.2 pF by the bus selectors' share
+  of the divider (F34).
+- The rails are switched at the core's gates, not at the pins. Each rail keeps its own network,
+  so its coupling capacitors stay charged to its own DC level and its gate-side nodes sit at vbt
+  and vbb whether it is selected or not. A selector at the pins would share one network and step
+  its capacitors by the rails' DC difference (up to 0.35 V, a full-scale output step) at every
+  change of rail. At the gates a change still moves the outgoing rail's instantaneous signal,
+  held on the core-side capacitance, onto the incoming rail's Cc, and that share decays with
+  Rb·Cc (bench railsw).
+- The selectors are sized by their capacitance as much as by their Ron, because it joins the
+  coupling dividers (F31 to F34). A top selector is a 7.5 um PMOS, whose Ron (about 0.5 kohm at
+  tt) adds to the 200 ohm Rg, beside a 0.5 um NMOS that only passes the 0 V of power-down (the
+  PMOS alone would leave the gates floating once vbt falls below its threshold). A bus selector
+  is a 180 um NMOS, past which more width adds as much capacitance as it saves Ron at ss_cold,
+  beside a 4 um PMOS in an n-well on vbb that barely conducts at the bus level. The top Cc is
+  4.5 pF because it also shunts the top Rb's noise current at 10 MHz (F34).
+- Both paths keep one time constant, Rb·Cc of about 680 ns (150 kohm with 4.5 pF, 39 kohm with
+  17.5 pF), so a step leaves one droop (F35).
 - vref = R3/(R1 + R3)*(Vbe + 2*R1/R2*dVsg), a share of a pnpMPA's Vbe and the Vsg difference of
   two weak-inversion PMOS at 8:1 density, both scaled by ratios of rppd so that the sheet
   resistance cancels. The output common mode rises from about 0.295 V at 0 C to 0.323 V at
@@ -211,8 +245,9 @@ supply and temperature, and the blocks' netlists (the drawn core's from its extr
   (F26). R3's length sets the level and R2's the slope.
 - The iref pin is an NMOS self-cascode diode, so a PMOS mirror at the lowest supply can feed it
   (F24).
-- The bottom paths' Rg is 25 ohm. The bus is a common-source gate with no follower's negative
-  resistance, and a smaller Rg raises the code-3 bus pole (F11).
+- The bottom paths have no Rg. The bus is a common-source gate with no follower's negative
+  resistance, a smaller series resistance raises the code-3 bus pole (F11), and the bus
+  selector's Ron now takes the place of the former 25 ohm (F31).
 - The thd bench also drives the whole EMF on inp with inn quiet, and thd_dbc is the worse of the
   two drives. The rows with samples run that drive alone (bench thd_se).
 - ip/rsb_ctrl.sp is generated from the routed netlist, so the transistor benches simulate the
