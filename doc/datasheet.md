@@ -5,6 +5,8 @@ AC-coupled remote-sense pair of an AI accelerator's core rail from a 100 ohm dif
 source and drives the differential sampling input of the supply-droop monitor's ADC, 1 pF
 per side: gain 0, 2.5, 4.4 or 6.0 dB by a 2-bit code, 350 MHz or more at code 3, within 2 mW
 from one supply of 1.08 to 1.32 V, 0 to 105 C.
+It watches two rails, one at a time: each has its own sense pair and coupling network, and
+the static pin sel picks the rail whose network reaches the gain core.
 
 In place of a source follower (below unity, no rejection of ground bounce, a Colpitts
 oscillator with package inductance at its gate) it uses a complementary stacked-NMOS stage
@@ -28,55 +30,63 @@ layout, the schematic or the model.
 ## Block diagram
 
 ```
-  inp ─┬─ Cc 2.0p ─┬─ Rg 200 ── gta ─┐                        ┌── top A (6 units) ─ outp ──┤ 1 pF
-       │           └─ Rb 150k ─ vbt  │   rsb_core              │   bottom A: base 4, seg1 6, seg2 12 units ← gba
-       └─ Cc 12p ──┬─ Rg 25 ─── gbb ─┤   half A: top gta, bottom gba
-                   └─ Rb 25k ── vbb  │   half B: top gtb, bottom gbb
-  inn ─┬─ Cc 2.0p ─┬─ Rg 200 ── gtb ─┤   replica (1/4 of a half): top vbt, bottom vbb ─ vrep
-       │           └─ Rb 150k ─ vbt  │                         └── top B ─ outn ──┤ 1 pF
-       └─ Cc 12p ──┬─ Rg 25 ─── gba ─┘                              bottom B ← gbb
-                   └─ Rb 25k ── vbb
-      rsb_input (a)                    segment gates ← bus (s=1) or ← vbb (sb=1), transmission gates
+  inp0 ─┬─ Cc 4.5p ─┬─ Rg 200 ── gta0 ─┐
+        │           └─ Rb 150k ─ vbt   │
+        └─ Cc 17.5p ┬───────────── gbb0 ┤
+                    └─ Rb 39k ── vbb   │    rsb_mux: per core gate a 2:1 selector
+  inn0 ─ (as inp0) ─ gtb0, gba0 ───────┤    top: 7.5 um PMOS + 0.5 um NMOS      gta ─┐
+      rsb_input, rail 0 (a)            ├──  bus: 180 um NMOS + 4 um PMOS ──────  gtb ─┤ rsb_core (b)
+  inp1 inn1 ─ rsb_input, rail 1 (a) ───┘    m0 m0b m1 m1b from rsb_ctrl          gba ─┤ halves A, B ─ outp, outn ─┤ 1 pF a side
+    ─ gta1 gtb1 gba1 gbb1                                                        gbb ─┘ replica ─ vrep
+
+  half A: top follower on gta, bottom on gba (base 4, seg1 6, seg2 12 units); half B: gtb, gbb
+  segment gates ← bus (s=1) or ← vbb (sb=1), transmission gates
 
   vref 0.29-0.33 V ─(+)┐
   vrep ────────────(−)─┤ rsb_ota (c): PMOS pair folded into NMOS diodes, PMOS-mirror stage, PMOS CS output, Miller ─ vbt
   iref 50 uA ─ rsb_bias (d): vbb (decoupled), vref (a pnp's Vbe and a PTAT term, in resistor ratios), vbn, vbp; pd/pdb divert and clamp
-  en g1 g0 ─ rsb_ctrl (kit standard cells): s1 s1b s2 s2b pd pdb                   vdd, vss: one supply
+  en g1 g0 sel ─ rsb_ctrl (kit standard cells): s1 s1b s2 s2b pd pdb m0 m0b m1 m1b       vdd, vss: one supply
 ```
 
 | block | file | what it holds |
 |---|---|---|
-| rsb_input (a) | ip/rsb_input.sp | four cap_cmim coupling capacitors, four rppd bias resistors (Rb·Cc = 300 ns at tt), four rppd gate resistors |
+| rsb_input (a), one a rail | ip/rsb_input.sp | four cap_cmim coupling capacitors (4.5 pF to the top gates, 17.5 pF to the buses), four rppd bias resistors (Rb·Cc = 680 ns at tt), two rppd gate resistors on the top paths |
+| rsb_mux | ip/rsb_mux.sp | four 2:1 selectors between the two networks and the core's gates: top, a 7.5 um PMOS beside a 0.5 um NMOS; bus, a 180 um NMOS beside a 4 um PMOS in an n-well on vbb |
 | rsb_core (b), drawn | ip/rsb_core.sp, layout/rsb_core.py | two halves of 6 top and 22 bottom unit NMOS each, gain-code transmission gates, the quarter-scale replica (3 top and 11 bottom fingers of the halves' own size) |
 | rsb_ota (c) | ip/rsb_ota.sp | two-stage Miller OTA of the replica loop: sets vbt so that vrep equals vref |
 | rsb_bias (d) | ip/rsb_bias.sp | reference diodes and mirrors, vbb, vref, OTA biases, power-down |
-| rsb_ctrl | ip/rsb_ctrl.sp | decoder: s1 = en·g0, s2 = en·g1, complements, pd = !en, pdb |
+| rsb_ctrl | ip/rsb_ctrl.sp | decoder: s1 = en·g0, s2 = en·g1, complements, pd = !en, pdb, m1 = en·sel, m0 = !m1 and complements |
 
 ## Pins
 
-From ip/rsb_top.sp (the wiring of the five blocks; the IP has no device of its own at its
-pins and holds no ESD protection).
+From ip/rsb_top.sp (the wiring of the blocks; the IP has no device of its own at its pins and
+holds no ESD protection).
 
 | pin | type | level | function |
 |---|---|---|---|
-| inp | analog in | DC blocked inside (the benches hold it at 0.75 V, the rail-sense line's level) | rail-sense line: through cap_cmim to half A's top gate (2.0 pF) and half B's bottom bus (12.2 pF) |
-| inn | analog in | DC blocked inside (the benches hold it at 0 V, the ground-sense line's level) | ground-sense line: to half B's top gate and half A's bottom bus, as inp |
-| outp, outn | analog out | common mode 0.30 V nominal, held by the replica loop (row: 0.25 to 0.35 V); 0.4 V peak-to-peak differential at code 3 for the THD row | differential output, outp - outn = A (inp - inn); load: the ADC's 1 pF per side |
+| inp0, inp1 | analog in | DC blocked inside, 0.55 to 0.9 V (the benches hold the driven rail at 0.75 V and the idle one at 0.55 V) | rail-sense line of rail 0 or 1: through cap_cmim to its network's top path (4.5 pF, to half A's top gate) and bus path (17.5 pF, to half B's bottom bus) |
+| inn0, inn1 | analog in | DC blocked inside (the benches hold it at 0 V, the ground-sense line's level) | ground-sense line of rail 0 or 1: to half B's top gate and half A's bottom bus, as inp0 and inp1 |
+| outp, outn | analog out | common mode 0.30 V nominal, held by the replica loop (row: 0.25 to 0.35 V); 0.4 V peak-to-peak differential at code 3 for the THD row | differential output, outp - outn = A (inpN - innN) of the selected rail; load: the ADC's 1 pF per side |
 | iref | bias in | 50 uA flowing from vdd into the pin, an NMOS diode (voltage and compliance below) | reference current; every bias of the IP scales from it |
 | en | digital in | static CMOS from the IP's own vdd (levels below); must be driven | high: enabled; low: powered down |
 | g1, g0 | digital in | static CMOS from the IP's own vdd (levels below) | gain code (below) |
+| sel | digital in | static CMOS from the IP's own vdd (levels below) | low: rail 0; high: rail 1; rail 0 while en is low |
 | vdd | supply | 1.08 to 1.32 V | the one supply |
 | vss | ground | 0 V | ground and substrate |
 
 The source is the sense pair's 100 ohm differential impedance, 50 ohm per side in the
 benches; with 10 nH in series at each input (lumped, Q of 20) the peaking and ringing rows
-hold. en, g1 and g0 are static pins driven by a register of the accelerator; the decoder
-(kit standard cells) drives only the switch gates and the power-down devices.
+hold. The unselected rail's network stays connected to its own sense pair and biased, so its
+coupling capacitors keep their charge. en, g1, g0 and sel are static pins driven by a register
+of the accelerator; the decoder (kit standard cells) drives only the switch and selector gates
+and the power-down devices.
 
 ### Digital pins
 
-en, g1 and g0 each drive one kit buffer (sg13g2_buf_1) at the input of the decoder, which is
-combinational: s1 = en·g0, s2 = en·g1, their complements, pd = !en and pdb = en. The levels
+en, g1, g0 and sel each drive one kit buffer (sg13g2_buf_1) at the input of the decoder, which
+is combinational: s1 = en·g0, s2 = en·g1, their complements, pd = !en, pdb = en, m1 = en·sel,
+m0 = !m1 and their complements. While en is low rail 0 stays selected, and an unknown sel then
+gives known outputs (the decoder's reset test). The levels
 must come from the IP's own vdd domain, because the input buffers switch near half of that
 supply. A 0.65 V high from a lower domain is read as high at tt and ss and as low at ff (the
 last row of the table gives pdb, the decoder's enable output, with en at 0.65 V), so en from
@@ -318,9 +328,19 @@ Run: CI run of fd674dd, benches startup (extracted core, other blocks schematic)
 
 A code change settles in about 3 ns, and a residue of about 1% of the step is left behind it.
 The switches' charge lands on the buses and decays through the coupling networks with Rb·Cc
-(300 ns at tt), so the 1% figure depends on whether that residue lies just under or just over
+(680 ns at tt), so the 1% figure depends on whether that residue lies just under or just over
 the bound. At ff_cold, code 1 to 2, it is 0.17 mV against a bound of 0.16 mV, hence the 79 ns in
 the table (the main bench's waveform in the same run, residue after the settled window's fit).
+These figures come from the CI run named in the table; its circuit is the one of that commit.
+
+A change of rail is a change of sel while the buffer runs. The selectors move the core's gates
+from one network to the other within a few nanoseconds, but the core-side capacitance (about
+1 pF a bus) still holds the outgoing rail's instantaneous signal, and its share lands on the
+incoming rail's coupling capacitors and decays with Rb·Cc (680 ns at tt). The rail-change row
+measures this with both rails live (2 and 3 MHz, about 0.4 Vppd at the output, code 3) and sel
+rising at a peak of the outgoing tone, against a run that selects the incoming rail throughout.
+Its figures per corner (the time after which the difference stays within 4 mV, and the largest
+difference from 1 us on) are in the reported figures of section Electrical characteristics.
 
 ## Disabled state
 
@@ -417,6 +437,12 @@ The code may change while the buffer runs (section Timing).
 **Enable.** en high enables and en low powers down (section Disabled state). en must be
 driven from the IP's vdd domain.
 
+**Rail select.** sel low passes rail 0 (inp0, inn0) to the core and sel high rail 1 (inp1,
+inn1); while en is low rail 0 stays selected. Both rails' networks stay biased, so the idle
+rail's coupling capacitors keep their charge, and a change of rail settles as in section
+Timing. The unselected rail reaches the output only through the off selectors and cancels
+between the halves (crosstalk in the reported figures).
+
 **Reference current.** 50 uA flowing from vdd into iref, from the accelerator's reference.
 vbb (and with it the halves' current, about 490 uA each, and the replica's) and the OTA's
 biases are derived from it (rsb_bias). vref is made of resistor ratios and does not depend on
@@ -425,10 +451,11 @@ it. The 50 uA counts in the supply-power row.
 **Start-up.** With en tied high the supply may ramp (the benches ramp it in 1 us), or en may
 rise with the supply up; in both cases the output common mode settles within 4 mV of its
 final value in the times of section Timing. The inputs' coupling capacitors charge
-through Rb with a 300 ns time constant (at tt), the time constant of the high-pass corner.
+through Rb with a 680 ns time constant (at tt), the time constant of the high-pass corner.
 
-**Inputs and outputs.** Drive inp and inn straight from the sense pair: the coupling, bias and
-gate damping are inside. The outputs are meant for the ADC's 1 pF per side; no other load was
+**Inputs and outputs.** Drive inp0 and inn0, and inp1 and inn1, straight from each rail's sense
+pair: the coupling, bias and gate damping are inside. An unused rail's pins may be tied to its
+DC levels (its network then only loads vbt and vbb with its bias resistors). The outputs are meant for the ADC's 1 pF per side; no other load was
 simulated.
 
 ## What was checked, and what was not
@@ -444,19 +471,24 @@ Checked:
   input combination and a reset test with the code pins unknown; the kit's stock OpenROAD flow
   at its slow and fast Liberty corners with a 5% derate, every path from a pin to an output held
   to 2.0 ns; ip/rsb_ctrl.sp byte-equal to the netlist generated from the routed decoder.
-  Four planted slips, each caught in CI: the two code bits crossed in the decoder's netlist (the
-  code-1 gain row), the enable term of s1 missing in the RTL (the decoder bench), the bus
-  paths' Rb a decade short in rsb_input (the transistors' high-pass corner row and the model's
-  own), and a seg2 drain strapped to the other output in the core's layout (LVS).
+  Six planted slips, each caught in CI: the two code bits crossed in the decoder's netlist (the
+  code-1 gain row), the enable term of s1 missing in the RTL and sel's polarity inverted in the
+  RTL (the decoder bench), m0 and m1 crossed on rsb_mux's ports (the rail-1 code-3 gain row),
+  the bus paths' Rb a decade short in rsb_input (the transistors' high-pass corner row and the
+  model's own), and a seg2 drain strapped to the other output in the core's layout (LVS).
+  Through rail 1 (the ac and cmrr benches with rail 1 driven and selected): the gain of every
+  code, the code-3 bandwidth and CMRR with 30 samples at every corner. The crosstalk from the
+  unselected rail and the rail-change settling at every corner.
   The output common mode with 30 mismatch samples at every corner, single-line THD with 30
   samples at ss_cold and at ff_cold (bench thd_se), and the iref pin fed from a PMOS mirror at
-  every corner.
+  every corner. Every bench but the rail-1 rows' drives rail 0 with rail 1 idle behind its own
+  50 ohm a side.
 - The drawn core (signoff/rsb_core.toml): DRC with the kit's KLayout deck, LVS, its extracted
   netlist alone at the five corners (the core-alone bandwidth in the reported figures), and a
   planted layout slip (a seg2 drain strapped to the other output) caught by LVS.
 - Outside CI, on the circuit as committed, with the drawn core and the generated decoder
   (records in the crossings and mismatch documents of this folder, with their dates and
-  commands): thd, ac, loop, start-up, cmrr and iref at 23 corners that cross process, passives,
+  commands): thd, railsw, ac, loop, start-up, cmrr, xtalk and iref at 23 corners that cross process, passives,
   supply and temperature (`make crossings`); CMRR and untrimmed offset over 300 fixed-seed
   samples at ss_cold, and the output common mode and single-line THD over 30 samples at every
   cold crossing and at ss and ff, 105 C, 1.08 V, bcs (`make mismatch`).
@@ -468,9 +500,13 @@ Checked:
 
 Not checked:
 
-- Only rsb_core is drawn. rsb_input (its MIM capacitors and rppd resistors), rsb_bias,
-  rsb_ota and rsb_ctrl are simulated from their netlists with estimated wire loads; the whole
-  IP's area is an estimate, not a drawing.
+- Only rsb_core is drawn. rsb_input (its MIM capacitors and rppd resistors), rsb_mux,
+  rsb_bias, rsb_ota and rsb_ctrl are simulated from their netlists with estimated wire loads;
+  the whole IP's area is an estimate, not a drawing. The bottom-plate parasitic of the coupling
+  capacitors is taken as 5% of each Cc, and it sets part of the code-3 bandwidth at ss_cold.
+- Rail 1 is checked at the five corners only; the crossings and mismatch records drive rail 0.
+  The two rails' networks and selectors are identical in the netlists, and at the five corners
+  rail 1 gave rail 0's gains and bandwidth exactly.
 - On the drawn core: antenna rules and density rules (signoff runs neither on this block);
   current density in the output straps (two 1.5 um Metal3 straps and a 0.4 um Metal2 track
   per row for each output's 0.4 mA): no electromigration run was made. Wire resistance is
