@@ -30,7 +30,7 @@ echo "t1 = 20e-6" >> disabled_params.txt
 echo "iref = 50e-6" >> disabled_params.txt
 tran 1n 20u 0 10n
 let idd = -i(vdd)
-wrdata disabled.txt idd v(outp) v(outn)
+wrdata disabled.txt idd v(outp) v(outn) v(xdut.gta) v(xdut.gtb) v(xdut.vbt)
 
 * operating point for the small-signal runs; rsb.post compares it with the transient's end
 destroy all

@@ -98,7 +98,7 @@ TITLES = {
     "logic_setup_slack": "decoder: worst setup slack, routed",
     "logic_hold_slack": "decoder: worst hold slack, routed",
     "logic_route_violations": "decoder: routing DRC and antenna violations",
-    "thd_10mhz_single_line": "THD, single-line drive (whole EMF on inp)",
+    "thd_10mhz_single_line": "THD, single-line drive (whole EMF on inp0)",
     "thd_10mhz_ff_hot_low_supply": "THD, worse drive, at ff, 105 C, 1.08 V, bcs",
     "thd_10mhz_single_line_ff_hot_low_supply": "THD, single-line drive, at ff, 105 C, 1.08 V, bcs",
     "output_common_mode_ff_hot_low_supply": "output common mode at ff, 105 C, 1.08 V, bcs",
@@ -504,7 +504,7 @@ def plot_captions(run: Path, label: str, corners, cells, values, core_run: Path)
     fig(
         "thd_single_line.png",
         "THD spectrum, single-line drive",
-        f"Spectrum of v(outp,outn) at 10 MHz, code 3, 0.4 Vppd out, with the whole EMF on inp and inn quiet,"
+        f"Spectrum of v(outp,outn) at 10 MHz, code 3, 0.4 Vppd out, with the whole EMF on inp0 and inn0 quiet,"
         f" at {thd_w}, the corner where the single-line THD is worst ({fmt(thd_v)} dBc); the window (whole"
         f" periods to the end of the run) and DFT of the THD figure (bench thd). {label};"
         f" {_kinds(run, 'thd', [thd_w], cells)}.",
@@ -631,7 +631,7 @@ def integrator_blocks(run: Path, label: str, cells, doc_text: str) -> dict[str, 
         " the fundamental.",
         "",
         *_corner_table(rc, [
-            ("single-line drive (whole EMF on inp)", {c: fmt(_need(rng, c, "single", "vppd")) for c in rc}, "Vppd"),
+            ("single-line drive (whole EMF on inp0)", {c: fmt(_need(rng, c, "single", "vppd")) for c in rc}, "Vppd"),
             ("balanced drive", {c: fmt(_need(rng, c, "balanced", "vppd")) for c in rc}, "Vppd"),
             ("last bracket, single-line", {c: f"{fmt(rng[c]['single']['lo_vppd'])} to {fmt(rng[c]['single']['hi_vppd'])}" for c in rc}, "Vppd"),
             ("last bracket, balanced", {c: f"{fmt(rng[c]['balanced']['lo_vppd'])} to {fmt(rng[c]['balanced']['hi_vppd'])}" for c in rc}, "Vppd"),
@@ -690,17 +690,18 @@ def integrator_blocks(run: Path, label: str, cells, doc_text: str) -> dict[str, 
     ds = _need(data, "disabled")
     lines = [
         f"Run: {dlabel}, bench disabled ({src['disabled']}): the supply ramped in 1 us with en held low"
-        " through 1 kohm and g1 g0 high, 20 us of transient; currents and levels are means over its last"
-        " 1 us. Impedances are small-signal at the operating point with en low, outp without its load, inp"
-        " behind its 50 ohm.",
+        " through 1 kohm, g1 g0 high and sel low, 20 us of transient; currents and levels are means over its"
+        " last 1 us. Impedances are small-signal at the operating point with en low, outp without its load,"
+        " inp0 behind its 50 ohm.",
         "",
         *_corner_table(corners, [
             ("supply current, 50 uA reference included", {c: fmt(_need(ds, c, "idd_ua")) for c in corners}, "uA"),
             ("supply current, reference taken off", {c: fmt(_need(ds, c, "idd_net_ua")) for c in corners}, "uA"),
             ("outp / outn", {c: f"{fmt(_need(ds, c, 'outp_v') * 1e3)} / {fmt(_need(ds, c, 'outn_v') * 1e3)}" for c in corners}, "mV"),
+            ("core's top gates (through the top selectors) / vbt", {c: f"{fmt(_need(ds, c, 'top_gates_mv'))} / {fmt(_need(ds, c, 'vbt_mv'))}" for c in corners}, "mV"),
             ("output impedance at 1 kHz", {c: fmt(_need(ds, c, "zout_dc_kohm")) for c in corners}, "kohm"),
             ("output impedance at 10 MHz", {c: fmt(_need(ds, c, "zout_10mhz_kohm")) for c in corners}, "kohm"),
-            ("input impedance at inp, 1 MHz / 10 MHz", {c: f"{fmt(_need(ds, c, 'zin_1mhz_ohm') / 1e3)} / {fmt(_need(ds, c, 'zin_10mhz_ohm') / 1e3)}" for c in corners}, "kohm"),
+            ("input impedance at inp0, 1 MHz / 10 MHz", {c: f"{fmt(_need(ds, c, 'zin_1mhz_ohm') / 1e3)} / {fmt(_need(ds, c, 'zin_10mhz_ohm') / 1e3)}" for c in corners}, "kohm"),
         ]),
     ]
     blocks["disabled state"] = lines

@@ -3,7 +3,7 @@ Design review
 
 The design was reviewed five times: the whole circuit before it was built (R1 to R7, the lesser points
 L1 to L6, and S1), the drawn core, the model and the logic (T1 to T5), the landed IP (U1 to U7), the IP after
-the mismatch repair (V1 to V3), and the second monitored rail before it is built (M1 to M5, open). P and W
+the mismatch repair (V1 to V3), and the second monitored rail before it was built (M1 to M5). P and W
 rows are the project's own records that later rows rest on. Severity is high where a binding row failed or
 would fail, medium where a row held with little margin or a check could pass falsely, and low for
 documentation and form. CI is ``make test`` (``.ci/run``), which runs ``signoff run`` on signoff/rsb.toml
@@ -269,29 +269,39 @@ and signoff/rsb_core.toml.
      - The second rail's selectors add capacitance to the coupling dividers: selectors sized for Ron put
        code 0 at -0.94 dB and code 3 at 4.52 dB at ss_hot.
      - high
-     - Open, the second rail is not built: selectors budgeted by capacitance, Cc raised by their share, 0.3 dB
-       of gain margin at ss_hot and the hot low-supply bcs crossing.
-     - signoff/pending (second_rail).
+     - Selectors sized by capacitance: a 7.5 um PMOS beside a 0.5 um NMOS at each top gate, a 180 um NMOS
+       beside a 4 um PMOS at each bus, the bus Rg removed; Cc raised to 4.5 pF (top) and 17.5 pF (bus), Rb·Cc
+       680 ns on both paths (F31 to F35). Code 3 is 5.606 dB at ss_hot through either rail and 5.519 dB at
+       ss, 105 C, 1.08 V, bcs, 0.41 and 0.32 dB above its floor.
+     - gain rows and rail1_gain_code0 to 3 at every corner, CI; the ac bench at ss_bcs_lv_hot in ``make
+       crossings`` (doc/crossings.md).
    * - M2
      - A bus selector's own capacitance lowers the code-3 bandwidth by up to 22%, and the model has no mux
        block.
      - high
-     - Open, as M1: the bus selector at the best Ron·C trade and rsb_mux in the model's cells.
-     - signoff/pending (second_rail).
+     - The bus selector near its best Ron·C (180 um, F34) and the bus Rg removed: code-3 bandwidth 2.3 to 4.9%
+       under the single-rail circuit's at the five corners (511.5 MHz at ss_hot). rsb_mux is among the
+       model's cells, and each path passes its selector's Ron between the capacitance of its two sides, read
+       from two-port runs (F36): model bandwidth within 3.7 to 4.8%.
+     - bandwidth_code3, rail1_bandwidth_code3 and model_bandwidth at every corner, CI; the single-rail
+       figures from the ac bench on eea8f69 (F34).
    * - M3
      - A rail-change row with idle rails passes a circuit that misses 4 mV by 1 us with a tone present.
      - medium
-     - Open, as M1: full-scale tones on both rails, sel toggled at a peak, compared with the incoming rail
-       selected throughout.
-     - signoff/pending (second_rail).
+     - Bench railsw: 2 and 3 MHz tones on the two rails at about 0.4 Vppd out, code 3, sel rising through a
+       1 ns edge at a peak of rail 0's tone, against a run that selects rail 1 throughout. The difference
+       from 1 us on is 1.62 to 2.17 mV, and it stays within 4 mV from 0.43 to 0.60 us after the edge.
+     - rail_change_settling at every corner, CI; railsw in ``make crossings``.
    * - M4
      - An RTL slip in sel cannot fail a transistor row, because the benches simulate the generated netlist.
      - medium
-     - Open, as M1: sel in the logic bench's truth table and reset test, a netlist slip in rsb_mux on the
-       rail-1 gain row.
-     - signoff/pending (second_rail).
+     - sel is in the logic bench's truth table (32 vectors, RTL and gates) and its reset test (sel unknown
+       while disabled); a polarity slip in the RTL fails the bench (96 failures), and m0 and m1 crossed on
+       rsb_mux's ports put rail 1's gain at -2.1 dB.
+     - faults rtl_sel_polarity.patch (logic_bench) and mux_select_crossed.patch (rail1_gain_code3), CI.
    * - M5
      - A PMOS-only top selector floats the core's gates in power-down.
      - medium
-     - Open, as M1: transmission gates for the top selectors.
-     - signoff/pending (second_rail).
+     - Transmission gates at the top gates: a 0.5 um NMOS passes the 0 V of power-down. With en low the top
+       gates follow vbt to within a millivolt at every corner, and start-up from en takes 3.7 to 5.7 us.
+     - disabled bench (gate levels, ``make datasheet``); startup_time at every corner, CI.

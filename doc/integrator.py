@@ -45,8 +45,8 @@ TYPICAL_ONLY = ("noise", "power")
 PSRR_FIGS = [f"psrr_{k}_{f}mhz_db" for k in ("dm", "in", "cm") for f in (1, 10, 100)]
 PINS_FIGS = ["vil_v", "vih_v", "pdb_at_0p65_v"]
 IREF_FIGS = ["viref_v", "headroom_v", "rpin_kohm", "viref_40_v", "viref_60_v", "vocm_40_mv", "vocm_60_mv"]
-DISABLED_FIGS = ["idd_ua", "idd_net_ua", "outp_v", "outn_v", "op_shift_mv", "zout_dc_kohm", "zout_10mhz_kohm",
-                 "zin_1mhz_ohm", "zin_10mhz_ohm"]
+DISABLED_FIGS = ["idd_ua", "idd_net_ua", "outp_v", "outn_v", "op_shift_mv", "top_gates_mv", "vbt_mv", "zout_dc_kohm",
+                 "zout_10mhz_kohm", "zin_1mhz_ohm", "zin_10mhz_ohm"]
 
 
 class RunError(PlotError):

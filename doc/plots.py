@@ -408,7 +408,7 @@ def plot_thd(run: Path, ctx, out: Path):
     ax.set_ylabel("amplitude over the fundamental (dBc)")
     ax.legend(loc="upper right")
     ax.set_title(
-        f"Single-line drive (whole EMF on inp, inn quiet), 10 MHz, code 3, {where}: "
+        f"Single-line drive (whole EMF on inp0, inn0 quiet), 10 MHz, code 3, {where}: "
         f"THD {res.thd_dbc:.1f} dBc, {res.vpp:.3f} Vppd",
         fontsize=8.5,
     )

@@ -78,6 +78,7 @@ DISABLED_FILE = "disabled.txt"
 DISABLED_PARAMS = "disabled_params.txt"
 DISABLED_ZOUT = "disabled_zout.txt"
 DISABLED_ZIN = "disabled_zin.txt"
+DISABLED_GATES = ("v(xdut.gta)", "v(xdut.gtb)", "v(xdut.vbt)")
 RAILSW_FILE = "railsw_toggle.txt"
 RAILSW_REF_FILE = "railsw_ref.txt"
 RAILSW_PARAMS = "railsw_params.txt"
@@ -228,7 +229,7 @@ def _thd_drives(d, drives):
 
 
 def bench_thd(d):
-    """Reads thd.txt (balanced drive), thd_se.txt (whole EMF on inp) and thd_params.txt.
+    """Reads thd.txt (balanced drive), thd_se.txt (whole EMF on inp0) and thd_params.txt.
     Prints each drive's THD, the worse as thd_dbc, and each drive's output swing."""
     figs, res, thd = _thd_drives(d, ("bal", "se"))
     figs.add_worst_of_runs("thd_dbc", thd, "max")
@@ -442,9 +443,10 @@ def bench_psrr(d):
 
 def bench_disabled(d):
     """Reads disabled.txt (en low), disabled_params.txt, disabled_zout.txt and disabled_zin.txt.
-    Prints the supply current, the output levels and their shift, and the impedances."""
+    Prints the supply current, the output levels and their shift, the core's top gates and vbt,
+    and the impedances."""
     par = read_params(_path(d, DISABLED_PARAMS), [P_W0, P_W1, P_IREF, "op_outp", "op_outn"])
-    tr = read_wrdata(_path(d, DISABLED_FILE), "time", [IDD_VEC, "v(outp)", "v(outn)"])
+    tr = read_wrdata(_path(d, DISABLED_FILE), "time", [IDD_VEC, "v(outp)", "v(outn)", *DISABLED_GATES])
     zo = read_wrdata(_path(d, DISABLED_ZOUT), "frequency", ["zout"], complex_values=True)
     zi = read_wrdata(_path(d, DISABLED_ZIN), "frequency", ["zin"], complex_values=True)
     t0, t1 = par[P_W0], par[P_W1]
@@ -455,6 +457,10 @@ def bench_disabled(d):
     outs = {}
     for node in ("outp", "outn"):
         outs[node] = figs.add(f"{node}_v", lambda node=node: m.window_mean(tr.scale, tr[f"v({node})"], t0, t1))
+    # the top gates reach vbt, pulled to vss, through the selected rail's top selectors
+    gates = [m.window_mean(tr.scale, tr[g], t0, t1) for g in DISABLED_GATES[:2]]
+    figs.add("top_gates_mv", lambda: max(gates, key=abs) * 1e3)
+    figs.add("vbt_mv", lambda: m.window_mean(tr.scale, tr[DISABLED_GATES[2]], t0, t1) * 1e3)
     if None not in outs.values():
         figs.add("op_shift_mv", lambda: max(abs(par[f"op_{n}"] - v) for n, v in outs.items()) * 1e3)
     figs.add("zout_dc_kohm", lambda: abs(m.gain_at(zo.scale, zo["zout"], 1e3)[0]) / 1e3)

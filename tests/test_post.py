@@ -615,7 +615,9 @@ def test_psrr_missing_vector_fails(tmp_path):
 def test_disabled_known_answers(tmp_path):
     t = np.linspace(0, 20e-6, 2001)
     idd = np.where(t > 1e-6, 50.2e-6, 0.0)
-    write_wrdata(tmp_path / "disabled.txt", "time", t, {"idd": idd, "v(outp)": np.full_like(t, 0.004), "v(outn)": np.full_like(t, 0.002)})
+    write_wrdata(tmp_path / "disabled.txt", "time", t, {"idd": idd, "v(outp)": np.full_like(t, 0.004), "v(outn)": np.full_like(t, 0.002),
+                                                         "v(xdut.gta)": np.full_like(t, 0.0003), "v(xdut.gtb)": np.full_like(t, -0.0005),
+                                                         "v(xdut.vbt)": np.full_like(t, 0.0001)})
     (tmp_path / "disabled_params.txt").write_text("t0 = 1.9e-05\nt1 = 2e-05\niref = 5e-05\nop_outp = 0\nop_outn = 0.001\n")
     f = np.logspace(3, 8, 51)
     z = 1e6 / (1 + 1j * f / 1e5)  # 1 Mohm, a pole at 100 kHz
@@ -628,6 +630,8 @@ def test_disabled_known_answers(tmp_path):
     assert fig["idd_net_ua"] == pytest.approx(0.2, abs=1e-4)
     assert fig["outp_v"] == pytest.approx(0.004)
     assert fig["op_shift_mv"] == pytest.approx(4.0, abs=1e-6)  # outp's, the larger of the two
+    assert fig["top_gates_mv"] == pytest.approx(-0.5, abs=1e-9)  # gtb's, the larger in magnitude
+    assert fig["vbt_mv"] == pytest.approx(0.1, abs=1e-9)
     assert fig["zout_dc_kohm"] == pytest.approx(1000, rel=1e-3)
     assert fig["zout_10mhz_kohm"] == pytest.approx(10.0, rel=1e-3)
     assert fig["zin_10mhz_ohm"] == pytest.approx(1 / (2 * math.pi * 10e6 * 10e-12), rel=1e-3)

@@ -81,38 +81,47 @@ from their netlists with estimated wire loads.
 
 | row | limit | worst (where) | typical | status |
 |---|---|---|---|---|
-| gain, code 0 | -0.8 to 0.8 dB | 0.19 dB (ff_cold) | 0.11 dB | met |
-| gain, code 1 (2.50 dB) | 1.7 to 3.3 dB | 2.32 dB (ss_hot) | 2.58 dB | met |
-| gain, code 2 (4.44 dB) | 3.6 to 5.2 dB | 4.15 dB (ss_hot) | 4.44 dB | met |
+| gain, code 0 | -0.8 to 0.8 dB | 0.23 dB (ff_cold) | 0.14 dB | met |
+| gain, code 1 (2.50 dB) | 1.7 to 3.3 dB | 2.31 dB (ss_hot) | 2.57 dB | met |
+| gain, code 2 (4.44 dB) | 3.6 to 5.2 dB | 4.14 dB (ss_hot) | 4.43 dB | met |
 | gain, code 3 (6.02 dB) | 5.2 to 6.8 dB | 5.60 dB (ff_hot) | 5.91 dB | met |
-| bandwidth, code 3 | >= 350 MHz | 524.0 MHz (ss_hot) | 605.5 MHz | met |
-| bandwidth, code 3, stretch | >= 500 MHz | 524.0 MHz (ss_hot) | 605.5 MHz | met |
-| high-pass corner, worst code | <= 1000 kHz | 637.3 kHz (ff_cold) | 516.5 kHz | met |
-| CMRR at 10 MHz, code 3, 30 samples a corner (stretch 40 dB) | >= 34 dB | 52.1 dB (ss_hot, sample 26) | 63.2 dB (median at tt) | met, stretch met |
-| peaking with 10 nH | <= 2 dB | 0.012 dB (ff_cold) | 0.007 dB | met |
-| ringing with 10 nH by 20 ns | <= 1 % | 0.0075 % (ss_cold) | 0.0065 % | met |
-| replica-loop phase margin | >= 55 deg | 76.6 deg (ff_hot) | 79.4 deg | met |
-| THD at 10 MHz, 0.4 Vppd, code 3, worse of the two drives | <= -40 dBc | -43.86 dBc (ss_cold, single-line) | -44.93 dBc (balanced -58.4) | met |
-| THD, single-line drive (project row) | <= -40 dBc | -43.86 dBc (ss_cold) | -44.93 dBc | met |
-| THD, single-line, 30 samples at ss_cold (project row) | <= -40 dBc | -43.23 dBc (sample 20) | | met |
-| THD, single-line, 30 samples at ff_cold (project row) | <= -40 dBc | -43.85 dBc (sample 14) | | met |
-| THD, both rows, ff, 105 C, 1.08 V, bcs (project rows) | <= -40 dBc | -45.23 dBc | | met |
-| input-referred noise at 10 MHz | <= 12 nV/rtHz | | 2.96 nV/rtHz | met |
+| bandwidth, code 3 | >= 350 MHz | 511.5 MHz (ss_hot) | 589.0 MHz | met |
+| bandwidth, code 3, stretch | >= 500 MHz | 511.5 MHz (ss_hot) | 589.0 MHz | met |
+| high-pass corner, worst code | <= 1000 kHz | 282.6 kHz (ff_cold) | 228.6 kHz | met |
+| CMRR at 10 MHz, code 3, 30 samples a corner (stretch 40 dB) | >= 34 dB | 56.1 dB (ff_hot, sample 3) | 65.4 dB (median at tt) | met, stretch met |
+| peaking with 10 nH | <= 2 dB | 0.0022 dB (ff_cold) | 0.0009 dB | met |
+| ringing with 10 nH by 20 ns | <= 1 % | 0.010 % (ff_cold) | 0.0056 % | met |
+| replica-loop phase margin | >= 55 deg | 77.2 deg (ff_hot) | 79.7 deg | met |
+| THD at 10 MHz, 0.4 Vppd, code 3, worse of the two drives | <= -40 dBc | -43.97 dBc (ss_cold, single-line) | -44.93 dBc | met |
+| THD, single-line drive (project row) | <= -40 dBc | -43.97 dBc (ss_cold) | -44.93 dBc | met |
+| THD, single-line, 30 samples at ss_cold (project row) | <= -40 dBc | -43.37 dBc (sample 21) | | met |
+| THD, single-line, 30 samples at ff_cold (project row) | <= -40 dBc | -43.99 dBc (sample 29) | | met |
+| THD, both rows, ff, 105 C, 1.08 V, bcs (project rows) | <= -40 dBc | -45.52 dBc | | met |
+| input-referred noise at 10 MHz | <= 12 nV/rtHz | | 3.42 nV/rtHz | met |
 | supply power | <= 2 mW | | 1.45 mW | met |
-| main, whole circuit with its logic, worst gain error | <= 0.8 dB | 0.43 dB (ff_hot) | 0.11 dB | met |
-| start-up, later of supply ramp and enable | <= 20 us | 4.01 us (ss_cold) | 3.44 us | met |
-| output common mode | 0.25 to 0.35 V | 0.293 / 0.325 V (ss_cold / ff_hot) | 0.303 V | met |
-| output common mode, 30 samples a corner (project row) | 0.25 to 0.35 V | 0.2837 / 0.3317 V (ss_cold / ff_hot) | 0.3026 V (median at tt) | met |
+| main, whole circuit with its logic, worst gain error | <= 0.8 dB | 0.43 dB (ff_hot) | 0.14 dB | met |
+| start-up, later of supply ramp and enable | <= 20 us | 5.75 us (ss_hot) | 4.62 us | met |
+| output common mode | 0.25 to 0.35 V | 0.293 / 0.324 V (ss_cold / ff_hot) | 0.303 V | met |
+| output common mode, 30 samples a corner (project row) | 0.25 to 0.35 V | 0.2852 / 0.3308 V (ss_cold / ff_hot) | 0.3026 V (median at tt) | met |
 | output common mode, ff, 105 C, 1.08 V, bcs (project row) | 0.25 to 0.35 V | 0.323 V | | met |
 | iref fed from a 1:1 PMOS mirror: current delivered (project row) | 49 to 51 uA | 49.97 / 50.27 uA | 50.12 uA | met |
-| output common mode with that feed (project row) | 0.25 to 0.35 V | 0.293 / 0.325 V | 0.303 V | met |
+| output common mode with that feed (project row) | 0.25 to 0.35 V | 0.293 / 0.324 V | 0.303 V | met |
+| rail 1: gain per code (project rows, limits as rail 0's) | as codes 0 to 3 | rail 0's figures at every corner | | met |
+| rail 1: bandwidth, code 3 (project row) | >= 350 MHz | 511.5 MHz (ss_hot) | 589.0 MHz | met |
+| rail 1: CMRR at 10 MHz, code 3, 30 samples a corner (project row) | >= 34 dB | 55.9 dB (ff_cold, sample 22) | 65.0 dB (median at tt) | met |
+| crosstalk from the unselected rail at 100 MHz, code 3 (project row) | <= -50 dB | -126.6 dB (ff_hot) | -135.5 dB | met |
+| rail change, difference from the incoming rail's own run from 1 us on (project row) | <= 4 mV | 2.17 mV (ss_cold) | 1.86 mV | met |
 | core alone (signoff/rsb_core.toml), code-3 bandwidth | >= 350 MHz | 551.4 MHz (ss_hot) | 651.4 MHz | met (ideal bias) |
-| model bandwidth against transistors | <= 10 % | 1.21 % (ss_cold) | 0.17 % | met (model) |
-| model's own high-pass corner (project row) | <= 1000 kHz | 639.2 kHz (ff_cold) | 518.4 kHz | met (model) |
+| model bandwidth against transistors | <= 10 % | 4.76 % (ff_cold) | 4.47 % | met (model) |
+| model's own high-pass corner (project row) | <= 1000 kHz | 282.6 kHz (ff_cold) | 228.8 kHz | met (model) |
 | decoder bench failures, unknown outputs | 0 / 0 | 0 / 0 | | met (Icarus) |
-| decoder setup slack, hold slack, routing violations | >= 0 / >= 0 / 0 | 0.874 / 0.265 ns / 0 | | met (stock OpenROAD flow) |
+| decoder setup slack, hold slack, routing violations | >= 0 / >= 0 / 0 | 0.800 / 0.288 ns / 0 | | met (stock OpenROAD flow) |
 
-The rows not met and the parts not built yet are listed in `signoff/pending`. The crossings of
+The rail-1 rows run the ac and cmrr benches with rail 1 driven and selected. Its gains and
+bandwidth equal rail 0's at every corner, because the two networks and their selectors are
+identical in the netlists; its CMRR samples are other mismatch draws. The crosstalk figure is
+that of matched halves, where the unselected rail's two lines cancel. The rows not met and the
+parts not built yet are listed in `signoff/pending`. The crossings of
 process, passives, supply and temperature (`make crossings`, doc/crossings.md) and the mismatch
 records at 14 crossings (`make mismatch`, doc/mismatch.md) are kept outside CI. The design
 review's findings are in doc/design_review.rst and the design failures in doc/failures.md.

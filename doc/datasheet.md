@@ -141,8 +141,8 @@ within its operating range.
 | quantity | rating | source |
 |---|---|---|
 | vdd to vss | 1.65 V | process specification, sections 2.1 and 2.2 (NMOS, PMOS): VGS of at most 1.65 V at 125 C |
-| en, g1, g0, iref | vss to vdd | the IP: sg13_lv gates and drains, with no clamp |
-| inp, inn, DC level | vss to vdd | the IP: a step of the sense lines couples onto sg13_lv gates; the MIM capacitors hold at least 15 V (process specification, section 2.12) |
+| en, g1, g0, sel, iref | vss to vdd | the IP: sg13_lv gates and drains, with no clamp |
+| inp0, inn0, inp1, inn1, DC level | vss to vdd | the IP: a step of the sense lines couples onto sg13_lv gates; the MIM capacitors hold at least 15 V (process specification, section 2.12) |
 | drain-source breakdown (information) | 2.0 V NMOS, 2.2 V PMOS in magnitude, at 10 nA/um | process specification, sections 2.1 and 2.2 (BVDSS) and attachment A (A.f1) |
 | temperature | -40 to 125 C | process specification, section 1.2: the range of the kit's temperature coefficients |
 
@@ -161,7 +161,7 @@ range is that supply within 10%.
 | temperature | 0 to 105 C |
 | process | the kit's tt, ss and ff MOS corners with typical, wcs and bcs passives |
 | reference current | 50 uA into iref (not characterised at other values) |
-| source | 100 ohm differential (50 ohm per side), up to 10 nH in series at each input |
+| source | each rail: 100 ohm differential (50 ohm per side), up to 10 nH in series at each input; sense line 0.55 to 0.9 V, ground line 0 V |
 | load | 1 pF per side |
 
 The five corners that every row is judged at are those of the locked limits: tt (1.2 V,
