@@ -517,6 +517,15 @@ def plot_captions(run: Path, label: str, corners, cells, values, core_run: Path)
         f" fitted high-pass droop from 20 ns to 1.2 us (bench lstep). {label};"
         f" {_kinds(run, 'lstep', [ring_w], cells)}.",
     )
+    rc_w, rc_v = max(five("rail_change_settling"), key=lambda x: x[1])[:2]
+    fig(
+        "rail_change.png",
+        "rail change",
+        "The difference of v(outp,outn) from the run that selects rail 1 throughout, after sel rises at a"
+        " peak of rail 0's 2 MHz tone with rail 1 carrying 3 MHz (both about 0.4 Vppd at the output, code 3),"
+        f" at each corner: largest from 1 us on {fmt(rc_v)} mV at {rc_w} (bench railsw). {label};"
+        f" {_kinds(run, 'railsw', corners, cells)}.",
+    )
     model = values.get("model_bandwidth", [])
     if (run / "spec" / "model").is_dir():
         errs = ", ".join(f"{fmt(v)} % at {w}" for w, v, _ in model) or "no bw_err_pct in spec/values.csv"

@@ -608,6 +608,40 @@ def plot_noise(run: Path, ctx, out: Path):
     return _save(fig, out)
 
 
+def plot_rail_change(run: Path, ctx, out: Path):
+    """The difference after a change of rail from the run that selects the incoming rail
+    throughout, every locked corner."""
+    lim = ctx["rows"]["rail_change_settling"]["max"]
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=FIG_SIZE)
+    kinds = set()
+    step = 1e-9
+    for corner in ctx["corners"]:
+        folder = bench_folder(run, "railsw", corner)
+        kinds.add(netlist_kind(folder, ctx["cells"]))
+        t0 = read_params(str(folder / "railsw_params.txt"), ["t_toggle"])["t_toggle"]
+        a = read_wrdata(str(folder / "railsw_toggle.txt"), "time", [OUT_VEC])
+        b = read_wrdata(str(folder / "railsw_ref.txt"), "time", [OUT_VEC])
+        n = int((min(a.scale[-1], b.scale[-1]) - t0) / step)
+        if n < 100:
+            raise PlotError(f"{folder}: the runs end too soon after the change")
+        diff = np.abs(m.resample(a.scale, a[OUT_VEC], t0, t0 + n * step, n)
+                      - m.resample(b.scale, b[OUT_VEC], t0, t0 + n * step, n)) * 1e3
+        ls, lw = CORNER_STYLE.get(corner, ("-", 1.0))
+        ax.semilogy(np.arange(n) * step * 1e6, np.maximum(diff, 1e-3), color="tab:blue", ls=ls, lw=lw, label=corner)
+    ax.axhline(lim, color="tab:red", lw=1.2, label=f"{lim:g} mV row")
+    ax.axvline(1.0, color="0.5", lw=0.8)
+    ax.set_ylim(0.01, 300)
+    ax.set_xlabel("time after sel rises (us)")
+    ax.set_ylabel("|difference| of v(outp,outn) (mV)")
+    ax.grid(True, which="both", lw=0.3, alpha=0.6)
+    ax.legend(loc="upper right")
+    ax.set_title("Change of rail with both rails live, against the incoming rail selected throughout")
+    bottom = _footnote(fig, f"{ctx['label']}; bench railsw; {' / '.join(sorted(kinds))}")
+    fig.tight_layout(rect=(0, bottom, 1, 1))
+    return _save(fig, out)
+
+
 # drawn from a CI run and from `make datasheet` alike
 CURVES = [
     ("cmrr_frequency.png", plot_cmrr_frequency),
@@ -620,6 +654,7 @@ PLOTS = [
     ("cmrr_mismatch.png", plot_cmrr),
     ("thd_single_line.png", plot_thd),
     ("step_10nh.png", plot_step),
+    ("rail_change.png", plot_rail_change),
 ]
 MODEL_PLOT = ("model_transistors.png", plot_model)
 

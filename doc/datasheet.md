@@ -50,7 +50,7 @@ layout, the schematic or the model.
 
 | block | file | what it holds |
 |---|---|---|
-| rsb_input (a), one a rail | ip/rsb_input.sp | four cap_cmim coupling capacitors (4.5 pF to the top gates, 17.5 pF to the buses), four rppd bias resistors (Rb·Cc = 680 ns at tt), two rppd gate resistors on the top paths |
+| rsb_input (a), one a rail | ip/rsb_input.sp | four cap_cmim coupling capacitors (4.5 pF to the top gates, 17.5 pF to the buses, 29,400 um2 of MIM a rail), four rppd bias resistors (Rb·Cc = 680 ns at tt), two rppd gate resistors on the top paths |
 | rsb_mux | ip/rsb_mux.sp | four 2:1 selectors between the two networks and the core's gates: top, a 7.5 um PMOS beside a 0.5 um NMOS; bus, a 180 um NMOS beside a 4 um PMOS in an n-well on vbb |
 | rsb_core (b), drawn | ip/rsb_core.sp, layout/rsb_core.py | two halves of 6 top and 22 bottom unit NMOS each, gain-code transmission gates, the quarter-scale replica (3 top and 11 bottom fingers of the halves' own size) |
 | rsb_ota (c) | ip/rsb_ota.sp | two-stage Miller OTA of the replica loop: sets vbt so that vrep equals vref |
