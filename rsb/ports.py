@@ -248,6 +248,12 @@ def _currents(ports):
     return [f"let i_{q} = -i(vp{q})" for q in ports]
 
 
+def _port_run(drv, ports, fname):
+    """One AC run with port drv's probe driven: the ports' currents written to fname."""
+    return [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}", *_currents(ports), f"let v_drv = v({drv})",
+            f"wrdata {fname} v_drv " + " ".join(f"i_{q}" for q in ports), f"alter @vp{drv}[acmag] = 0", "destroy all"]
+
+
 def ports_deck(header, cells, cv=True):
     """The core's port runs at each code, then the C-V runs at code 3. A probe is switched on
     and off with alter, and the offsets are altered in place: a reset re-reads the netlist,
@@ -260,11 +266,7 @@ def ports_deck(header, cells, cv=True):
             f'echo "ihalf = $&ihalf" > model_op_c{c}.txt',
         ]
         for drv in CORE_PORTS:
-            ctl += [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}"]
-            ctl += _currents(CORE_PORTS)
-            ctl += [f"let v_drv = v({drv})"]
-            ctl += [f"wrdata model_core_c{c}_{drv}.txt v_drv " + " ".join(f"i_{q}" for q in CORE_PORTS)]
-            ctl += [f"alter @vp{drv}[acmag] = 0", "destroy all"]
+            ctl += _port_run(drv, CORE_PORTS, f"model_core_c{c}_{drv}.txt")
     # the capacitances among each gate and outp (the other ports AC-shorted) against the gate's
     # DC offset, code 3: the gate driven (model_cv_G_K.txt), then outp (model_cvo_G_K.txt); the
     # gate's level is its bias less the offset source's value
@@ -289,18 +291,10 @@ def input_deck(header, cells, bias=True):
     node driven by 1 A, free, with the other node and rsb_input's ports held (bias_node)."""
     ctl = ["alterparam code=3", "reset", OP_CHECK]
     for drv in ("inp", "gtai", "gbbi"):
-        ctl += [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}"]
-        ctl += _currents(("inp", "gtai", "gbbi"))
-        ctl += [f"let v_drv = v({drv})"]
-        ctl += [f"wrdata model_input_{drv}.txt v_drv i_inp i_gtai i_gbbi"]
-        ctl += [f"alter @vp{drv}[acmag] = 0", "destroy all"]
+        ctl += _port_run(drv, ("inp", "gtai", "gbbi"), f"model_input_{drv}.txt")
     for ends in SELECTORS.values():
         for drv in ends:
-            ctl += [f"alter @vp{drv}[acmag] = 1", f"ac {PORT_SWEEP}"]
-            ctl += _currents(ends)
-            ctl += [f"let v_drv = v({drv})"]
-            ctl += [f"wrdata model_mux_{drv}.txt v_drv " + " ".join(f"i_{q}" for q in ends)]
-            ctl += [f"alter @vp{drv}[acmag] = 0", "destroy all"]
+            ctl += _port_run(drv, ends, f"model_mux_{drv}.txt")
     # each bias node driven by 1 A, free, the other node and rsb_input's ports held: the
     # node's voltage and the currents at its paths' far ends
     for drv in BIAS_PORTS if bias else ():
