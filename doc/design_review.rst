@@ -161,7 +161,9 @@ and signoff/rsb_core.toml.
      - medium
      - A project row on the model's own high-pass corner, named by the Rb fault. The half's transfer is swept
        with a current into outp as well and each half's output solved with the load's and outp's current
-       (F30): single-line THD within 0.2 dB of the transistors at 10, 30 and 100 MHz at tt and ss_cold.
+       (F30): single-line THD within 0.2 dB of the transistors at 10, 30 and 100 MHz at tt and ss_cold on
+       the single-rail circuit, and within 0.3 dB at tt and 1.3 dB at ss_cold through the mux, whose Ron
+       against the signal's level the model leaves out.
      - row model_highpass_corner and its fault, CI; ``make linearity`` (doc/linearity.md).
    * - U5
      - The decoder's hold row is trivial, and the pins' levels and supply domain are unstated.
@@ -263,7 +265,8 @@ and signoff/rsb_core.toml.
    * - W4
      - Each planted fault must move the figure it claims.
      - medium
-     - Faults in rsb_ctrl, rsb_input, the RTL and the layout script, each with the row it fails.
+     - Faults in rsb_ctrl, rsb_input, rsb_mux, the RTL (s1's enable, sel's polarity) and the layout script,
+       each with the row it fails.
      - faults checks of both configurations, CI.
    * - M1
      - The second rail's selectors add capacitance to the coupling dividers: selectors sized for Ron put
