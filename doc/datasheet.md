@@ -455,8 +455,8 @@ final value in the times of section Timing. The inputs' coupling capacitors char
 through Rb with a 680 ns time constant (at tt), the time constant of the high-pass corner.
 
 **Inputs and outputs.** Drive inp0 and inn0, and inp1 and inn1, straight from each rail's sense
-pair: the coupling, bias and gate damping are inside. An unused rail's pins may be tied to its
-DC levels (its network then only loads vbt and vbb with its bias resistors). The outputs are meant for the ADC's 1 pF per side; no other load was
+pair: the coupling, bias and gate damping are inside. An unused rail's pins must still be held
+at DC levels; every bench holds the idle rail behind 50 ohm a side at 0.55 V and 0 V. The outputs are meant for the ADC's 1 pF per side; no other load was
 simulated.
 
 ## What was checked, and what was not
