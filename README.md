@@ -72,8 +72,8 @@ and selected, rail 0 idle at 0.75 V and 0 V).
 
 ## Results
 
-CI run of fd674dd (`.ci/run` on a clean clone with an empty HOME, 8 cores): 8 min 45 s of wall
-time and 51.8 min of user plus system time, within CI's budget of 25 minutes on 8 cores and
+CI run of 2f08a07 (`.ci/run` on a clean clone with an empty HOME, 8 cores): 13 min 43 s of wall
+time and 82.7 min of user plus system time, within CI's budget of 25 minutes on 8 cores and
 2.5 hours of user plus system time. Each figure is the worst over the five locked
 corners (tt at 1.2 V and 27 C; ss at 1.08 V, 0 and 105 C, wcs passives; ff at 1.32 V, 0 and
 105 C, bcs passives), with rsb_core extracted from its layout and the other blocks simulated
