@@ -275,9 +275,11 @@ and signoff/rsb_core.toml.
      - Selectors sized by capacitance: a 7.5 um PMOS beside a 0.5 um NMOS at each top gate, a 180 um NMOS
        beside a 4 um PMOS at each bus, the bus Rg removed; Cc raised to 4.5 pF (top) and 17.5 pF (bus), Rb·Cc
        680 ns on both paths (F31 to F35). Code 3 is 5.606 dB at ss_hot through either rail and 5.519 dB at
-       ss, 105 C, 1.08 V, bcs, 0.41 and 0.32 dB above its floor.
+       ss, 105 C, 1.08 V, bcs, 0.41 and 0.32 dB above its floor; over 30 mismatch samples there the lowest is
+       5.508 dB (0.31 dB).
      - gain rows and rail1_gain_code0 to 3 at every corner, CI; the ac bench at ss_bcs_lv_hot in ``make
-       crossings`` (doc/crossings.md).
+       crossings`` (doc/crossings.md); ``signoff sim review/crossings.toml ac --corner ss_bcs_lv_hot
+       --samples 30``.
    * - M2
      - A bus selector's own capacitance lowers the code-3 bandwidth by up to 22%, and the model has no mux
        block.
@@ -285,7 +287,9 @@ and signoff/rsb_core.toml.
      - The bus selector near its best Ron·C (180 um, F34) and the bus Rg removed: code-3 bandwidth 2.3 to 4.9%
        under the single-rail circuit's at the five corners (511.5 MHz at ss_hot). rsb_mux is among the
        model's cells, and each path passes its selector's Ron between the capacitance of its two sides, read
-       from two-port runs (F36): model bandwidth within 3.7 to 4.8%.
+       from two-port runs (F36): model bandwidth within 3.7 to 4.8%. Over 30 mismatch samples at ss_cold the
+       lowest code-3 bandwidth is 530.5 MHz against 536.2 MHz nominal (``signoff sim signoff/rsb.toml ac
+       --corner ss_cold --samples 30``).
      - bandwidth_code3, rail1_bandwidth_code3 and model_bandwidth at every corner, CI; the single-rail
        figures from the ac bench on eea8f69 (F34).
    * - M3
